@@ -1,0 +1,91 @@
+"""Stability bench: ladder DM and CM steps at codes 0 and 31, and the rail regulator's loop gain."""
+
+import os
+
+import numpy as np
+
+import bench
+from rudlo_meas.settle import settling_time
+from rudlo_meas.wrdata import read_wrdata
+
+STEP_AT = 50e-9
+STEP = 20e-3
+
+
+def step_settle(setting, code, mode):
+    """Settling to 1 % after a 20 mV step at the receiver input, DM or CM."""
+    swing = STEP / 2 if mode == "dm" else STEP
+    other = f"-{swing}" if mode == "dm" else swing
+    edge = f"0 0 {STEP_AT} 0 {STEP_AT + 100e-12}"
+    body = bench.source_lines(setting["vdd"], code, rx=[f"Vrxp sp vcm pwl({edge} {swing})",
+                                                        f"Vrxn sn vcm pwl({edge} {other})"])
+    probe = "v(out_p) - v(out_n)" if mode == "dm" else "(v(out_p) + v(out_n)) / 2"
+    body += f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 250n 0 10p
+let vout = {probe}
+wrdata step.txt vout
+.endc"""
+    name = f"{mode}_code{code:02d}"
+    bench.ngspice(name, bench.deck(f"Rudlo {mode.upper()} step at code {code}", body, setting), setting)
+    os.replace(os.path.join(setting["dir"], "step.txt"), os.path.join(setting["dir"], name + ".txt"))
+    data = read_wrdata(os.path.join(setting["dir"], name + ".txt"), ["time", "vout"])
+    # The ladder rejects CM, so the CM output is held to 1 % of the applied step.
+    reference = None if mode == "dm" else STEP
+    return settling_time(data["time"], data["vout"], STEP_AT, tol=0.01, reference=reference)
+
+
+def rail_phase_margin(setting, load):
+    """Regulator loop broken at its sense input; phase margin in degrees."""
+    cells = {
+        "light": "Xcell vcm vcm lp ln vdda 0 rudlo_gm",
+        "heavy": "Xladder inp inn outp outn 0 0 0 0 0 0 vdda vdd 0 rudlo_ladder\n"
+                 "Rinp vcm inp 200\nRinn vcm inn 200\nCloadp outp 0 200f\nCloadn outn 0 200f",
+    }[load]
+    body = f"""Vdd vdd 0 {setting['vdd']}
+Xrail vdda vsense vcm vdd 0 rudlo_rail
+Lbreak vdda vsense 1
+Cinject vsense inject 1
+Vinject inject 0 dc 0 ac 1
+{cells}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1e3 1e10
+let loop_gain = -v(vdda) / v(vsense)
+let loop_re = real(loop_gain)
+let loop_im = imag(loop_gain)
+wrdata loop_{load}.txt loop_re loop_im
+.endc"""
+    bench.ngspice(f"loop_{load}", bench.deck(f"Rudlo rail loop gain, {load} load", body, setting, parents=("ip/rudlo_ladder.spice",)), setting)
+    data = read_wrdata(os.path.join(setting["dir"], f"loop_{load}.txt"), ["frequency", "loop_re", "loop_im"])
+    gain = data["loop_re"] + 1j * data["loop_im"]
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise bench.BenchError(f"rail loop gain below 1 at {data['frequency'][0]:.3g} Hz ({load} load)")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise bench.BenchError(f"rail loop gain never falls below 1 ({load} load)")
+    crossing = below[0]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    # the first point is the low-frequency reference of the negative-feedback loop
+    phase -= 360 * np.round(phase[0] / 360)
+    return 180 + phase[crossing], data["frequency"][crossing]
+
+
+def measure(setting):
+    dm = max(step_settle(setting, code, "dm") for code in (0, 31))
+    cm = max(step_settle(setting, code, "cm") for code in (0, 31))
+    bench.figure("dm_settle_ns", dm * 1e9)
+    bench.figure("cm_settle_ns", cm * 1e9)
+    margins = [rail_phase_margin(setting, load) for load in ("light", "heavy")]
+    bench.figure("rail_phase_margin_deg", min(margin for margin, _ in margins))
+    bench.figure("rail_unity_gain_mhz", max(freq for _, freq in margins) / 1e6)
+
+
+if __name__ == "__main__":
+    bench.main(measure)
