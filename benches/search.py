@@ -7,7 +7,8 @@ import subprocess
 import bench
 
 CLOCK_HZ = 4e6
-RUN = 3.3e-6
+RUN = 3.5e-6
+EDGE = 1e-9  # tester edges; bridges keep their own 100 ps edges
 LOGIC = ["rtl/rudlo_trim_sar_cosim.sv", "rtl/rudlo_trim_sar.sv"]
 OUTPUTS = ["valid", "done", "result4", "result3", "result2", "result1", "result0",
            "cmp_reset", "test", "code4", "code3", "code2", "code1", "code0"]
@@ -46,9 +47,9 @@ def whole_circuit(setting, image, tone=True):
     lines[0] = re.sub(r"^V(code\d|test|reset) .*\n", "", lines[0], flags=re.MULTILINE)
     lines += [
         "* TESTER",
-        f"Vclk clk 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100e-12} {period})",
-        f"Vrst rst_n 0 pwl(0 0 50n 0 50.1n {vdd})",
-        f"Vtest_en test_en 0 pwl(0 0 {period * 0.6} 0 {period * 0.6 + 100e-12} {vdd})",
+        f"Vclk clk 0 pulse(0 {vdd} {period / 2} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
+        f"Vrst rst_n 0 pwl(0 0 50n 0 {50e-9 + EDGE} {vdd})",
+        f"Vtest_en test_en 0 pwl(0 0 {period * 0.6} 0 {period * 0.6 + EDGE} {vdd})",
     ] + [f"Vfuse{bit} fuse{bit} 0 0" for bit in range(5)]
     lines += ["* LOGIC",
               f"aadc [{' '.join(INPUTS)}] [{' '.join('d_' + name for name in INPUTS)}] to_logic",

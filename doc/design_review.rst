@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan of Rudlo went through one review before any design work, and a second reading of the
+plan raised three more cases. Every finding is listed below with its severity, the fix that the
+circuit carries and the bench, row or run that shows it. Rows are those of the specification,
+run by ``signoff run signoff/rudlo.toml`` on the schematic netlist. Where a part is not built
+yet, the finding points at the pending list (``signoff/pending``) instead.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 32 32
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - 1
+     - The untrimmed cutoff spread S exceeds the reach of the trim array.
+     - serious
+     - The cells run from vdda, a regulated rail whose replica inverter holds the cell gm to a
+       resistor (ip/rudlo_rail.spice).
+     - filter bench, ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner, and rows
+       cutoff_trimmed, rail_stability and startup. S with and without the rail is in the README
+       and in doc/notes/untrimmed_spread.md.
+   * - 2
+     - Finite cell Go moves the DC gain, and the fixed divider turns that into cutoff error.
+     - serious
+     - Inverters 3 and 6 are sized 1.12 times the diode loads 4 and 5 so that their negative
+       conductance cancels the output conductance (ip/rudlo_gm.spice).
+     - filter bench, ``cell_go_gm_pct`` beside row dc_gain at every corner.
+   * - 3
+     - A truncating search with one-sided error ends two codes off.
+     - serious
+     - Each bank carries a half-LSB unit that is on in mission mode and off during the
+       search, and the comparator is reset low before every decision (cmp_reset).
+     - search bench, ``code_found``, ``code_best`` and ``code_error`` (row search_code) at
+       every corner. The model sweep across one step is pending with the model.
+   * - 4
+     - The trim step exceeds 3% at the cap-high corners.
+     - serious
+     - Every MIM capacitor is the same 3.1 by 3.1 um unit, and the nominal step is about 2.5%.
+     - filter bench, row trim_step at every corner, and the planted fault
+       bank_bits_swapped.
+   * - 5
+     - Ripple at 528 MHz exceeds the comparator hysteresis.
+     - minor
+     - Two-pole smoothing in each detector.
+     - detect bench, ``ripple_mv`` and ``toggles`` beside row detection_error at every corner.
+   * - 6
+     - The search run was shorter than the search.
+     - minor
+     - 4 MHz tester clock, twelve-edge sequence, 3.5 us run.
+     - logic testbench (tests/logic), which checks done at edge 12, and the search bench, which
+       fails unless done rises before the end of its run and prints ``done_ns``.
+   * - 7
+     - A missing, late or wrong tone fuses a wrong code without any flag.
+     - minor
+     - Two check cycles after the search and a valid output (rtl/rudlo_trim_sar.sv).
+     - logic testbench cases with no tone, a late tone and a stuck comparator. The whole-circuit
+       run without the tone is not recorded yet and stays pending.
+   * - 8
+     - The mux loss was not common to both detector paths.
+     - minor
+     - The divider taps the ladder input after the mux.
+     - detect bench, which drives the tone pads through the mux.
+   * - 9
+     - The input common mode differs from the regulated trip point.
+     - minor
+     - vcm is the replica's trip point, and every bench takes its source CM from it.
+     - filter, im3 and noise benches (sources referenced to vcm), and every row at
+       ss_1v71_0c.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 32 42
+
+   * - No.
+     - Case
+     - Fix
+     - Status
+   * - 1
+     - Re-checking N and N+1 rejects good parts whose envelope difference sits at the
+       comparator threshold at one code.
+     - The checks read max(N-1, 0), where cmp must be 1, and min(N+2, 31), where cmp must be 0,
+       so neither revisits the threshold code.
+     - Fixed. The logic testbench has cases in which cmp at the threshold code differs between
+       the search and the check.
+   * - 2
+     - Parts at the slow and fast corners trim correctly but never get valid = 1.
+     - N = 0 is accepted when both checks pass. The search bench prints ``valid``, and the
+       project's own row search_valid requires it at every corner.
+     - Partly fixed. The unit C_k,u was not raised yet, so valid can still fall at N = 31 at the
+       fast corner. See signoff/pending.
+   * - 3
+     - The Go budget allows a DC gain error that puts the search two codes off.
+     - Net Go/Gm within 0.3% at every corner, and the fallback decided at 0.1 dB of DC gain
+       error from the filter bench.
+     - Still open. Net Go/Gm meets 0.3% at tt but not at the slow and fast corners. The figures
+       are in signoff/pending and doc/notes/cell_go_over_corners.md.

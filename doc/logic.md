@@ -33,7 +33,7 @@ test_en passes a two-flop synchroniser. Every later step happens at a rising clk
 | 11 | high check | min(N+2, 31) | pulse | low check |
 | 12 | done = 1, result = N, valid | N | 0 | high check |
 
-done therefore rises at edge 12. With test_en rising just after an edge, that is 2999 ns later at 4 MHz, so a 3.3 us search run always reaches it. The test path has two and a half cycles (625 ns) of power-up before the first release of the comparator.
+done therefore rises at edge 12. With test_en rising just after an edge, that is 2999 ns later at 4 MHz, so the 3.5 us run of the search bench always reaches it (measured: done at 3.13 us at tt). The test path has two and a half cycles (625 ns) of power-up before the first release of the comparator.
 
 A bit is kept when cmp is 1. valid is 1 when cmp was 1 at max(N-1, 0), cmp was 0 at min(N+2, 31) and N < 31:
 
