@@ -69,16 +69,19 @@ def figure(name, value, digits=6):
 def source_lines(vdd, code, test=0, rx=None, tone=None):
     """Supplies, pins and a differential rx source of 200 ohm a side, its CM taken from vcm.
 
-    rx replaces the default AC drive with other source lines between sp, sn and vcm;
-    tone likewise replaces the idle tester pads between tp, tn and vcm.
+    The mixer and the tester sense vcm and drive their own CM (node cm), because vcm is a
+    high-impedance reference that must not carry the sources' current.
+
+    rx replaces the default AC drive with other source lines between sp, sn and cm;
+    tone likewise replaces the idle tester pads between tp, tn and cm.
     """
-    lines = [f"Vdd vdd 0 {vdd}"]
+    lines = [f"Vdd vdd 0 {vdd}", "Ecm cm 0 vcm 0 1"]
     lines += [f"Vcode{bit} code{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
     lines += [f"Vtest test 0 {vdd * test}", "Vreset cmp_reset 0 0"]
-    lines += rx if rx is not None else ["Vrxp sp vcm dc 0 ac 0.5", "Vrxn sn vcm dc 0 ac -0.5"]
+    lines += rx if rx is not None else ["Vrxp sp cm dc 0 ac 0.5", "Vrxn sn cm dc 0 ac -0.5"]
     lines += ["Rrxp sp rx_p 200", "Rrxn sn rx_n 200"]
     if tone is None:
-        lines += ["Vtonep tp vcm 0", "Vtonen tn vcm 0"]
+        lines += ["Vtonep tp cm 0", "Vtonen tn cm 0"]
     else:
         lines += tone
     lines += ["Rtonep tp tone_p 50", "Rtonen tn tone_n 50"]

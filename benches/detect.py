@@ -19,8 +19,8 @@ SWEEP = 3.0e-6
 
 def test_mode_response(setting, code):
     """Small-signal gain from the ladder input (after the mux) to the output, in test mode."""
-    tone = ["Vtonep tp vcm dc 0 ac 0.5", "Vtonen tn vcm dc 0 ac -0.5"]
-    body = bench.source_lines(setting["vdd"], code, test=1, rx=["Vrxp sp vcm 0", "Vrxn sn vcm 0"], tone=tone)
+    tone = ["Vtonep tp cm dc 0 ac 0.5", "Vtonen tn cm dc 0 ac -0.5"]
+    body = bench.source_lines(setting["vdd"], code, test=1, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone)
     body += """
 .control
 set num_threads=1
@@ -38,8 +38,8 @@ wrdata test_mode.txt gain_db
 def chirp(setting, code, f_start, rate):
     vdd = setting["vdd"]
     phase = f"2*pi*({f_start}*time - 0.5*{rate}*pow(max(time-{RELEASE},0),2))"
-    tone = [f"Btonep tp vcm v=0.035*sin({phase})", f"Btonen tn vcm v=-0.035*sin({phase})"]
-    body = bench.source_lines(vdd, code, test=1, rx=["Vrxp sp vcm 0", "Vrxn sn vcm 0"], tone=tone)
+    tone = [f"Btonep tp cm v=0.035*sin({phase})", f"Btonen tn cm v=-0.035*sin({phase})"]
+    body = bench.source_lines(vdd, code, test=1, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone)
     body = body.replace("Vreset cmp_reset 0 0", f"Vreset cmp_reset 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 100e-12} 0)")
     body += f"""
 .control

@@ -7,8 +7,8 @@ from rudlo_meas.spectrum import im3_dbc
 from rudlo_meas.wrdata import read_wrdata
 
 # each side carries half of the 50 mV peak differential of each tone
-TONES = ["Vrxp sp1 vcm dc 0 sin(0 12.5m 30e6)", "Vrxp2 sp sp1 dc 0 sin(0 12.5m 40e6)",
-         "Vrxn sn1 vcm dc 0 sin(0 -12.5m 30e6)", "Vrxn2 sn sn1 dc 0 sin(0 -12.5m 40e6)"]
+TONES = ["Vrxp sp1 cm dc 0 sin(0 12.5m 30e6)", "Vrxp2 sp sp1 dc 0 sin(0 12.5m 40e6)",
+         "Vrxn sn1 cm dc 0 sin(0 -12.5m 30e6)", "Vrxn2 sn sn1 dc 0 sin(0 -12.5m 40e6)"]
 
 
 def measure(setting):

@@ -11,13 +11,14 @@ Vcode4 code4 0 0
 Vtest test 0 0
 Vreset cmp_reset 0 0
 
-* receiver input idle at vcm through 200 ohm a side; tester pads idle
-Vrxp sp vcm 0
-Vrxn sn vcm 0
+* receiver input idle through 200 ohm a side, tester pads idle, both with their CM from vcm
+Ecm cm 0 vcm 0 1
+Vrxp sp cm 0
+Vrxn sn cm 0
 Rrxp sp rx_p 200
 Rrxn sn rx_n 200
-Vtonep tp vcm 0
-Vtonen tn vcm 0
+Vtonep tp cm 0
+Vtonen tn cm 0
 Rtonep tp tone_p 50
 Rtonen tn tone_n 50
 

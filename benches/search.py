@@ -41,8 +41,8 @@ def whole_circuit(setting, image, tone=True):
     vdd = setting["vdd"]
     period = 1 / CLOCK_HZ
     amplitude = "35m" if tone else "0"
-    tone_lines = [f"Vtonep tp vcm dc 0 sin(0 {amplitude} 264e6)", f"Vtonen tn vcm dc 0 sin(0 -{amplitude} 264e6)"]
-    lines = [bench.source_lines(vdd, 0, rx=["Vrxp sp vcm 0", "Vrxn sn vcm 0"], tone=tone_lines)]
+    tone_lines = [f"Vtonep tp cm dc 0 sin(0 {amplitude} 264e6)", f"Vtonen tn cm dc 0 sin(0 -{amplitude} 264e6)"]
+    lines = [bench.source_lines(vdd, 0, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone_lines)]
     # the top's pins come from the logic here, not from the bench's fixed sources
     lines[0] = re.sub(r"^V(code\d|test|reset) .*\n", "", lines[0], flags=re.MULTILINE)
     lines += [

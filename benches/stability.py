@@ -17,8 +17,8 @@ def step_settle(setting, code, mode):
     swing = STEP / 2 if mode == "dm" else STEP
     other = f"-{swing}" if mode == "dm" else swing
     edge = f"0 0 {STEP_AT} 0 {STEP_AT + 100e-12}"
-    body = bench.source_lines(setting["vdd"], code, rx=[f"Vrxp sp vcm pwl({edge} {swing})",
-                                                        f"Vrxn sn vcm pwl({edge} {other})"])
+    body = bench.source_lines(setting["vdd"], code, rx=[f"Vrxp sp cm pwl({edge} {swing})",
+                                                        f"Vrxn sn cm pwl({edge} {other})"])
     probe = "v(out_p) - v(out_n)" if mode == "dm" else "(v(out_p) + v(out_n)) / 2"
     body += f"""
 .control
@@ -43,12 +43,12 @@ def rail_phase_margin(setting, load):
     cells = {
         "light": "Xcell vcm vcm lp ln vdda 0 rudlo_gm",
         "heavy": "Xladder inp inn outp outn 0 0 0 0 0 0 vdda vdd 0 rudlo_ladder\n"
-                 "Rinp vcm inp 200\nRinn vcm inn 200\nCloadp outp 0 200f\nCloadn outn 0 200f",
+                 "Ecm cm 0 vcm 0 1\nRinp cm inp 200\nRinn cm inn 200\nCloadp outp 0 200f\nCloadn outn 0 200f",
     }[load]
     body = f"""Vdd vdd 0 {setting['vdd']}
 Xrail vdda vsense vcm vdd 0 rudlo_rail
 Lbreak vdda vsense 1
-Cinject vsense inject 1
+Cinject vsense inject 1m
 Vinject inject 0 dc 0 ac 1
 {cells}
 .control

@@ -25,7 +25,7 @@ def settled_after(time, value, tol=0.01):
 
 
 def measure(setting):
-    body = bench.source_lines(setting["vdd"], 13, rx=["Vrxp sp vcm 0", "Vrxn sn vcm 0"])
+    body = bench.source_lines(setting["vdd"], 13, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"])
     body = body.replace(f"Vdd vdd 0 {setting['vdd']}", f"Vdd vdd 0 pwl(0 0 {RAMP} {setting['vdd']})")
     names = list(NODES)
     lets = "\n".join(f"let {name} = {probe}" for name, probe in NODES.items())

@@ -27,7 +27,9 @@ XS3 rb su ra vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XM3 vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.5 ad=1.48 as=1.48 pd=10.78 ps=10.78
 XQN vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
 XQP vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
-XCrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+* vcm also feeds the ladder inputs, so a fast vrep would close a second loop through vcm and the
+* error amplifier. The gate capacitance keeps vrep slow against the LDO's unity-gain frequency.
+XCrep vss vrep vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; about 1.6 pF
 
 * ERROR AMPLIFIER
 * NMOS followers shift vrep and vdda down by one Vgs, so the NMOS pair keeps its headroom
@@ -49,5 +51,5 @@ XB2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * Gate pole dominant: Cc on ea; the vdda pole stays above the unity-gain frequency.
 XPASS vdda ea vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 XCc vdd ea vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; about 1.6 pF
-XCd vdda vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; about 1.6 pF decoupling
+XCd vss vdda vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; about 1.6 pF decoupling
 .ends rudlo_rail
