@@ -9,7 +9,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all trim test pytest signoff sim gmid cosim clean
+.PHONY: all trim test pytest signoff sim gmid cosim spread-unregulated clean
 
 all: test
 
@@ -45,6 +45,17 @@ sim: $(VENV)/ready
 
 gmid: $(VENV)/ready
 	$(VENV)/bin/python tools/gmid.py --out $(BUILD)/gmid
+
+# The untrimmed spread with the rail bypassed, on a patched copy outside the product.
+UNREGULATED := $(BUILD)/unregulated
+SPREAD_CORNERS := tt ss_1v71_85c ss_1v71_0c ff_1v89_0c
+spread-unregulated: $(VENV)/ready
+	rm -rf $(UNREGULATED) && mkdir -p $(UNREGULATED)
+	tar -c --exclude=./build . | tar -x -C $(UNREGULATED)
+	cd $(UNREGULATED) && patch -p1 --quiet < tools/rail_bypass.patch
+	cd $(UNREGULATED) && for corner in $(SPREAD_CORNERS); do \
+	  signoff sim signoff/rudlo.toml filter --corner $$corner --samples 0; \
+	done
 
 clean:
 	rm -rf $(BUILD) spec

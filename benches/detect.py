@@ -12,9 +12,15 @@ from rudlo_meas.trip import trip_points_db
 from rudlo_meas.wrdata import read_wrdata
 
 TARGET_DB = 20 * math.log10(0.70795)  # the divider's design ratio, -3.01 dB
-SPAN = 0.03                            # chirp from f_bal (1 + SPAN) down to f_bal (1 - SPAN)
-RELEASE = 0.6e-6                       # comparator held in reset while the path settles
-SWEEP = 3.0e-6
+RELEASE = 0.35e-6                      # comparator held in reset while the path settles
+SWEEP = 2.4e-6
+# Share of the linear term in the frequency law. The cubic rest sweeps the ends three times
+# faster than the middle, so the rate near balance stays near 0.3 dB/us in a short run.
+LINEAR = 0.5
+# The chirp must reach this far past balance on both sides. A comparator stuck at 0 or 1 then
+# trips outside the specification's 0.5 dB or never, instead of inside a narrow span.
+REACH_DB = 0.55
+AIM_DB = 0.65                          # span chosen from the AC response, checked against REACH_DB
 
 
 def test_mode_response(setting, code):
@@ -35,18 +41,54 @@ wrdata test_mode.txt gain_db
     return data["frequency"], data["gain_db"]
 
 
-def chirp(setting, code, f_start, rate):
+def sweep_position(time):
+    """u runs from 1 at the release to -1 at the end of the sweep."""
+    return 1 - 2 * np.clip(time - RELEASE, 0, None) / SWEEP
+
+
+def instant_frequency(f_balance, span, u):
+    """From f_balance (1 + span) at u = 1 down to f_balance (1 - span) at u = -1."""
+    return f_balance * (1 + span * (LINEAR * u + (1 - LINEAR) * u ** 3))
+
+
+def sweep_span(freq, gain, f_balance):
+    """Relative span that takes the ratio to AIM_DB on both sides of balance.
+
+    The slope at balance differs by corner (the test-mode DC gain was -0.9 dB at ff_1v89_0c,
+    which puts balance on the flatter part of the response), so a fixed span falls short.
+    """
+    ratio = gain - TARGET_DB
+    low = freq[(freq < f_balance) & (ratio >= AIM_DB)]
+    high = freq[(freq > f_balance) & (ratio <= -AIM_DB)]
+    if not low.size or not high.size:
+        raise bench.BenchError(f"detect: the test-mode response never reaches {AIM_DB} dB on both sides of balance")
+    return max(1 - low.max() / f_balance, high.min() / f_balance - 1)
+
+
+def tone_phase(f_balance, span):
+    """ngspice expression of the tone's phase in radians: 2 pi times the integral of
+    instant_frequency, written out in u = v(sweep_u)."""
+    f_start = instant_frequency(f_balance, span, 1.0)
+    scale = f_balance * span * SWEEP / 2
+    law = f"{LINEAR}*(1-v(sweep_u)*v(sweep_u))/2 + {1 - LINEAR}*(1-pow(v(sweep_u),4))/4 - (1-v(sweep_u))"
+    return f"2*pi*({f_start}*time + {scale}*({law}))"
+
+
+def chirp(setting, code, f_balance, span):
     vdd = setting["vdd"]
-    phase = f"2*pi*({f_start}*time - 0.5*{rate}*pow(max(time-{RELEASE},0),2))"
-    tone = [f"Btonep tp cm v=0.035*sin({phase})", f"Btonen tn cm v=-0.035*sin({phase})"]
+    phase = tone_phase(f_balance, span)
+    tone = [f"Bsweep sweep_u 0 v=1-2*max(time-{RELEASE},0)/{SWEEP}",
+            f"Btonep tp cm v=0.035*sin({phase})", f"Btonen tn cm v=-0.035*sin({phase})"]
     body = bench.source_lines(vdd, code, test=1, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone)
     body = body.replace("Vreset cmp_reset 0 0", f"Vreset cmp_reset 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 100e-12} 0)")
+    # The stop time sits off the 40 ps grid. A run that lands on the grid exactly can end with a
+    # step of 1e-22 s, which ngspice rejects as too small.
     body += f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p {RELEASE + SWEEP} 0 40p
+tran 20p {RELEASE + SWEEP + 15e-12} 0 40p
 let difference = v(xdut.env_out) - v(xdut.env_in)
 wrdata chirp.txt v(cmp) difference
 .endc"""
@@ -58,27 +100,36 @@ def measure(setting):
     code = bench.trimmed_code(bench.cutoffs_of(bench.code_sweep(setting)))
     freq, gain = test_mode_response(setting, code)
     f_balance = ac.f3db(freq, gain, ref_db=TARGET_DB + 3.0103)
-    f_start = f_balance * (1 + SPAN)
-    rate = 2 * SPAN * f_balance / SWEEP
-
-    data = chirp(setting, code, f_start, rate)
+    span = sweep_span(freq, gain, f_balance)
+    data = chirp(setting, code, f_balance, span)
+    # wrdata prints 10 digits, so the closing step can repeat the last time; keep the first.
+    kept = np.concatenate(([True], np.diff(data["time"]) != 0))
+    data = {name: values[kept] for name, values in data.items()}
     time = data["time"]
     after = time >= RELEASE
-    instant = f_start - rate * np.clip(time - RELEASE, 0, None)
+    instant = instant_frequency(f_balance, span, sweep_position(time))
     ratio_db = np.interp(np.log(instant[after]), np.log(freq), gain) - TARGET_DB
+    if min(-ratio_db[0], ratio_db[-1]) < REACH_DB:
+        raise bench.BenchError(f"detect: chirp spans {ratio_db[0]:.3f} to {ratio_db[-1]:.3f} dB, short of {REACH_DB} dB")
     trips = trip_points_db(time[after], ratio_db, data["v(cmp)"][after], setting["vdd"])
     rising = [ratio for ratio, direction in trips if direction > 0]
     if not rising:
         raise bench.BenchError("detect: cmp never rose during the chirp")
 
     trip = rising[0]
+    # The envelope difference moves about 2 mV across the window, so the ripple is taken
+    # about a straight-line fit.
     near = np.abs(ratio_db) <= 0.02
     window = data["difference"][after][near]
+    if window.size >= 3:
+        fit = np.polyfit(time[after][near], window, 1)
+        window = window - np.polyval(fit, time[after][near])
     bench.figure("error_db", abs(trip))
     bench.figure("trip_db", trip)
     bench.figure("toggles", len(trips))
     bench.figure("ripple_mv", 1e3 * (window.max() - window.min()) if window.size else float("nan"))
     bench.figure("f_balance_mhz", f_balance / 1e6)
+    bench.figure("span_pct", 100 * span)
     bench.figure("code_trimmed", code)
 
 

@@ -14,13 +14,22 @@ Xrep_off rep en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xrep_m vb rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrep_r vb vr vss sky130_fd_pr__res_high_po w=0.5 l=45 $ 31 kohm
 Xrep_n vr vr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input device at 1/5 width
-Xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcvb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcvb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcvb3 vb vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * AC COUPLING
-Xcc_p1 in_p gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-Xcc_p2 in_p gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-Xcc_n1 in_n gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-Xcc_n2 in_n gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 5 units a side, 105 fF
+Xcc_p1 in_p gp sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcc_p2 in_p gp sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcc_p3 in_p gp sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcc_p4 in_p gp sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcc_p5 in_p gp sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcc_n1 in_n gn sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcc_n2 in_n gn sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcc_n3 in_n gn sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcc_n4 in_n gn sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcc_n5 in_n gn sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xrb_p gp vb vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm
 Xrb_n gn vb vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
@@ -33,8 +42,16 @@ Xm2 on gn s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=2
 * current cancels and the inputs stay capacitive at 264 MHz.
 Xneu_p on gp on vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xneu_n op gn op vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA
-Xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt1_1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA
+Xt1_2 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt1_3 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt1_4 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt1_5 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt2_1 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt2_2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt2_3 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt2_4 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt2_5 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=8.6
 Xrl_p1 vdd lp1 vss sky130_fd_pr__res_high_po w=1 l=8.6
 Xrl_p2 lp1 lp2 vss sky130_fd_pr__res_high_po w=1 l=8.6
@@ -56,7 +73,14 @@ Xrt_n on cmt vss sky130_fd_pr__res_high_po w=0.35 l=200
 * take a larger share, and that share grows with amplitude.
 Xm3 fold op sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xm4 fold on sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xm5 vdd cmt sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm5_1 vdd cmt sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm5_2 vdd cmt sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm5_3 vdd cmt sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm5_4 vdd cmt sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm5_5 vdd cmt sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm5_6 vdd cmt sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm5_7 vdd cmt sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm5_8 vdd cmt sq vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xt3 sq nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 uA, weak inversion
 
 * SMOOTHING
@@ -64,15 +88,26 @@ Xt3 sq nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 Xfold_d fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfold_off fold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrg fold pg vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-Xcg1 pg vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-Xcg2 pg vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-Xcg3 pg vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-Xcg4 pg vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-Xfold_m env pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcg1 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 10 units, 211 fF
+Xcg2 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcg3 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcg4 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcg5 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcg6 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcg7 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcg8 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcg9 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcg10 pg vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xfold_m_1 env pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfold_m_2 env pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfold_m_3 env pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrx env vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
 
-Xc0 env vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-Xc1 env vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xc1 env vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 5 units, 105 fF
+Xc2 env vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xc3 env vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xc4 env vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xc5 env vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * WIRE LOADS
 Cwire_gp gp vss 4f

@@ -5,39 +5,77 @@ Xinv_n test_b test vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 Xinv_p test_b test vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT SWITCHES
-* Every switch is made of the same unit (NMOS 1 um, PMOS 0.42 um), 29 units at each
-* end and 6 in the middle. Their Ron then stands in the ratio Rb/Ra = 29/6 and scales both
-* arms alike, so Ron drops out of the divider ratio at every corner.
-Xsw_np in_p test a_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsw_pp in_p test_b a_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=29 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xsw_nn in_n test a_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsw_pn in_n test_b a_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=29 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The end and middle switches are 29 and 6 units wide (NMOS 1 um, PMOS 0.42 um a unit), so
+* their Ron (about 4% of the arm each) stands near the ratio Rb/Ra = 63/13 and drops out.
+Xsw_np in_p test a_p vss sky130_fd_pr__nfet_01v8 w=29 l=0.15 ad=8.41 as=8.41 pd=58.58 ps=58.58
+Xsw_pp in_p test_b a_p vdd sky130_fd_pr__pfet_01v8 w=12.18 l=0.15 ad=3.53 as=3.53 pd=24.94 ps=24.94
+Xsw_nn in_n test a_n vss sky130_fd_pr__nfet_01v8 w=29 l=0.15 ad=8.41 as=8.41 pd=58.58 ps=58.58
+Xsw_pn in_n test_b a_n vdd sky130_fd_pr__pfet_01v8 w=12.18 l=0.15 ad=3.53 as=3.53 pd=24.94 ps=24.94
 
 * STRING
-* Unit R = res_high_po 1 x 1 um, about 0.70 kohm. Ra = 1 + 1/2 units, Rb = 7 + 1/4 units,
-* so Rb/(2 Ra + Rb) = 29/41 = 0.70732, within 0.1% of both 0.7079 and 1/sqrt(2).
-Xra1_p a_p ra_p vss sky130_fd_pr__res_high_po w=1 l=1
-Xra2_p ra_p div_p vss sky130_fd_pr__res_high_po w=1 l=1
-Xra3_p ra_p div_p vss sky130_fd_pr__res_high_po w=1 l=1
-Xra1_n a_n ra_n vss sky130_fd_pr__res_high_po w=1 l=1
-Xra2_n ra_n div_n vss sky130_fd_pr__res_high_po w=1 l=1
-Xra3_n ra_n div_n vss sky130_fd_pr__res_high_po w=1 l=1
+* Unit R = res_high_po 5.73 x 3 um, about 245 ohm. Ra = 3 + 1/4 units and Rb = 15 + 1/2 + 1/4
+* units, so Rb/(2 Ra + Rb) = 63/89 = 0.707865, 0.001 dB below 0.70795. Short units of 1 um
+* had a 2.9% mismatch each, mostly from the contact heads, and the ratio a 0.11 dB 3-sigma spread.
+Xra1_p a_p ra1_p vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra2_p ra1_p ra2_p vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra3_p ra2_p ra3_p vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra4_p ra3_p div_p vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra5_p ra3_p div_p vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra6_p ra3_p div_p vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra7_p ra3_p div_p vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra1_n a_n ra1_n vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra2_n ra1_n ra2_n vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra3_n ra2_n ra3_n vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra4_n ra3_n div_n vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra5_n ra3_n div_n vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra6_n ra3_n div_n vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xra7_n ra3_n div_n vss sky130_fd_pr__res_high_po w=5.73 l=3
 
-Xrb1 div_p rb1 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb5 rb3 rb4 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb6 rb3 rb4 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb7 rb3 rb4 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb8 rb5 rb6 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb9 rb6 rb7 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb10 rb7 rb8 vss sky130_fd_pr__res_high_po w=1 l=1
-Xrb11 rb8 div_n vss sky130_fd_pr__res_high_po w=1 l=1
+Xrb1 div_p rb1 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb6 rb5 rb6 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb7 rb6 rb7 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb8 rb7 mid_p vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb9 rb7 mid_p vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb10 mid_n rb14 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb11 mid_n rb14 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb12 mid_n rb14 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb13 mid_n rb14 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb14 rb14 rb15 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb15 rb15 rb16 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb16 rb16 rb17 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb17 rb17 rb18 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb18 rb18 rb19 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb19 rb19 rb20 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb20 rb20 rb21 vss sky130_fd_pr__res_high_po w=5.73 l=3
+Xrb21 rb21 div_n vss sky130_fd_pr__res_high_po w=5.73 l=3
+
+* COMPENSATION
+* The detector input and the string's own poly capacitance load each tap with about 65 fF,
+* which took 0.017 dB off the ratio at 264 MHz. 7 units across each Ra (148 fF) make
+* Ra Ca equal to (Rb/2) Cload, so the ratio holds up to the tone. The bottom plates go on a_p
+* and a_n, which the switches drive.
+Xca1_p a_p div_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca2_p a_p div_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca3_p a_p div_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca4_p a_p div_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca5_p a_p div_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca6_p a_p div_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca7_p a_p div_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca1_n a_n div_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca2_n a_n div_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca3_n a_n div_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca4_n a_n div_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca5_n a_n div_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca6_n a_n div_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xca7_n a_n div_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * MIDDLE SWITCH
-Xsw_nm rb4 test rb5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsw_pm rb4 test_b rb5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsw_nm mid_p test mid_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xsw_pm mid_p test_b mid_n vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 
 * WIRE LOADS
 Cwire_div_p div_p vss 3f

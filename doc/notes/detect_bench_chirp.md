@@ -1,0 +1,13 @@
+# Detect bench: span, end of run and CPU time
+
+The first runs of benches/detect.py failed in three ways.
+
+- The run stopped with "t is not strictly increasing". wrdata prints ten digits, and the closing step of the transient repeats the last time. The bench now drops a sample whose time equals the one before it. A time that goes backwards still fails.
+- With the stop time on the 40 ps grid exactly, ngspice sometimes ended the run with a 5e-23 s step and "timestep too small". The stop time now sits 15 ps past the sweep.
+- The chirp spanned f_bal ±3%, which is ±0.39 dB of ratio at tt. A comparator stuck at 1 then tripped at -0.39 dB, just after the release, and passed the specification's 0.5 dB. The span is now taken from the test-mode AC response so that the ratio reaches 0.65 dB on both sides, and the bench fails when either end of the chirp is closer than 0.55 dB to balance. A fixed ±5% was not enough at ff_1v89_0c (-0.51 to +0.44 dB), where the test-mode DC gain is -0.9 dB and balance sits on the flatter part of the response. The span comes to 5.1% at tt and 7.9% at ff_1v89_0c.
+
+The wider span would have raised the chirp from 4.2 to about 6.3 CPU minutes at tt, at the same rate. We kept the run short with a frequency law that is half linear and half cubic in the sweep position, over 2.4 us. It moves through balance at about 0.28 dB/us at tt (the first cut moved at 0.28 dB/us) and three times faster at the ends. tests/test_detect_chirp.py checks the B-source phase expression against the frequency law and the span against Butterworth responses. The release was moved from 0.6 to 0.35 us, because the envelope difference has settled to 4 uV by 0.35 us at tt.
+
+Two errors remain, and both make error_db larger. The envelope lags the chirp by the detector's smoothing and the comparator's response, about 0.015 dB at 0.27 dB/us. The 40 ps step reads the envelope difference 0.23 mV (0.005 dB) lower than a 20 ps step, and an 80 ps step was 0.9 mV lower, so the step was kept. The ripple figure is now taken about a straight-line fit over the ±0.02 dB window, because the sweep itself moved the difference by 1.7 mV across that window.
+
+The bench keeps the comparator released through the whole chirp, so the trip includes half the hysteresis. The search resets the comparator before every decision, which releases it from a balanced load. That decision lands near the centre of the hysteresis, so error_db is an upper bound for the search.

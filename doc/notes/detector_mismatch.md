@@ -1,0 +1,7 @@
+# Detector pair under mismatch
+
+Without mismatch the two detectors agree to 0.25 mV at balance (0.004 dB) in benches/testpath_tt.sp. Two mismatch samples of the same deck (MC_MM_SWITCH=1, seeds 11 and 12, tt) give an envelope difference at balance of -77.7 mV and +14.1 mV. At the detector slope of 49 and 57 mV/dB that is 1.6 dB and 0.25 dB of trip error, against 0.15 dB at 3 sigma in the detection budget and the specification's 0.5 dB. In both samples the trip fell outside the deck's ±0.15 dB ramps, so hysteresis and reset trip were not measured there.
+
+The likely cause is the rectifier's rest current. At balance about 0.65 V of the 0.93 V envelope is the rest level that M5 leaves to M3 and M4 (0.63 to 0.68 V without a tone), and only the remainder is signal. A threshold step of a few mV between M5 and M3, M4 (weak inversion, 8 x 0.25 um fingers) moves the rest share by several percent, and the envelope moves with it one for one. The preamp also carries its input pair's offset into the rectifier, because the two are DC coupled. The divider adds little (-0.010 and -0.005 dB in the same two samples).
+
+This is not fixed yet. The detector needs its rest level cancelled (a replica rectifier without signal, or a differential output against it) or far larger rectifier devices, and the result has to be shown with the mismatch run of the detect bench.
