@@ -9,7 +9,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all trim test pytest signoff sim gmid cosim spread-unregulated clean
+.PHONY: all trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone clean
 
 all: test
 
@@ -45,6 +45,10 @@ sim: $(VENV)/ready
 
 gmid: $(VENV)/ready
 	$(VENV)/bin/python tools/gmid.py --out $(BUILD)/gmid
+
+# The whole circuit with no tester tone must end its search with valid = 0.
+search-no-tone: $(VENV)/ready
+	RUDLO_SEARCH_TONE=0 signoff sim signoff/rudlo.toml search --corner tt --samples 0
 
 # The untrimmed spread with the rail bypassed, on a patched copy outside the product.
 UNREGULATED := $(BUILD)/unregulated

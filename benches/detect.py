@@ -21,6 +21,9 @@ LINEAR = 0.5
 # trips outside the specification's 0.5 dB or never, instead of inside a narrow span.
 REACH_DB = 0.55
 AIM_DB = 0.65                          # span chosen from the AC response, checked against REACH_DB
+# A trip beyond the first span, as mismatch can give, is measured by a second chirp this wide,
+# so the figure reads the error instead of failing the run.
+WIDE_AIM_DB = 2.5
 
 
 def test_mode_response(setting, code):
@@ -51,17 +54,17 @@ def instant_frequency(f_balance, span, u):
     return f_balance * (1 + span * (LINEAR * u + (1 - LINEAR) * u ** 3))
 
 
-def sweep_span(freq, gain, f_balance):
-    """Relative span that takes the ratio to AIM_DB on both sides of balance.
+def sweep_span(freq, gain, f_balance, aim_db=AIM_DB):
+    """Relative span that takes the ratio to aim_db on both sides of balance.
 
     The slope at balance differs by corner (the test-mode DC gain was -0.9 dB at ff_1v89_0c,
     which puts balance on the flatter part of the response), so a fixed span falls short.
     """
     ratio = gain - TARGET_DB
-    low = freq[(freq < f_balance) & (ratio >= AIM_DB)]
-    high = freq[(freq > f_balance) & (ratio <= -AIM_DB)]
+    low = freq[(freq < f_balance) & (ratio >= aim_db)]
+    high = freq[(freq > f_balance) & (ratio <= -aim_db)]
     if not low.size or not high.size:
-        raise bench.BenchError(f"detect: the test-mode response never reaches {AIM_DB} dB on both sides of balance")
+        raise bench.BenchError(f"detect: the test-mode response never reaches {aim_db} dB on both sides of balance")
     return max(1 - low.max() / f_balance, high.min() / f_balance - 1)
 
 
@@ -96,11 +99,9 @@ wrdata chirp.txt v(cmp) difference
     return read_wrdata(os.path.join(setting["dir"], "chirp.txt"), ["time", "v(cmp)", "difference"])
 
 
-def measure(setting):
-    code = bench.trimmed_code(bench.cutoffs_of(bench.code_sweep(setting)))
-    freq, gain = test_mode_response(setting, code)
-    f_balance = ac.f3db(freq, gain, ref_db=TARGET_DB + 3.0103)
-    span = sweep_span(freq, gain, f_balance)
+def trip_of_chirp(setting, code, freq, gain, f_balance, aim_db):
+    """Ratio of the first rising trip during one chirp, or None, with the chirp's data."""
+    span = sweep_span(freq, gain, f_balance, aim_db)
     data = chirp(setting, code, f_balance, span)
     # wrdata prints 10 digits, so the closing step can repeat the last time; keep the first.
     kept = np.concatenate(([True], np.diff(data["time"]) != 0))
@@ -109,21 +110,31 @@ def measure(setting):
     after = time >= RELEASE
     instant = instant_frequency(f_balance, span, sweep_position(time))
     ratio_db = np.interp(np.log(instant[after]), np.log(freq), gain) - TARGET_DB
-    if min(-ratio_db[0], ratio_db[-1]) < REACH_DB:
-        raise bench.BenchError(f"detect: chirp spans {ratio_db[0]:.3f} to {ratio_db[-1]:.3f} dB, short of {REACH_DB} dB")
+    reach = REACH_DB * aim_db / AIM_DB
+    if min(-ratio_db[0], ratio_db[-1]) < reach:
+        raise bench.BenchError(f"detect: chirp spans {ratio_db[0]:.3f} to {ratio_db[-1]:.3f} dB, short of {reach:.3f} dB")
     trips = trip_points_db(time[after], ratio_db, data["v(cmp)"][after], setting["vdd"])
     rising = [ratio for ratio, direction in trips if direction > 0]
-    if not rising:
-        raise bench.BenchError("detect: cmp never rose during the chirp")
+    return (rising[0] if rising else None), trips, span, time[after], ratio_db, data["difference"][after]
 
-    trip = rising[0]
+
+def measure(setting):
+    code = bench.trimmed_code(bench.cutoffs_of(bench.code_sweep(setting)))
+    freq, gain = test_mode_response(setting, code)
+    f_balance = ac.f3db(freq, gain, ref_db=TARGET_DB + 3.0103)
+    trip, trips, span, time, ratio_db, difference = trip_of_chirp(setting, code, freq, gain, f_balance, AIM_DB)
+    if trip is None:
+        trip, trips, span, time, ratio_db, difference = trip_of_chirp(setting, code, freq, gain, f_balance, WIDE_AIM_DB)
+    if trip is None:
+        raise bench.BenchError(f"detect: cmp never rose during a chirp to +-{WIDE_AIM_DB} dB")
+
     # The envelope difference moves about 2 mV across the window, so the ripple is taken
     # about a straight-line fit.
     near = np.abs(ratio_db) <= 0.02
-    window = data["difference"][after][near]
+    window = difference[near]
     if window.size >= 3:
-        fit = np.polyfit(time[after][near], window, 1)
-        window = window - np.polyval(fit, time[after][near])
+        fit = np.polyfit(time[near], window, 1)
+        window = window - np.polyval(fit, time[near])
     bench.figure("error_db", abs(trip))
     bench.figure("trip_db", trip)
     bench.figure("toggles", len(trips))

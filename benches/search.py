@@ -93,7 +93,10 @@ def measure(setting):
     cutoffs = bench.cutoffs_of(bench.code_sweep(setting))
     best = bench.trimmed_code(cutoffs)
     image = compile_logic(setting)
-    log = bench.ngspice("search", bench.deck("Rudlo whole circuit trimming itself", whole_circuit(setting, image), setting), setting)
+    # make search-no-tone sets RUDLO_SEARCH_TONE=0 for the missing-tone case, which must end with valid = 0
+    tone = os.environ.get("RUDLO_SEARCH_TONE", "1") != "0"
+    text = whole_circuit(setting, image, tone=tone)
+    log = bench.ngspice("search", bench.deck("Rudlo whole circuit trimming itself", text, setting), setting)
     names = ["valid_end", "done_end", "done_at"] + [f"result{bit}_end" for bit in range(5)]
     values = read_measures(log, names)
     bits = {name: values[name] > setting["vdd"] / 2 for name in values if name != "done_at"}

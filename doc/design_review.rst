@@ -43,7 +43,8 @@ Findings of the first review
    * - 4
      - The trim step exceeds 3% at the cap-high corners.
      - serious
-     - Every MIM capacitor is the same 3.1 by 3.1 um unit, and the nominal step is about 2.5%.
+     - Every MIM capacitor is the same 3.1 by 3.1 um unit, and the step is 2.5% at tt and at most
+       2.9% at the cap-high corners.
      - filter bench, row trim_step at every corner, and the planted fault
        bank_bits_swapped.
    * - 5
@@ -55,14 +56,15 @@ Findings of the first review
      - The search run was shorter than the search.
      - minor
      - 4 MHz tester clock, twelve-edge sequence, 3.5 us run.
-     - logic testbench (tests/logic), which checks done at edge 12, and the search bench, which
-       fails unless done rises before the end of its run and prints ``done_ns``.
+     - logic testbench (tests/logic, row logic_bench), which checks done at edge 12, and the
+       search bench, which fails unless done rises before the end of its run and prints
+       ``done_ns`` (3126 ns at every corner).
    * - 7
      - A missing, late or wrong tone fuses a wrong code without any flag.
      - minor
      - Two check cycles after the search and a valid output (rtl/rudlo_trim_sar.sv).
-     - logic testbench cases with no tone, a late tone and a stuck comparator. The whole-circuit
-       run without the tone is not recorded yet and stays pending.
+     - logic testbench cases with no tone, a late tone and a stuck comparator, and
+       ``make search-no-tone``, the whole circuit at tt with no tone (doc/notes/search_no_tone.md).
    * - 8
      - The mux loss was not common to both detector paths.
      - minor
@@ -97,11 +99,14 @@ Cases of the second reading
      - Parts at the slow and fast corners trim correctly but never get valid = 1.
      - N = 0 is accepted when both checks pass. The search bench prints ``valid``, and the
        project's own row search_valid requires it at every corner.
-     - Partly fixed. The unit C_k,u was not raised yet, so valid can still fall at N = 31 at the
-       fast corner. See signoff/pending.
+     - Fixed. The search bench gives valid = 1 at all four corners, with N = 1 at ss_1v71_0c and
+       N = 27 at ff_1v89_0c, so C_k,u was left as it is.
    * - 3
      - The Go budget allows a DC gain error that puts the search two codes off.
      - Net Go/Gm within 0.3% at every corner, and the fallback decided at 0.1 dB of DC gain
        error from the filter bench.
-     - Still open. Net Go/Gm meets 0.3% at tt but not at the slow and fast corners. The figures
-       are in signoff/pending and doc/notes/cell_go_over_corners.md.
+     - Still open and listed. Net Go/Gm is -0.10% at tt but +1.06% and +1.39% at the slow
+       corners and -2.70% at ff_1v89_0c. DC gain is then +0.55 and -0.92 dB there, past the
+       0.1 dB at which the fallback must be decided, and the search ends 2 codes off at
+       ss_1v71_85c and 4 codes off at ff_1v89_0c. A Go fix in the cell, or the fallback, is
+       still to be chosen (doc/notes/cell_go_over_corners.md).

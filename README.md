@@ -27,6 +27,17 @@ for fusing.
 <!-- results table: written by tools/readme_table.py from signoff's spec/table.md -->
 <!-- end of results table -->
 
+We measured the untrimmed spread S of the cutoff over the four corners, the highest cutoff over
+the lowest at one code, with the filter bench on the schematic netlist:
+
+| Rail | S at code 0 | S at code 31 |
+|---|---|---|
+| regulated (the product, signoff sim filter at each corner) | 1.82 | 1.95 |
+| bypassed, vdda held at 1.562 V (make spread-unregulated) | 3.68 | 3.89 |
+
+The trim reach is 1.70 to 1.84 by corner, so every corner trims into 264 MHz +-10%. S at code 31
+is above the 1.9 that we aimed at, and stays on the pending list (doc/notes/untrimmed_spread.md).
+
 ## Getting started
 
 The machine must have ngspice, Icarus Verilog and `signoff`, the project's sign-off tool. Python
