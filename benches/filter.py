@@ -25,7 +25,8 @@ Von on trip dc 0 ac -0.5
 set num_threads=1
 ac lin 1 1k 1k
 let gm = real(vgp#branch - vgn#branch)
-let go = real(vop#branch - von#branch)
+* a branch current is positive into the source's + node, so current drawn by the cell is negative
+let go = real(von#branch - vop#branch)
 print gm go
 .endc"""
     log = bench.ngspice("cell", bench.deck("Rudlo cell Go/Gm on the rail", body, setting, parents=()), setting)

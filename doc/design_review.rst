@@ -105,8 +105,8 @@ Cases of the second reading
      - The Go budget allows a DC gain error that puts the search two codes off.
      - Net Go/Gm within 0.3% at every corner, and the fallback decided at 0.1 dB of DC gain
        error from the filter bench.
-     - Still open and listed. Net Go/Gm is -0.10% at tt but +1.06% and +1.39% at the slow
-       corners and -2.70% at ff_1v89_0c. DC gain is then +0.55 and -0.92 dB there, past the
+     - Still open and listed. Net Go/Gm is +0.10% at tt but -1.06% and -1.39% at the slow
+       corners and +2.70% at ff_1v89_0c. DC gain is then +0.55 and -0.92 dB there, past the
        0.1 dB at which the fallback must be decided, and the search ends 2 codes off at
        ss_1v71_85c and 4 codes off at ff_1v89_0c. A Go fix in the cell, or the fallback, is
        still to be chosen (doc/notes/cell_go_over_corners.md).

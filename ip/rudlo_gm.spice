@@ -2,10 +2,10 @@
 .subckt rudlo_gm inp inn outp outn vdda vss
 * Unit inverter: nfet L 0.25, pfet L 0.18. gm/ID tables at Vds 0.7 V: nfet gds/gm 0.016, pfet 0.05 at
 * L 0.18 (0.13 at L 0.15, too lossy); pfet L 0.25 would need vdda near 1.75 V for strong inversion.
-* Unit Gm 2 mS at vdda near 1.6 V (tt), both devices in strong inversion for IM3 near -45 dBc a pair.
+* Unit Gm 2.0 mS at vdda 1.56 V (tt), moderate inversion, IM3 of the ladder near -57 dBc.
 
 * INPUT INVERTERS 1, 2
-XN1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.25 ad=6.67 as=6.67 pd=46.58 ps=46.58   ; gmn 1.1 mS near 9 uA/um
+XN1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.25 ad=6.67 as=6.67 pd=46.58 ps=46.58   ; gmn near 1.1 mS at about 3 uA/um (gm/ID near 17)
 XP1 outn inp vdda vdda sky130_fd_pr__pfet_01v8 w=46 l=0.18 ad=13.34 as=13.34 pd=92.58 ps=92.58 ; Wp/Wn 2 puts the trip point near vdda/2 - 0.08
 XN2 outp inn vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.25 ad=6.67 as=6.67 pd=46.58 ps=46.58
 XP2 outp inn vdda vdda sky130_fd_pr__pfet_01v8 w=46 l=0.18 ad=13.34 as=13.34 pd=92.58 ps=92.58

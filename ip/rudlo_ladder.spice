@@ -1,7 +1,7 @@
 * Doubly terminated third-order Butterworth ladder of Nauta cells
 .subckt rudlo_ladder inp inn outp outn b0 b1 b2 b3 b4 half vdda vdd vss
 * C1, L2, C3 = 1, 2, 1 scaled by Gm/wc: 1.21, 2.41, 1.21 pF a side at Gm 2 mS.
-* The code range is centred in log at tt: C(code 13) is the target, so C,min is 0.74 of it.
+* Fixed MIM centres the code range in log on the corner spread, so tt trims near code 15.
 
 * INPUT BRANCH
 * Two cells in parallel give 0 dB against the doubly terminated -6 dB.

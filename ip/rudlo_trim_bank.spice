@@ -1,8 +1,8 @@
 * Trim bank: 5-bit binary MIM array and half-LSB unit for one differential node
 .subckt rudlo_trim_bank np nn b0 b1 b2 b3 b4 half vdd vss
-* Unit MIM 3.3 um square, 23.8 fF at tt: the LSB of nodes 1 and 3 (2.7 % of C1,min).
+* Unit MIM 3.1 um square, about 21 fF at tt: the LSB of nodes 1 and 3, a step of 2.5 % at tt.
 * Every MIM of the ladder is this cell. The half-LSB unit is two units in series.
-* Switch: nfet L 0.15 at Vgs = vdd, about 0.8 kohm um, so 0.65 um per unit keeps
+* Switch: nfet L 0.15 at Vgs = vdd, about 0.8 kohm um, so 0.58 um per unit keeps
 * Ron C near 30 ps, a twentieth of 1/(2 pi 264 MHz).
 
 * LOCAL DRIVERS
