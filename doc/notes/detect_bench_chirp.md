@@ -11,3 +11,11 @@ The wider span would have raised the chirp from 4.2 to about 6.3 CPU minutes at 
 Two errors remain, and both make error_db larger. The envelope lags the chirp by the detector's smoothing and the comparator's response, about 0.015 dB at 0.27 dB/us. The 40 ps step reads the envelope difference 0.23 mV (0.005 dB) lower than a 20 ps step, and an 80 ps step was 0.9 mV lower, so the step was kept. The ripple figure is now taken about a straight-line fit over the ±0.02 dB window, because the sweep itself moved the difference by 1.7 mV across that window.
 
 The bench keeps the comparator released through the whole chirp, so the trip includes half the hysteresis. The search resets the comparator before every decision, which releases it from a balanced load. That decision lands near the centre of the hysteresis, so error_db is an upper bound for the search.
+
+Under mismatch the trip can lie beyond that span. The first mismatch run of the bench (8 samples
+at tt) then failed in 5 of 8 samples with "cmp never rose during the chirp", so the row had no
+figure at all. When the first chirp finds no rising trip, the bench now runs a second chirp whose
+span reaches 2.5 dB on both sides, and reports the trip from it. The wider chirp moves through
+balance about four times faster, which is coarse but enough for an error that is above 0.55 dB
+in any case. Sample 1 at tt, rerun by hand with signoff's header and netlist of that sample, gave
+error_db 1.17 dB with a span of 20.3%.
