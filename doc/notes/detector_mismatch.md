@@ -5,3 +5,17 @@ Without mismatch the two detectors agree to 0.25 mV at balance (0.004 dB) in ben
 The likely cause is the rectifier's rest current. At balance about 0.65 V of the 0.93 V envelope is the rest level that M5 leaves to M3 and M4 (0.63 to 0.68 V without a tone), and only the remainder is signal. A threshold step of a few mV between M5 and M3, M4 (weak inversion, 8 x 0.25 um fingers) moves the rest share by several percent, and the envelope moves with it one for one. The preamp also carries its input pair's offset into the rectifier, because the two are DC coupled. The divider adds little (-0.010 and -0.005 dB in the same two samples).
 
 This is not fixed yet. The detector needs its rest level cancelled (a replica rectifier without signal, or a differential output against it) or far larger rectifier devices, and the result has to be shown with the mismatch run of the detect bench.
+
+## Second cut, not kept
+
+A second cut of the detector AC-coupled the rectifier to an undegenerated preamp (gain about 6 at
+264 MHz), made M5 40 times M3 + M4, and gave the output mirror 80 um2 a side. In the detect bench
+at tt it brought the eight mismatch samples to 0.141, 0.025, 0.487, 0.774, 0.122, 0.057, 0.030 and
+0.066 dB (one sample still above 0.5 dB), with 0.103 dB without mismatch and 0.115, 0.135 and
+0.195 dB at the other corners. Its envelope was much slower, though. A 0.2 dB step reached 99%
+only after 240 ns in a scratch pair bench, because the large mirror gates and Rg form a slow pole,
+and the whole-circuit search at 4 MHz then failed at every corner (signoff sim search at the four
+corners: code 7 against a best code of 15 at tt, 15 against 31 at ff_1v89_0c, valid 0 at all
+four). The first cut above was kept. The next cut must keep the offset gains of the second while
+its envelope settles within one decision cycle (125 ns from the release of cmp_reset), which the
+search bench shows and the detect bench does not.
