@@ -7,7 +7,7 @@ each corner, schematic netlist, rail of rail_headroom_ss0c.md) gives:
 
 | Corner | cell_go_gm_pct | dc_gain_db | Search code found / best |
 |---|---|---|---|
-| tt | +0.10 | -0.04 | 16 / 15 |
+| tt | +0.10 | +0.00 | 16 / 15 |
 | ss_1v71_85c | -1.06 | +0.36 | 5 / 3 |
 | ss_1v71_0c | -1.39 | +0.55 | 1 / 0 |
 | ff_1v89_0c | +2.70 | -0.92 | 27 / 31 |

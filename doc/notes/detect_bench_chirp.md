@@ -17,5 +17,8 @@ at tt) then failed in 5 of 8 samples with "cmp never rose during the chirp", so 
 figure at all. When the first chirp finds no rising trip, the bench now runs a second chirp whose
 span reaches 2.5 dB on both sides, and reports the trip from it. The wider chirp moves through
 balance about four times faster, which is coarse but enough for an error that is above 0.55 dB
-in any case. Sample 1 at tt, rerun by hand with signoff's header and netlist of that sample, gave
-error_db 1.17 dB with a span of 20.3%.
+in any case. In the CI run of the whole configuration the eight samples at tt then gave 1.99,
+2.00, 0.78, 0.71, 1.58, 0.009, 1.96 and 0.90 dB, each with a figure. A rerun of sample 1 by hand,
+with signoff's header and netlist of that sample but outside signoff, gave 1.17 dB at another
+balance frequency (276.6 MHz against 258.9 MHz), so a hand rerun does not reproduce a sample's
+mismatch draw, and only signoff's own sample runs are quoted.
