@@ -9,7 +9,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone clean
+.PHONY: all trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings clean
 
 all: test
 
@@ -49,6 +49,12 @@ gmid: $(VENV)/ready
 # The whole circuit with no tester tone must end its search with valid = 0.
 search-no-tone: $(VENV)/ready
 	RUDLO_SEARCH_TONE=0 signoff sim signoff/rudlo.toml search --corner tt --samples 0
+
+# Process and temperature crossed against the locked corners: ff hot and tt at both ends.
+crossings: $(VENV)/ready
+	for bench in filter stability startup; do \
+	  signoff sim signoff/rudlo.toml $$bench --corner ff_1v89_0c,tt --at temp=0,85 --samples 0; \
+	done
 
 # The untrimmed spread with the rail bypassed, on a patched copy outside the product.
 UNREGULATED := $(BUILD)/unregulated

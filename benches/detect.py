@@ -24,6 +24,7 @@ AIM_DB = 0.65                          # span chosen from the AC response, check
 # A trip beyond the first span, as mismatch can give, is measured by a second chirp this wide,
 # so the figure reads the error instead of failing the run.
 WIDE_AIM_DB = 2.5
+EDGE_DB = 0.05                         # a trip this close to the start of a chirp is not a crossing
 
 
 def test_mode_response(setting, code):
@@ -99,6 +100,16 @@ wrdata chirp.txt v(cmp) difference
     return read_wrdata(os.path.join(setting["dir"], "chirp.txt"), ["time", "v(cmp)", "difference"])
 
 
+def first_crossing(trips, start_db):
+    """Ratio of the first rising trip, or None.
+
+    A rise right at the release is the comparator deciding on an offset beyond the span, not a
+    crossing, so it counts as no trip and the wider chirp measures it.
+    """
+    rising = [ratio for ratio, direction in trips if direction > 0 and ratio > start_db + EDGE_DB]
+    return rising[0] if rising else None
+
+
 def trip_of_chirp(setting, code, freq, gain, f_balance, aim_db):
     """Ratio of the first rising trip during one chirp, or None, with the chirp's data."""
     span = sweep_span(freq, gain, f_balance, aim_db)
@@ -114,8 +125,7 @@ def trip_of_chirp(setting, code, freq, gain, f_balance, aim_db):
     if min(-ratio_db[0], ratio_db[-1]) < reach:
         raise bench.BenchError(f"detect: chirp spans {ratio_db[0]:.3f} to {ratio_db[-1]:.3f} dB, short of {reach:.3f} dB")
     trips = trip_points_db(time[after], ratio_db, data["v(cmp)"][after], setting["vdd"])
-    rising = [ratio for ratio, direction in trips if direction > 0]
-    return (rising[0] if rising else None), trips, span, time[after], ratio_db, data["difference"][after]
+    return first_crossing(trips, ratio_db[0]), trips, span, time[after], ratio_db, data["difference"][after]
 
 
 def measure(setting):

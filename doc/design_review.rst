@@ -44,7 +44,7 @@ Findings of the first review
      - The trim step exceeds 3% at the cap-high corners.
      - serious
      - Every MIM capacitor is the same 3.1 by 3.1 um unit, and the step is 2.5% at tt and at most
-       2.9% at the cap-high corners.
+       2.8% at the cap-high corners.
      - filter bench, row trim_step at every corner, and the planted fault
        bank_bits_swapped.
    * - 5

@@ -66,3 +66,11 @@ def test_span_fails_when_the_response_cannot_reach():
     f_balance = np.exp(np.interp(-detect.TARGET_DB, -gain, np.log(freq)))
     with pytest.raises(bench.BenchError):
         detect.sweep_span(freq, gain, f_balance)
+
+
+def test_rise_at_the_release_is_no_crossing():
+    start = -0.66
+    assert detect.first_crossing([(start + 0.01, 1)], start) is None
+    assert detect.first_crossing([(start + 0.01, 1), (0.12, -1), (0.3, 1)], start) == 0.3
+    assert detect.first_crossing([(0.2, 1), (0.4, 1)], start) == 0.2
+    assert detect.first_crossing([(0.2, -1)], start) is None

@@ -1,14 +1,15 @@
 import re
-import shutil
+import sys
 import subprocess
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import logic  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "rudlo_trim_sar.sv"
-WRAPPER = ROOT / "rtl" / "rudlo_trim_sar_cosim.sv"
-BENCH = ROOT / "tests" / "logic" / "tb_rudlo_trim_sar.sv"
 SMOKE_DECK = ROOT / "tests" / "logic" / "cosim_smoke.cir"
 
 CASES = (
@@ -33,13 +34,7 @@ def run(command, cwd):
 
 @pytest.fixture(scope="module")
 def bench_log(tmp_path_factory):
-    build = tmp_path_factory.mktemp("logic")
-    compiled = run(["iverilog", "-g2012", "-o", str(build / "tb.vvp"), str(BENCH), str(RTL)], build)
-    assert compiled.returncode == 0, compiled.stderr
-    simulated = run(["vvp", "-n", str(build / "tb.vvp")], build)
-    (build / "tb.log").write_text(simulated.stdout + simulated.stderr)
-    assert simulated.returncode == 0, simulated.stderr
-    return simulated.stdout
+    return logic.run_testbench(str(tmp_path_factory.mktemp("logic")))
 
 
 def case_results(log):
@@ -83,7 +78,6 @@ def test_synthesis(tmp_path):
     assert "$_DFF_NN0_" in log, "no falling-edge flop for cmp_reset"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_cosim_smoke(tmp_path):
     built = run(["make", "-f", "rtl/cosim.mk", f"BUILD={tmp_path}", "cosim"], ROOT)
     assert built.returncode == 0, built.stdout + built.stderr
