@@ -26,7 +26,8 @@ Findings of the first review
        resistor (ip/rudlo_rail.spice).
      - filter bench, ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner, and rows
        cutoff_trimmed, rail_stability and startup. S with and without the rail is in the README
-       and in doc/notes/untrimmed_spread.md.
+       and in doc/notes/untrimmed_spread.md, and the crossings (ff and tt at 0 C and 85 C) in
+       doc/notes/corner_crossings.md (``make crossings``).
    * - 2
      - Finite cell Go moves the DC gain, and the fixed divider turns that into cutoff error.
      - serious

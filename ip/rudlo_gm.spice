@@ -5,7 +5,7 @@
 * Unit Gm 2.0 mS at vdda 1.56 V (tt), moderate inversion, IM3 of the ladder near -57 dBc.
 
 * INPUT INVERTERS 1, 2
-XN1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.25 ad=6.67 as=6.67 pd=46.58 ps=46.58   ; gmn near 1.1 mS at about 3 uA/um (gm/ID near 17)
+XN1 outn inp vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.25 ad=6.67 as=6.67 pd=46.58 ps=46.58   ; gmn 1.16 mS at 2.7 uA/um (gm/ID 18.6, tt)
 XP1 outn inp vdda vdda sky130_fd_pr__pfet_01v8 w=46 l=0.18 ad=13.34 as=13.34 pd=92.58 ps=92.58 ; Wp/Wn 2 puts the trip point near vdda/2 - 0.08
 XN2 outp inn vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.25 ad=6.67 as=6.67 pd=46.58 ps=46.58
 XP2 outp inn vdda vdda sky130_fd_pr__pfet_01v8 w=46 l=0.18 ad=13.34 as=13.34 pd=92.58 ps=92.58
