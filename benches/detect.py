@@ -100,6 +100,12 @@ wrdata chirp.txt v(cmp) difference
     return read_wrdata(os.path.join(setting["dir"], "chirp.txt"), ["time", "v(cmp)", "difference"])
 
 
+def wide_aim_db(freq, gain, f_balance):
+    """Reach of the second chirp: WIDE_AIM_DB, or less where the passband gain ends sooner."""
+    passband = np.max(gain[freq < f_balance]) - TARGET_DB
+    return min(WIDE_AIM_DB, 0.9 * passband)
+
+
 def first_crossing(trips, start_db):
     """Ratio of the first rising trip, or None.
 
@@ -134,9 +140,10 @@ def measure(setting):
     f_balance = ac.f3db(freq, gain, ref_db=TARGET_DB + 3.0103)
     trip, trips, span, time, ratio_db, difference = trip_of_chirp(setting, code, freq, gain, f_balance, AIM_DB)
     if trip is None:
-        trip, trips, span, time, ratio_db, difference = trip_of_chirp(setting, code, freq, gain, f_balance, WIDE_AIM_DB)
-    if trip is None:
-        raise bench.BenchError(f"detect: cmp never rose during a chirp to +-{WIDE_AIM_DB} dB")
+        wide = wide_aim_db(freq, gain, f_balance)
+        trip, trips, span, time, ratio_db, difference = trip_of_chirp(setting, code, freq, gain, f_balance, wide)
+        if trip is None:
+            raise bench.BenchError(f"detect: cmp never rose during a chirp to +-{wide:.2f} dB")
 
     # The envelope difference moves about 2 mV across the window, so the ripple is taken
     # about a straight-line fit.

@@ -11,7 +11,8 @@ def cell_go_gm(setting):
     body = f"""Vdd vdd 0 {setting['vdd']}
 Xrail vdda vdda vcm vdd 0 rudlo_rail
 * inputs at vcm, outputs held at the cell's own trip point
-Xself sp sn sp sn vdda 0 rudlo_gm
+* The reference cell has crossed inputs, as a termination, so it is a 1/Gm load and cannot latch.
+Xself sn sp sp sn vdda 0 rudlo_gm
 Etrip trip 0 sp 0 1
 Vip ip vcm dc 0 ac 0.5
 Vin in vcm dc 0 ac -0.5

@@ -74,3 +74,15 @@ def test_rise_at_the_release_is_no_crossing():
     assert detect.first_crossing([(start + 0.01, 1), (0.12, -1), (0.3, 1)], start) == 0.3
     assert detect.first_crossing([(0.2, 1), (0.4, 1)], start) == 0.2
     assert detect.first_crossing([(0.2, -1)], start) is None
+
+
+def test_wide_chirp_stays_inside_the_passband():
+    freq = 1e6 * 10 ** (np.arange(0, 3.3, 1 / 400))
+    full = butterworth_db(freq, F_BALANCE, detect.TARGET_DB + 3.0103)
+    assert detect.wide_aim_db(freq, full, F_BALANCE) == detect.WIDE_AIM_DB
+    # DC gain 1 dB low: only about 2 dB of ratio is left below balance
+    low = butterworth_db(freq, F_BALANCE, detect.TARGET_DB + 2.0103)
+    f_balance = np.exp(np.interp(-detect.TARGET_DB, -low, np.log(freq)))
+    aim = detect.wide_aim_db(freq, low, f_balance)
+    assert aim == pytest.approx(0.9 * 2.0103, abs=0.01)
+    detect.sweep_span(freq, low, f_balance, aim)

@@ -19,3 +19,11 @@ corners: code 7 against a best code of 15 at tt, 15 against 31 at ff_1v89_0c, va
 four). The first cut above was kept. The next cut must keep the offset gains of the second while
 its envelope settles within one decision cycle (125 ns from the release of cmp_reset), which the
 search bench shows and the detect bench does not.
+
+## Sample draws move with the netlist
+
+The eight mismatch samples have fixed seeds, but each kit device draws its own numbers in netlist
+order, so adding devices anywhere gives every sample new draws. After the rail's compensation
+capacitor became 18 MIM units, the CI run gave 1.30, 1.69, 1.85, 2.21 and 0.48 dB in five samples
+and no figure in three (trip beyond the widest chirp, or a passband too low for it), against 1.99,
+2.00, 0.78, 0.71, 1.58, 0.009, 1.96 and 0.90 dB the run before. The row is missed either way.
