@@ -25,29 +25,29 @@ for fusing.
 ## Results
 
 <!-- results table: written by tools/readme_table.py from signoff's spec/table.md -->
-From `.ci/run` on a clean clone of commit d46cb4e, 2026-12-23: `signoff run signoff/rudlo.toml`, schematic netlist of every block (nothing is drawn yet), four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
+From `.ci/run` on a clean clone of commit 9ad103b, 2026-12-23: `signoff run signoff/rudlo.toml`, schematic netlist of every block (nothing is drawn yet), four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | -3 dB frequency after trim, 264 MHz +-10% | at least 237.6, at most 290.4 | 272.88 | MHz | ff_1v89_0c | 255.31 | 272.88 | met on the schematic |
-| -3 dB frequency after trim under mismatch, 264 MHz +-10% | at least 237.6, at most 290.4 | 261.37 | MHz | tt sample 2 | 261.37 | 265.55 | met on the schematic |
+| -3 dB frequency after trim under mismatch, 264 MHz +-10% | at least 237.6, at most 290.4 | 261.67 | MHz | tt sample 8 | 261.67 | 265.37 | met on the schematic |
 | -3 dB frequency after trim, 264 MHz +-5% | at least 250.8, at most 277.2 | 272.88 | MHz | ff_1v89_0c | 255.31 | 272.88 | met on the schematic (stretch) |
-| largest cutoff change between adjacent trim codes | at most 3 | 2.819 | % | ss_1v71_85c | 2.2812 | 2.819 | met on the schematic |
+| largest cutoff change between adjacent trim codes | at most 3 | 2.818 | % | ss_1v71_85c | 2.2809 | 2.818 | met on the schematic |
 | attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.091 | dB | ff_1v89_0c | 17.091 | 20.641 | met on the schematic |
 | DC gain, design value 0 dB | at least -0.5, at most 0.5 | -0.91713 | dB | ff_1v89_0c | -0.91713 | 0.55159 | missed on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -56.256 | dBc | tt | -60.257 | -56.256 | met on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -56.256 | dBc | tt | -60.257 | -56.256 | met on the schematic (stretch) |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -56.249 | dBc | tt | -59.975 | -56.249 | met on the schematic |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -56.249 | dBc | tt | -59.975 | -56.249 | met on the schematic (stretch) |
 | output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 211.06 | uV | tt temp=85 | 192.96 | 211.06 | met on the schematic |
 | supply power at 1.8 V and 27 C, test path powered down | at most 36 | 4.4988 | mW | ff_1v89_0c temp=27 vdd=1.8 | 3.2831 | 4.4988 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 258.12 | MHz | tt | 258.12 | 258.12 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 288.05 | MHz | ff_1v89_0c | 248.37 | 288.05 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 258.11 | MHz | tt | 258.11 | 258.11 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 288.04 | MHz | ff_1v89_0c | 248.37 | 288.04 | met on the schematic |
 | distance of the searched code from the code that minimises cutoff error | at most 1 | 4 | codes | ff_1v89_0c | 1 | 4 | missed on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.18556 | dB | ss_1v71_0c | 0.040564 | 0.18556 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 1.9964 | dB | tt sample 2 | 0.0094289 | 1.9964 | missed on the schematic |
-| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.122 | ns | ss_1v71_0c | 5.407 | 11.122 | met on the schematic |
-| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 12.493 | ns | ss_1v71_0c | 6.4887 | 12.493 | met on the schematic |
-| phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 73.325 | deg | tt | 73.325 | 81.068 | met on the schematic |
-| rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 379.5 | ns | ss_1v71_0c | 246.5 | 379.5 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.18569 | dB | ss_1v71_0c | 0.040568 | 0.18569 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 |  | dB |  |  |  | not measured |
+| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.123 | ns | ss_1v71_0c | 5.4073 | 11.123 | met on the schematic |
+| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 12.667 | ns | ss_1v71_85c | 6.4374 | 12.667 | met on the schematic |
+| phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 75.911 | deg | tt | 75.911 | 82.523 | met on the schematic |
+| rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 397.5 | ns | ss_1v71_0c | 253.5 | 397.5 | met on the schematic |
 | model cutoff against the transistors, worst of trim codes 0, 16 and 31 | at most 5 |  | % |  |  |  | not measured |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -62,11 +62,12 @@ At tt the same run gives a trimmed cutoff of 262.6 MHz, DC gain +0.003 dB, atten
 528 MHz of 19.0 dB, 3.77 mW, and 193 uV of noise at 27 C (211 uV at 85 C). The whole circuit's own
 search at tt ends at code 16 (258.1 MHz) against a best code of 15, with valid = 1, and it gives
 valid = 1 at every corner. The rows that are missed are listed with their figures and causes in
-signoff/pending. The largest open faults are the spread of the cell's output conductance over
+signoff/pending. The detection error under mismatch reads not measured because three of
+its eight samples trip beyond the bench's widest chirp, and the other five give 0.48 to 2.2 dB. The largest open faults are the spread of the cell's output conductance over
 corners, which moves DC gain and the searched code at the slow and fast corners, and the matching
 of the two envelope detectors.
 
-That CI run took 23 min 46 s on 8 cores (158 CPU minutes), of which `make test` took 1426 s. One
+That CI run took 19 min 23 s on 8 cores, of which `make test` took 1163 s. One
 search bench run costs about 4.6 CPU minutes per corner.
 
 
