@@ -1,38 +1,29 @@
 * Doubly terminated third-order Butterworth ladder of Nauta cells
-.subckt rudlo_ladder inp inn outp outn b0 b1 b2 b3 b4 half vdda vdd vss
+.subckt rudlo_ladder inp inn outp outn b0 b1 b2 b3 b4 half vdda vddx vdd vss
 * C1, L2, C3 = 1, 2, 1 scaled by Gm/wc: 1.21, 2.41, 1.21 pF a side at Gm 2 mS.
 * Fixed MIM centres the code range in log on the corner spread, so tt trims near code 15.
 
 * INPUT BRANCH
 * Two cells in parallel give 0 dB against the doubly terminated -6 dB.
-Xin1 inp inn n1p n1n vdda vss rudlo_gm
-Xin2 inp inn n1p n1n vdda vss rudlo_gm
+Xin1 inp inn n1p n1n vdda vddx vss rudlo_gm
+Xin2 inp inn n1p n1n vdda vddx vss rudlo_gm
 
 * TERMINATIONS
 * A cell with crossed inputs on its own output is a resistor 1/Gm.
-Xterm1 n1n n1p n1p n1n vdda vss rudlo_gm
-Xterm3 outn outp outp outn vdda vss rudlo_gm
+Xterm1 n1n n1p n1p n1n vdda vddx vss rudlo_gm
+Xterm3 outn outp outp outn vdda vddx vss rudlo_gm
 
 * GYRATOR FOR L2
-X12 n1p n1n n2p n2n vdda vss rudlo_gm
-X21 n2n n2p n1p n1n vdda vss rudlo_gm
-X32 outn outp n2p n2n vdda vss rudlo_gm
-X23 n2p n2n outp outn vdda vss rudlo_gm
+X12 n1p n1n n2p n2n vdda vddx vss rudlo_gm
+X21 n2n n2p n1p n1n vdda vddx vss rudlo_gm
+X32 outn outp n2p n2n vdda vddx vss rudlo_gm
+X23 n2p n2n outp outn vdda vddx vss rudlo_gm
 
 * TRIM BANKS
 Xbank1 n1p n1n b0 b1 b2 b3 b4 half vdd vss rudlo_trim_bank
 Xbank2a n2p n2n b0 b1 b2 b3 b4 half vdd vss rudlo_trim_bank
 Xbank2b n2p n2n b0 b1 b2 b3 b4 half vdd vss rudlo_trim_bank
 Xbank3 outp outn b0 b1 b2 b3 b4 half vdd vss rudlo_trim_bank
-
-* WIRE LOADS
-* Estimate for routing across the cell row, per side.
-Cwire1p n1p vss 20f
-Cwire1n n1n vss 20f
-Cwire2p n2p vss 30f
-Cwire2n n2n vss 30f
-Cwire3p outp vss 20f
-Cwire3n outn vss 20f
 
 * FIXED MIM, NODE 1
 * 6 units a side; node 1: cell load near 0.48 pF a side
