@@ -9,7 +9,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings clean
+.PHONY: all trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings clean layout layout-png
 
 all: test
 
@@ -66,6 +66,23 @@ spread-unregulated: $(VENV)/ready
 	cd $(UNREGULATED) && for corner in $(SPREAD_CORNERS); do \
 	  signoff sim signoff/rudlo.toml filter --corner $$corner --samples 0; \
 	done
+
+# LAYOUT
+# The drawn ladder; signoff/ladder.toml reads its GDS.
+LAYOUT_GDS := $(BUILD)/layout/rudlo_ladder.gds
+
+layout: $(LAYOUT_GDS)
+
+$(VENV)/gdstk: $(VENV)/ready
+	$(VENV)/bin/pip install --quiet gdstk
+	touch $@
+
+$(LAYOUT_GDS): layout/rudlo_ladder.py $(VENV)/gdstk
+	$(VENV)/bin/python layout/rudlo_ladder.py --out $@
+
+layout-png: $(LAYOUT_GDS)
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_GDS) -rd png=doc/layout.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 clean:
 	rm -rf $(BUILD) spec

@@ -2,6 +2,8 @@
 .subckt rudlo_ladder inp inn outp outn b0 b1 b2 b3 b4 half vdda vddx vdd vss
 * C1, L2, C3 = 1, 2, 1 scaled by Gm/wc: 1.21, 2.41, 1.21 pF a side at Gm 2 mS.
 * Fixed MIM centres the code range in log on the corner spread, so tt trims near code 15.
+* The drawn ladder's wiring adds 130 to 220 fF a side (extracted), so each node carries
+* two units a side fewer than the schematic first had (four on node 2).
 
 * INPUT BRANCH
 * Two cells in parallel give 0 dB against the doubly terminated -6 dB.
@@ -26,22 +28,18 @@ Xbank2b n2p n2n b0 b1 b2 b3 b4 half vdd vss rudlo_trim_bank
 Xbank3 outp outn b0 b1 b2 b3 b4 half vdd vss rudlo_trim_bank
 
 * FIXED MIM, NODE 1
-* 6 units a side; node 1: cell load near 0.48 pF a side
+* 4 units a side; node 1: cell load near 0.48 pF a side
 XF1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF1p5 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF1p6 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF1n5 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF1n6 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * FIXED MIM, NODE 2
-* 52 units a side; node 2: cell load near 0.3 pF a side
+* 48 units a side; node 2: cell load near 0.3 pF a side
 XF2p1 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p2 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p3 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
@@ -90,10 +88,6 @@ XF2p45 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p46 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p47 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p48 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p49 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p50 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p51 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p52 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n1 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n2 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n3 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
@@ -142,24 +136,16 @@ XF2n45 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n46 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n47 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n48 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n49 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n50 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n51 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n52 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * FIXED MIM, NODE 3
-* 6 units a side; node 3: cell load near 0.3 pF, next stage 200 fF and detector 50 fF a side
+* 4 units a side; node 3: cell load near 0.3 pF, next stage 200 fF and detector 50 fF a side
 XF3p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3p3 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3p4 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF3p5 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF3p6 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3n3 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3n4 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF3n5 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF3n6 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 .ends rudlo_ladder

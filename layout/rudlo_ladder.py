@@ -19,7 +19,7 @@ MIDPOINT_W = 0.42  # off nfet at each half-LSB midpoint
 BANK_L = 0.15
 DRIVER = ((0.42, 0.84), (1.0, 2.0))  # (nfet W, pfet W) of the first and second inverter
 MIM_SIDE = 3.1
-FIXED_UNITS = {"1": 6, "2": 52, "3": 6}  # per side
+FIXED_UNITS = {"1": 4, "2": 48, "3": 4}  # per side
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
@@ -560,19 +560,26 @@ def build():
         x = array.right + 4.0
     width = x + 2.0
 
-    # cell row
-    x_cells = (width - 10 * CELL_W) / 2
-    straps = []
+    drops = [(x, BUSES.index(net)) for array in placed for x, net in zip((array.left, array.right), NODE[array.node])]
+
+    def straps_at(x_cells):
+        straps = []
+        for index, (_, inp, inn, outp, outn) in enumerate(CELLS):
+            xc = snap(x_cells) + (index + 1) * CELL_W
+            straps += [(net, xc + PINS[pin]) for pin, net in (("inp", inp), ("inn", inn), ("outp", outp), ("outn", outn))]
+        return straps
+
+    def clear(straps):
+        """No node drop from the MIM row crosses a cell strap that runs above the drop's bus."""
+        return all(abs(x - xs) > 1.2 or BUSES.index(net) < bus for x, bus in drops for net, xs in straps)
+
+    # cell row, centred under the MIM row and nudged until the drops clear the straps
+    x_cells = next(x for step in range(200) for x in ((width - 10 * CELL_W) / 2 + 0.4 * step * sign for sign in (1, -1))
+                   if clear(straps_at(x)))
+    straps = straps_at(x_cells)
     for index in range(10):
-        xc = x_cells + index * CELL_W
-        if index in (0, 9):
-            top.add(gdstk.Reference(dummy, (snap(xc), 0)))
-            continue
-        top.add(gdstk.Reference(active, (snap(xc), 0)))
-        _, inp, inn, outp, outn = CELLS[index - 1]
-        for pin, net in (("inp", inp), ("inn", inn), ("outp", outp), ("outn", outn)):
-            straps.append((net, snap(xc) + PINS[pin]))
-    x_row1, x_row2 = snap(x_cells), snap(x_cells) + 10 * CELL_W
+        top.add(gdstk.Reference(dummy if index in (0, 9) else active, (snap(x_cells) + index * CELL_W, 0)))
+    x_row1 = snap(x_cells)
 
     # node buses
     reach = {net: [x for n, x in straps if n == net] for net in BUSES}
@@ -588,18 +595,11 @@ def build():
         box(top, M3, x - 0.3, CELL_TOP - 0.5, x + 0.3, y + 0.3)
         via3(top, x - 0.2, y)
         via3(top, x + 0.2, y)
-    drops = []
-    for array in placed:
-        for x, net in zip((array.left, array.right), NODE[array.node]):
-            y = y_bus[BUSES.index(net)]
-            box(top, M3, x - 0.3, y - 0.3, x + 0.3, drop_bottom + 0.3)
-            via3(top, x - 0.2, y)
-            via3(top, x + 0.2, y)
-            drops.append((x, y))
-    for x, y in drops:
-        for net, xs in straps:
-            if abs(x - xs) < 1.2 and y_bus[BUSES.index(net)] > y - 1.0:
-                raise SystemExit(f"a node drop at x {x:.2f} meets the {net} strap")
+    for x, bus in drops:
+        y = y_bus[bus]
+        box(top, M3, x - 0.3, y - 0.3, x + 0.3, drop_bottom + 0.3)
+        via3(top, x - 0.2, y)
+        via3(top, x + 0.2, y)
 
     # MIM arrays and bank control
     for array in placed:
