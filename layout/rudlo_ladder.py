@@ -33,6 +33,7 @@ GRID = 0.005
 SD = 0.36  # source or drain strip between gates
 MIM_GAP = 2.0  # between capm edges; leaves room for a via tab between unrelated bottom plates
 MIM_PITCH = MIM_SIDE + MIM_GAP
+ROW_GAPS = (3.0, MIM_GAP, 3.0)  # the outer gaps carry a p and an n strip 1.9 um apart
 TAB = 0.59  # bottom plate tab beyond the capm edge that carries a via2 or via3
 
 
@@ -305,14 +306,15 @@ CELLS = (  # name, inp, inn, outp, outn
     ("x23", "n2p", "n2n", "outp", "outn"),
     ("term3", "outn", "outp", "outp", "outn"),
 )
-BUSES = ("inp", "inn", "n1p", "n1n", "n2p", "n2n", "outp", "outn")
+BUSES = ("n1p", "n2p", "outp", "inp", "inn", "outn", "n2n", "n1n")
 NODE = {"1": ("n1p", "n1n"), "2": ("n2p", "n2n"), "3": ("outp", "outn")}
 
 
 # MIM ARRAYS
 # Four rows of units in the order p, n, n, p, so each side's centroid sits on the array's centre
-# line. Top plates join on met4 strips in the gaps between rows: p rows to a spine on the left,
-# n rows to a spine on the right.
+# line. Each row's top plates join on a met4 strip, p rows to a spine on the left and n rows to a
+# spine on the right. The outer gaps hold a p and an n strip each, so both sides see the same
+# surroundings; bottom-plate tabs use the middle gap and the outer edges.
 
 ROWS = ("p", "n", "n", "p")
 
@@ -336,22 +338,17 @@ class Array:
         self.lines = []  # (bottom-plate net, x, y) of each line that leaves the top edge
 
     def unit(self, column, row):
-        x, y = self.x0 + column * MIM_PITCH, self.y0 + row * MIM_PITCH
+        x, y = self.x0 + column * MIM_PITCH, self.y0 + row * MIM_SIDE + sum(ROW_GAPS[:row])
         return x, y, x + MIM_SIDE, y + MIM_SIDE
 
     def top(self):
-        return self.y0 + 3 * MIM_PITCH + MIM_SIDE
+        return self.unit(0, 3)[3]
 
 
 def strip_y(array, row):
     """Centre of the met4 strip that a row's top plates join."""
-    x1, y1, x2, y2 = array.unit(0, row)
-    if row == 0:
-        return y1 - MIM_GAP / 2
-    if row == len(ROWS) - 1:
-        return y2 + MIM_GAP / 2
-    same = row + 1 if ROWS[row + 1] == ROWS[row] else row - 1
-    return (y2 + MIM_GAP / 2) if same > row else (y1 - MIM_GAP / 2)
+    _, y1, _, y2 = array.unit(0, row)
+    return y2 + 0.4 if row % 2 == 0 else y1 - 0.4
 
 
 def draw_array(cell, array, drop_bottom):
@@ -378,12 +375,12 @@ def draw_array(cell, array, drop_bottom):
     for r, side in enumerate(ROWS):
         ys = strip_y(array, r)
         if side == "p":
-            box(cell, M4, array.left - 0.5, ys - 0.4, array.x1, ys + 0.4)
+            box(cell, M4, array.left - 0.5, ys - 0.15, array.x1, ys + 0.15)
         else:
-            box(cell, M4, array.x0, ys - 0.4, array.right + 0.5, ys + 0.4)
+            box(cell, M4, array.x0, ys - 0.15, array.right + 0.5, ys + 0.15)
     for x, side in ((array.left, "p"), (array.right, "n")):
         ys = [strip_y(array, r) for r, s in enumerate(ROWS) if s == side]
-        box(cell, M4, x - 0.5, drop_bottom - 0.5, x + 0.5, max(ys) + 0.4)
+        box(cell, M4, x - 0.5, drop_bottom - 0.5, x + 0.5, max(ys) + 0.15)
         via3(cell, x, drop_bottom)
         via3(cell, x, drop_bottom - 0.5)
 
@@ -412,11 +409,11 @@ def draw_array(cell, array, drop_bottom):
         if nets[0] and nets[0].startswith("bp") and nets[0] != "bp0" and (c == 0 or columns[c - 1][0] != nets[0]):
             plan.append((nets[0], x + 0.8, 0, "below"))
             plan.append((nets[0], x + 0.8, 3, "above"))
-            plan.append((nets[1], x + 2.8, 1, "below"))
-            plan.append((nets[2], x + 2.8, 2, "above"))
+            plan.append((nets[1], x + 2.8, 1, "above"))
+            plan.append((nets[2], x + 2.8, 2, "below"))
     cx = array.x0 + (len(columns) - 2) * MIM_PITCH
     cy = cx + MIM_PITCH
-    plan += [("bp0", cx + 0.1, 0, "below"), ("bn0", cx + 1.3, 1, "below"), ("hn", cx + 2.5, 2, "above"),
+    plan += [("bp0", cx + 0.1, 0, "below"), ("bn0", cx + 1.3, 1, "above"), ("hn", cx + 2.5, 2, "below"),
              ("hp", cx + 3.45, 3, "above"), ("bnh", cy + 1.0, 2, "below"), ("bph", cy + 2.5, 3, "above")]
     lowest = {}
     for net, x, r, where in plan:
