@@ -9,7 +9,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings clean layout layout-png
+.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings clean layout layout-png
 
 all: test
 
@@ -23,7 +23,7 @@ include rtl/cosim.mk
 
 # MAIN JOB
 # The whole circuit trims itself at typical: code, valid and cutoff.
-trim: $(VENV)/ready
+trim: $(VENV)/ready $(LAYOUT_GDS)
 	signoff sim signoff/rudlo.toml search --corner tt --samples 0
 
 # TESTS
@@ -32,7 +32,7 @@ test: pytest signoff
 pytest: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready $(LAYOUT_GDS)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -40,7 +40,7 @@ signoff: $(VENV)/ready
 	done
 
 # DESIGN AIDS
-sim: $(VENV)/ready
+sim: $(VENV)/ready $(LAYOUT_GDS)
 	signoff sim signoff/rudlo.toml $(BENCH) --corner $(CORNER) --samples 0
 
 gmid: $(VENV)/ready

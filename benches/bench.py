@@ -13,7 +13,7 @@ from rudlo_meas.wrdata import read_wrdata  # noqa: E402
 
 TARGET_HZ = 264e6
 CODES = range(32)
-PARENTS = ("ip/rudlo_ladder.spice", "ip/rudlo_top.spice")
+PARENTS = ("ip/rudlo_top.spice",)
 
 
 class BenchError(RuntimeError):

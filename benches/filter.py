@@ -12,14 +12,14 @@ def cell_go_gm(setting):
 Xrail vdda vdda vcm vdd 0 rudlo_rail
 * inputs at vcm, outputs held at the cell's own trip point
 * The reference cell has crossed inputs, as a termination, so it is a 1/Gm load and cannot latch.
-Xself sn sp sp sn vdda 0 rudlo_gm
+Xself sn sp sp sn vdda vdda 0 rudlo_gm
 Etrip trip 0 sp 0 1
 Vip ip vcm dc 0 ac 0.5
 Vin in vcm dc 0 ac -0.5
-Xgm ip in gp gn vdda 0 rudlo_gm
+Xgm ip in gp gn vdda vdda 0 rudlo_gm
 Vgp gp trip 0
 Vgn gn trip 0
-Xgo vcm vcm op on vdda 0 rudlo_gm
+Xgo vcm vcm op on vdda vdda 0 rudlo_gm
 Vop op trip dc 0 ac 0.5
 Von on trip dc 0 ac -0.5
 .control
@@ -30,7 +30,7 @@ let gm = real(vgp#branch - vgn#branch)
 let go = real(von#branch - vop#branch)
 print gm go
 .endc"""
-    log = bench.ngspice("cell", bench.deck("Rudlo cell Go/Gm on the rail", body, setting, parents=()), setting)
+    log = bench.ngspice("cell", bench.deck("Rudlo cell Go/Gm on the rail", body, setting, parents=("ip/rudlo_gm.spice",)), setting)
     values = {}
     for line in log.splitlines():
         parts = line.split("=")

@@ -1,5 +1,4 @@
 Rudlo supply power in mission mode, test path off
-.include $ROOT/ip/rudlo_ladder.spice
 .include $ROOT/ip/rudlo_top.spice
 
 Vdd vdd 0 {vdd}

@@ -41,8 +41,8 @@ wrdata step.txt vout
 def rail_phase_margin(setting, load):
     """Regulator loop broken at its sense input; phase margin in degrees."""
     cells = {
-        "light": "Xcell vcm vcm lp ln vdda 0 rudlo_gm",
-        "heavy": "Xladder inp inn outp outn 0 0 0 0 0 0 vdda vdd 0 rudlo_ladder\n"
+        "light": "Xcell vcm vcm lp ln vdda vdda 0 rudlo_gm",
+        "heavy": "Xladder inp inn outp outn 0 0 0 0 0 0 vdda vdda vdd 0 rudlo_ladder\n"
                  "Ecm cm 0 vcm 0 1\nRinp cm inp 200\nRinn cm inn 200\nCloadp outp 0 200f\nCloadn outn 0 200f",
     }[load]
     body = f"""Vdd vdd 0 {setting['vdd']}
@@ -61,7 +61,7 @@ let loop_re = real(loop_gain)
 let loop_im = imag(loop_gain)
 wrdata loop_{load}.txt loop_re loop_im
 .endc"""
-    bench.ngspice(f"loop_{load}", bench.deck(f"Rudlo rail loop gain, {load} load", body, setting, parents=("ip/rudlo_ladder.spice",)), setting)
+    bench.ngspice(f"loop_{load}", bench.deck(f"Rudlo rail loop gain, {load} load", body, setting, parents=("ip/rudlo_gm.spice",)), setting)
     data = read_wrdata(os.path.join(setting["dir"], f"loop_{load}.txt"), ["frequency", "loop_re", "loop_im"])
     gain = data["loop_re"] + 1j * data["loop_im"]
     magnitude = np.abs(gain)

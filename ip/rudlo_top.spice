@@ -6,7 +6,8 @@ Xrail vdda vdda vcm vdd vss rudlo_rail
 
 * MISSION PATH
 Xmux rx_p rx_n tone_p tone_n in_p in_n test vdd vss rudlo_mux
-Xladder in_p in_n out_p out_n code0 code1 code2 code3 code4 half vdda vdd vss rudlo_ladder
+* The cross-coupled pfets share vdda until the gain regulator is wired to vddx.
+Xladder in_p in_n out_p out_n code0 code1 code2 code3 code4 half vdda vdda vdd vss rudlo_ladder
 
 * HALF-LSB CONTROL
 * The half-LSB units are on in mission mode and off while the search runs.

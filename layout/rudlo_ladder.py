@@ -11,7 +11,7 @@ import gdstk
 GM = {  # inverter: (W, L, fingers) of the nfet and of the pfet
     "input": {"n": (23.0, 0.25, 2), "p": (46.0, 0.18, 4)},
     "diode": {"n": (11.5, 0.25, 1), "p": (23.0, 0.18, 2)},
-    "cross": {"n": (14.4, 0.25, 1), "p": (28.8, 0.18, 2)},
+    "cross": {"n": (12.9, 0.25, 1), "p": (25.8, 0.18, 2)},
 }
 SWITCH_W = (0.58, 1.16, 2.32, 4.64, 9.28)  # bits 0 to 4
 HALF_SWITCH_W = 0.58

@@ -58,6 +58,25 @@ From `.ci/run` on a clean clone of commit 9ad103b, 2026-12-23: `signoff run sign
 | net output conductance of one cell over its Gm, which moves DC gain and the searched code | at least -0.3, at most 0.3 | 2.7007 | % | ff_1v89_0c | -1.3915 | 2.7007 | missed on the schematic |
 <!-- end of results table -->
 
+The table above is from the CI run of 9ad103b, before the ladder was drawn. The ladder is now drawn
+by layout/rudlo_ladder.py and signed off on its own (signoff/ladder.toml: Magic and KLayout DRC
+clean, netgen LVS match, 61,864 um2), and every row of signoff/rudlo.toml is judged with its
+extracted netlist. Runs of `signoff sim` on the extracted ladder at the four corners give, before the
+next CI run regenerates this table:
+
+| Figure | tt | ss_1v71_85c | ss_1v71_0c | ff_1v89_0c |
+|---|---|---|---|---|
+| f3db_trimmed_mhz (filter) | 264.0 | 261.8 | 237.7 | 265.6 |
+| dc_gain_db (filter) | -0.06 | +0.40 | +0.49 | -0.99 |
+| f3db_found_mhz (search) | 264.0 | 255.7 | 237.7 | 288.5 |
+| code found / best (search) | 12 / 12 | 2 / 1 | 0 / 0 | 24 / 31 |
+| valid (search) | 1 | 1 | 0 | 1 |
+
+The extracted wiring adds about 210, 220 and 130 fF a side to nodes 1, 2 and 3 (ten times the
+earlier estimate), and the fixed MIM was cut by 2, 4 and 2 units a side to make room for it.
+
+![Layout of the ladder](doc/layout.png)
+
 At tt the same run gives a trimmed cutoff of 262.6 MHz, DC gain +0.003 dB, attenuation at
 528 MHz of 19.0 dB, 3.77 mW, and 193 uV of noise at 27 C (211 uV at 85 C). The whole circuit's own
 search at tt ends at code 16 (258.1 MHz) against a best code of 15, with valid = 1, and it gives

@@ -21,8 +21,8 @@ Each half of the cell draws inverters 1, 4 and 3 onto one output. The other half
 | Inverters 1, 2, pfet | 46 | 0.18 | 4 | 11.5 |
 | Diode loads 4, 5, nfet | 11.5 | 0.25 | 1 | 11.5 |
 | Diode loads 4, 5, pfet | 23 | 0.18 | 2 | 11.5 |
-| Cross-coupled 3, 6, nfet | 14.4 | 0.25 | 1 | 14.4 |
-| Cross-coupled 3, 6, pfet (source on vddx) | 28.8 | 0.18 | 2 | 14.4 |
+| Cross-coupled 3, 6, nfet | 12.9 | 0.25 | 1 | 12.9 |
+| Cross-coupled 3, 6, pfet (source on vddx) | 25.8 | 0.18 | 2 | 12.9 |
 
 Every finger is 7 um or wider, so the extracted devices fall in the schematic's model bin. The cross-coupled pair can shrink by half before a finger drops below 7 um. The taps run along the rails, and the fingers stop 14.7 um from the far tap, which is inside Magic's 15 um latch-up limit.
 
@@ -55,11 +55,11 @@ From `signoff run signoff/ladder.toml -j 2` on the layout of commit a66d270, whi
 
 | Corner | Trimmed cutoff (MHz) | Code | Code 0 (MHz) | Code 31 (MHz) | Largest step (%) |
 |---|---|---|---|---|---|
-| tt | 263.5 | 15 | 345.5 | 209.6 | 2.41 |
-| ss_1v71_85c | 261.5 | 3 | 279.2 | 162.0 | 2.47 |
-| ss_1v71_0c | 247.4 | 0 | 247.4 | 144.3 | 2.51 |
-| ff_1v89_0c | 277.7 | 31 | 438.4 | 277.7 | 2.26 |
-| tt, 8 mismatch samples | 262.3 to 266.1 | 0 to 22 | | | |
+| tt | 262.3 | 13 | 337.2 | 201.0 | 2.48 |
+| ss_1v71_85c | 265.3 | 1 | 271.6 | 154.6 | 2.54 |
+| ss_1v71_0c | 240.8 | 0 | 240.8 | 138.1 | 2.57 |
+| ff_1v89_0c | 267.5 | 31 | 429.0 | 267.5 | 2.32 |
+| tt, 8 mismatch samples | 256.6 to 265.3 | | | | |
 
 Wiring capacitance per side, from `signoff extract signoff/ladder.toml rudlo_ladder` on the same layout, summed over every coupling capacitor of the net:
 
@@ -74,7 +74,7 @@ A cell output carries about 31 fF of its own wiring (drain strips beside the sou
 
 ## Limits of this cut
 
-- The bench holds vddx on vdda (gain code 0 of the vddx regulator, the least cell loss), because that regulator is not in the project yet. DC gain is 1.1 to 2.8 dB at the corners and the response peaks by 0.4 dB near 170 MHz at tt.
+- The bench holds vddx on vdda, because the vddx regulator is not in the project yet. With the cross-coupled pair at 1.12 times the diode loads that gives the DC gain of the first cut, -0.99 to +0.49 dB over the corners. The figures above are from `signoff run signoff/ladder.toml` with that pair (the first layout had it at 1.25).
 - The bench supplies the ladder from the schematic of ip/rudlo_rail.spice. The rail is not drawn.
 - The area is larger than it needs to be: the MIM row is 547 um wide and the cell row 300 um.
 - Extraction is capacitance only. Wire resistance is not extracted.
