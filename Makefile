@@ -3,6 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 VENV := $(BUILD)/venv
+LAYOUT_GDS := $(BUILD)/layout/rudlo_ladder.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
@@ -69,8 +70,6 @@ spread-unregulated: $(VENV)/ready
 
 # LAYOUT
 # The drawn ladder; signoff/ladder.toml reads its GDS.
-LAYOUT_GDS := $(BUILD)/layout/rudlo_ladder.gds
-
 layout: $(LAYOUT_GDS)
 
 $(VENV)/gdstk: $(VENV)/ready
