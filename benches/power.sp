@@ -7,7 +7,14 @@ Vcode1 code1 0 0
 Vcode2 code2 0 {vdd}
 Vcode3 code3 0 {vdd}
 Vcode4 code4 0 0
+Vgcode0 gcode0 0 0
+Vgcode1 gcode1 0 0
+Vgcode2 gcode2 0 0
+Vgcode3 gcode3 0 0
+Vgcode4 gcode4 0 {vdd}
 Vtest test 0 0
+Vgain_phase gain_phase 0 0
+Vghalf ghalf 0 {vdd}
 Vreset cmp_reset 0 0
 
 * receiver input idle through 200 ohm a side, tester pads idle, both with their CM from vcm
@@ -21,7 +28,8 @@ Vtonen tn cm 0
 Rtonep tp tone_p 50
 Rtonen tn tone_n 50
 
-Xdut rx_p rx_n tone_p tone_n out_p out_n vcm code0 code1 code2 code3 code4 test cmp_reset cmp vdd 0 rudlo_top
+Xdut rx_p rx_n tone_p tone_n out_p out_n vcm code0 code1 code2 code3 code4
++ gcode0 gcode1 gcode2 gcode3 gcode4 test gain_phase ghalf cmp_reset cmp vdd 0 rudlo_top
 Cloadp out_p 0 200f
 Cloadn out_n 0 200f
 

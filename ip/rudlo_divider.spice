@@ -1,4 +1,4 @@
-.subckt rudlo_divider in_p in_n div_p div_n test vdd vss
+.subckt rudlo_divider in_p in_n div_p div_n test gain_phase vdd vss
 
 * MODE INVERTER
 Xinv_n test_b test vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

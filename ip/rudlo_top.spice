@@ -1,5 +1,6 @@
 * Rudlo analog top: mux, ladder, rail and test path
-.subckt rudlo_top rx_p rx_n tone_p tone_n out_p out_n vcm code0 code1 code2 code3 code4 test cmp_reset cmp vdd vss
+.subckt rudlo_top rx_p rx_n tone_p tone_n out_p out_n vcm code0 code1 code2 code3 code4
++ gcode0 gcode1 gcode2 gcode3 gcode4 test gain_phase ghalf cmp_reset cmp vdd vss
 
 * RAIL
 Xrail vdda vdda vcm vdd vss rudlo_rail
@@ -15,7 +16,7 @@ XHN half test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XHP half test vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * TEST PATH
-Xdiv in_p in_n div_p div_n test vdd vss rudlo_divider
+Xdiv in_p in_n div_p div_n test gain_phase vdd vss rudlo_divider
 Xdeto out_p out_n env_out nbias test vdd vss rudlo_detector
 Xdeti div_p div_n env_in nbias test vdd vss rudlo_detector
 Xcmp env_out env_in cmp nbias test cmp_reset vdd vss rudlo_comparator
