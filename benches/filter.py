@@ -1,4 +1,4 @@
-"""Filter bench: mission-mode response over the 32 codes, trimmed figures and cell Go/Gm."""
+"""Filter bench: gain code, then mission-mode response over the 32 cutoff codes, trimmed figures and cell Go/Gm."""
 
 import os
 
@@ -6,20 +6,31 @@ import bench
 from bench import ac
 
 
-def cell_go_gm(setting):
-    """Net DM output conductance of one unit cell on the rail, over its Gm, in percent."""
-    body = f"""Vdd vdd 0 {setting['vdd']}
+def cell_go_gm(setting, gcode):
+    """Net DM output conductance of one unit cell on the rails at a gain code, and its Gm."""
+    vdd = setting["vdd"]
+    gain_pins = "\n".join(f"Vg{bit} g{bit} 0 {vdd * value}" for bit, value in enumerate(bench.bits_of(gcode)))
+    body = f"""Vdd vdd 0 {vdd}
 Xrail vdda vdda vcm vdd 0 rudlo_rail
+Xgreg vddx vddx vdda vdd g0 g1 g2 g3 g4 vdd 0 rudlo_gain_reg
+{gain_pins}
+* the ladder loads both rails as in the product, so vdda and vddx carry their real currents
+Xload lp ln lop lon 0 0 0 0 0 vdd vdda vddx vdd 0 rudlo_ladder
+Ecm cm 0 vcm 0 1
+Rlp cm lp 200
+Rln cm ln 200
+Clop lop 0 200f
+Clon lon 0 200f
 * inputs at vcm, outputs held at the cell's own trip point
 * The reference cell has crossed inputs, as a termination, so it is a 1/Gm load and cannot latch.
-Xself sn sp sp sn vdda vdda 0 rudlo_gm
+Xself sn sp sp sn vdda vddx 0 rudlo_gm
 Etrip trip 0 sp 0 1
 Vip ip vcm dc 0 ac 0.5
 Vin in vcm dc 0 ac -0.5
-Xgm ip in gp gn vdda vdda 0 rudlo_gm
+Xgm ip in gp gn vdda vddx 0 rudlo_gm
 Vgp gp trip 0
 Vgn gn trip 0
-Xgo vcm vcm op on vdda vdda 0 rudlo_gm
+Xgo vcm vcm op on vdda vddx 0 rudlo_gm
 Vop op trip dc 0 ac 0.5
 Von on trip dc 0 ac -0.5
 .control
@@ -30,7 +41,9 @@ let gm = real(vgp#branch - vgn#branch)
 let go = real(von#branch - vop#branch)
 print gm go
 .endc"""
-    log = bench.ngspice("cell", bench.deck("Rudlo cell Go/Gm on the rail", body, setting, parents=("ip/rudlo_gm.spice",)), setting)
+    name = f"cell_gcode{gcode:02d}"
+    log = bench.ngspice(name, bench.deck(f"Rudlo cell Go/Gm at gain code {gcode}", body, setting,
+                                         parents=("ip/rudlo_gm.spice",)), setting)
     values = {}
     for line in log.splitlines():
         parts = line.split("=")
@@ -42,10 +55,9 @@ print gm go
 
 
 def measure(setting):
-    responses = bench.code_sweep(setting)
-    cutoffs = bench.cutoffs_of(responses)
-    code = bench.trimmed_code(cutoffs)
-    freq, gain = responses[code]
+    trim = bench.trim(setting)
+    gains, gcode, code, cutoffs = trim["gains"], trim["gcode"], trim["code"], trim["cutoffs"]
+    freq, gain = trim["responses"][code]
 
     bench.figure("f3db_trimmed_mhz", cutoffs[code] / 1e6)
     bench.figure("trim_step_pct", ac.max_trim_step_pct(cutoffs))
@@ -56,12 +68,21 @@ def measure(setting):
     bench.figure("f3db_code31_mhz", cutoffs[31] / 1e6)
     bench.figure("trim_reach", cutoffs[0] / cutoffs[31])
 
-    gm, go = cell_go_gm(setting)
-    bench.figure("cell_gm_ms", gm * 1e3)
-    bench.figure("cell_go_gm_pct", 100 * go / gm)
+    bench.figure("gain_code_trimmed", gcode)
+    bench.figure("dc_gain_gcode0_db", gains[0])
+    bench.figure("dc_gain_gcode31_db", gains[31])
+    bench.figure("gain_step_db", max(abs(gains[index + 1] - gains[index]) for index in range(31)))
+    for label, at in (("gcode0", 0), ("gcode31", 31), (None, gcode)):
+        gm, go = cell_go_gm(setting, at)
+        suffix = f"_{label}" if label else ""
+        bench.figure(f"cell_go_gm{suffix}_pct", 100 * go / gm)
+        if label is None:
+            bench.figure("cell_gm_ms", gm * 1e3)
 
     with open(os.path.join(setting["dir"], "cutoffs.txt"), "w") as handle:
         handle.writelines(f"{index} {value:.6e}\n" for index, value in enumerate(cutoffs))
+    with open(os.path.join(setting["dir"], "gains.txt"), "w") as handle:
+        handle.writelines(f"{index} {gains[index]:.6f}\n" for index in sorted(gains))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 .include rudlo_gm.spice
 .include rudlo_trim_bank.spice
 .include rudlo_rail.spice
+.include rudlo_gain_string.spice
+.include rudlo_gain_reg.spice
 .include rudlo_mux.spice
 .include rudlo_divider.spice
 .include rudlo_detector.spice

@@ -18,11 +18,11 @@ XN5 outp outp vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.25 ad=3.33 as=3.33 pd=2
 XP5 outp outp vdda vdda sky130_fd_pr__pfet_01v8 w=23 l=0.18 ad=6.67 as=6.67 pd=46.58 ps=46.58
 
 * CROSS-COUPLED 3, 6
-* 1.12 times the diode loads: the surplus negative conductance cancels gds of inverters 1, 3 and 4
-* (gds/gm 0.030 at tt), so the net DM output conductance is near zero at tt. The pfet sources sit
-* on vddx, the pin of the planned gain trim; a lower vddx weakens the pair and adds loss.
-XN3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=12.9 l=0.25 ad=3.74 as=3.74 pd=26.38 ps=26.38
-XP3 outn outp vddx vdda sky130_fd_pr__pfet_01v8 w=25.8 l=0.18 ad=7.48 as=7.48 pd=52.18 ps=52.18
-XN6 outp outn vss vss sky130_fd_pr__nfet_01v8 w=12.9 l=0.25 ad=3.74 as=3.74 pd=26.38 ps=26.38
-XP6 outp outn vddx vdda sky130_fd_pr__pfet_01v8 w=25.8 l=0.18 ad=7.48 as=7.48 pd=52.18 ps=52.18
+* 1.25 times the diode loads, so at vddx = vdda the pair's surplus negative conductance leaves the
+* cell's net Go near -7% of Gm at tt, the negative end of the gain trim. The gain regulator lowers
+* vddx below vdda to weaken the pair and add loss, about 0.4% of Gm per mV.
+XN3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.25 ad=4.18 as=4.18 pd=29.38 ps=29.38
+XP3 outn outp vddx vdda sky130_fd_pr__pfet_01v8 w=28.8 l=0.18 ad=8.35 as=8.35 pd=58.18 ps=58.18
+XN6 outp outn vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.25 ad=4.18 as=4.18 pd=29.38 ps=29.38
+XP6 outp outn vddx vdda sky130_fd_pr__pfet_01v8 w=28.8 l=0.18 ad=8.35 as=8.35 pd=58.18 ps=58.18
 .ends rudlo_gm

@@ -2,8 +2,9 @@
 .subckt rudlo_ladder inp inn outp outn b0 b1 b2 b3 b4 half vdda vddx vdd vss
 * C1, L2, C3 = 1, 2, 1 scaled by Gm/wc: 1.21, 2.41, 1.21 pF a side at Gm 2 mS.
 * Fixed MIM centres the code range in log on the corner spread, so tt trims near code 15.
-* The drawn ladder's wiring adds 130 to 220 fF a side (extracted), so each node carries
-* two units a side fewer than the schematic first had (four on node 2).
+* The drawn ladder's wiring adds 130 to 220 fF a side (extracted), and the gain trim moves the
+* slow cold corner's cutoff down, so each end node carries two fixed units a side and node 2
+* carries 42.
 
 * INPUT BRANCH
 * Two cells in parallel give 0 dB against the doubly terminated -6 dB.
@@ -28,18 +29,14 @@ Xbank2b n2p n2n b0 b1 b2 b3 b4 half vdd vss rudlo_trim_bank
 Xbank3 outp outn b0 b1 b2 b3 b4 half vdd vss rudlo_trim_bank
 
 * FIXED MIM, NODE 1
-* 4 units a side; node 1: cell load near 0.48 pF a side
+* 2 units a side; node 1: cell load near 0.48 pF a side
 XF1p1 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1p2 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF1p3 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF1p4 n1p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1n1 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF1n2 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF1n3 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF1n4 n1n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * FIXED MIM, NODE 2
-* 48 units a side; node 2: cell load near 0.3 pF a side
+* 42 units a side; node 2: cell load near 0.3 pF a side
 XF2p1 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p2 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p3 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
@@ -82,12 +79,6 @@ XF2p39 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p40 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p41 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2p42 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p43 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p44 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p45 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p46 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p47 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2p48 n2p vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n1 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n2 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n3 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
@@ -130,22 +121,12 @@ XF2n39 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n40 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n41 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF2n42 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n43 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n44 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n45 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n46 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n47 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF2n48 n2n vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * FIXED MIM, NODE 3
-* 4 units a side; node 3: cell load near 0.3 pF, next stage 200 fF and detector 50 fF a side
+* 2 units a side; node 3: cell load near 0.3 pF, next stage 200 fF and detector 50 fF a side
 XF3p1 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3p2 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF3p3 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF3p4 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3n1 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XF3n2 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF3n3 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-XF3n4 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 .ends rudlo_ladder

@@ -7,8 +7,10 @@ Xrail vdda vdda vcm vdd vss rudlo_rail
 
 * MISSION PATH
 Xmux rx_p rx_n tone_p tone_n in_p in_n test vdd vss rudlo_mux
-* The cross-coupled pfets share vdda until the gain regulator is wired to vddx.
-Xladder in_p in_n out_p out_n code0 code1 code2 code3 code4 half vdda vdda vdd vss rudlo_ladder
+Xladder in_p in_n out_p out_n code0 code1 code2 code3 code4 half vdda vddx vdd vss rudlo_ladder
+
+* GAIN TRIM
+Xgreg vddx vddx vdda ghalf gcode0 gcode1 gcode2 gcode3 gcode4 vdd vss rudlo_gain_reg
 
 * HALF-LSB CONTROL
 * The half-LSB units are on in mission mode and off while the search runs.

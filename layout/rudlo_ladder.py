@@ -11,7 +11,7 @@ import gdstk
 GM = {  # inverter: (W, L, fingers) of the nfet and of the pfet
     "input": {"n": (23.0, 0.25, 2), "p": (46.0, 0.18, 4)},
     "diode": {"n": (11.5, 0.25, 1), "p": (23.0, 0.18, 2)},
-    "cross": {"n": (12.9, 0.25, 1), "p": (25.8, 0.18, 2)},
+    "cross": {"n": (14.4, 0.25, 1), "p": (28.8, 0.18, 2)},
 }
 SWITCH_W = (0.58, 1.16, 2.32, 4.64, 9.28)  # bits 0 to 4
 HALF_SWITCH_W = 0.58
@@ -19,7 +19,7 @@ MIDPOINT_W = 0.42  # off nfet at each half-LSB midpoint
 BANK_L = 0.15
 DRIVER = ((0.42, 0.84), (1.0, 2.0))  # (nfet W, pfet W) of the first and second inverter
 MIM_SIDE = 3.1
-FIXED_UNITS = {"1": 4, "2": 48, "3": 4}  # per side
+FIXED_UNITS = {"1": 2, "2": 42, "3": 2}  # per side
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
