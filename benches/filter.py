@@ -14,23 +14,26 @@ def cell_go_gm(setting, gcode):
 Xrail vdda vdda vcm vdd 0 rudlo_rail
 Xgreg vddx vddx vdda vdd g0 g1 g2 g3 g4 vdd 0 rudlo_gain_reg
 {gain_pins}
-* the ladder loads both rails as in the product, so vdda and vddx carry their real currents
+* The ladder alone loads both regulators, as in the product. The cells under test sit on copies of
+* vdda and vddx, because their own current would pull a regulator near dropout off its ladder value.
 Xload lp ln lop lon 0 0 0 0 0 vdd vdda vddx vdd 0 rudlo_ladder
 Ecm cm 0 vcm 0 1
 Rlp cm lp 200
 Rln cm ln 200
 Clop lop 0 200f
 Clon lon 0 200f
+Ecella cella 0 vdda 0 1
+Ecellx cellx 0 vddx 0 1
 * inputs at vcm, outputs held at the cell's own trip point
 * The reference cell has crossed inputs, as a termination, so it is a 1/Gm load and cannot latch.
-Xself sn sp sp sn vdda vddx 0 rudlo_gm
+Xself sn sp sp sn cella cellx 0 rudlo_gm
 Etrip trip 0 sp 0 1
 Vip ip vcm dc 0 ac 0.5
 Vin in vcm dc 0 ac -0.5
-Xgm ip in gp gn vdda vddx 0 rudlo_gm
+Xgm ip in gp gn cella cellx 0 rudlo_gm
 Vgp gp trip 0
 Vgn gn trip 0
-Xgo vcm vcm op on vdda vddx 0 rudlo_gm
+Xgo vcm vcm op on cella cellx 0 rudlo_gm
 Vop op trip dc 0 ac 0.5
 Von on trip dc 0 ac -0.5
 .control

@@ -12,8 +12,9 @@ TONES = ["Vrxp sp1 cm dc 0 sin(0 12.5m 30e6)", "Vrxp2 sp sp1 dc 0 sin(0 12.5m 40
 
 
 def measure(setting):
-    code = bench.trimmed_code(bench.cutoffs_of(bench.code_sweep(setting)))
-    body = bench.source_lines(setting["vdd"], code, rx=TONES)
+    trim = bench.trim(setting)
+    code, gcode = trim["code"], trim["gcode"]
+    body = bench.source_lines(setting["vdd"], code, gcode=gcode, rx=TONES)
     body += """
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
@@ -28,6 +29,7 @@ wrdata tones.txt vout
     data = read_wrdata(os.path.join(setting["dir"], "tones.txt"), ["time", "vout"])
     bench.figure("im3_dbc", im3_dbc(data["time"], data["vout"], 30e6, 40e6))
     bench.figure("code_trimmed", code)
+    bench.figure("gain_code_trimmed", gcode)
 
 
 if __name__ == "__main__":

@@ -7,45 +7,53 @@ from bench import ac
 from bench import read_wrdata
 
 
-def sweep(setting, codes=bench.CODES, points=100):
-    """Mission-mode AC response at each code; returns {code: (freq, gain_db)}."""
+def sweep(setting, name, codes, gcodes, start=1e6, stop=2e9, points=100):
+    """Mission-mode AC response at each (code, gain code) pair; returns {(code, gcode): (freq, gain_db)}."""
     vdd = setting["vdd"]
-    # The rail's schematic supplies vdda and vcm; it is the bench's supply, not part of the drawn
-    # ladder. vddx sits on vdda, which is gain code 0 of the vddx regulator (the least cell loss),
-    # because that regulator is not in the project yet.
+    # The rail and the gain regulator are the bench's supplies, from their schematics; they are not
+    # part of the drawn ladder.
     lines = [f"Vdd vdd 0 {vdd}", "Xrail vdda vdda vcm vdd 0 rudlo_rail",
+             "Xgreg vddx vddx vdda vdd vgcode0 vgcode1 vgcode2 vgcode3 vgcode4 vdd 0 rudlo_gain_reg",
              "* mixer side: senses vcm and drives its own common mode", "Ecm cm 0 vcm 0 1",
              "Vrxp sp cm dc 0 ac 0.5", "Vrxn sn cm dc 0 ac -0.5", "Rrxp sp inp 200", "Rrxn sn inn 200"]
     lines += [f"Vcode{bit} b{bit} 0 0" for bit in range(5)]
+    lines += [f"Vgcode{bit} vgcode{bit} 0 0" for bit in range(5)]
     lines += [f"Vhalf half 0 {vdd}",
-              "Xdut inp inn outp outn b0 b1 b2 b3 b4 half vdda vdda vdd 0 rudlo_ladder",
+              "Xdut inp inn outp outn b0 b1 b2 b3 b4 half vdda vddx vdd 0 rudlo_ladder",
               "* next stage", "Cloadp outp 0 200f", "Cloadn outn 0 200f"]
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for code in codes:
-        for bit in range(5):
-            control.append(f"alter vcode{bit} dc={vdd if (code >> bit) & 1 else 0}")
-        control.append(f"ac dec {points} 1e6 2e9")
+    pairs = [(code, gcode) for gcode in gcodes for code in codes]
+    for code, gcode in pairs:
+        bench.alter_code(control, "code", code, vdd)
+        bench.alter_code(control, "gcode", gcode, vdd)
+        control.append(f"ac dec {points} {start} {stop}")
         control.append("let gain_db = db(v(outp) - v(outn))")
-        control.append(f"wrdata ladder_{code:02d}.txt gain_db")
+        control.append(f"wrdata {name}_{code:02d}_{gcode:02d}.txt gain_db")
         control.append("destroy all")
     body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
-    text = bench.deck("Rudlo ladder: extracted ladder at each code", body, setting, parents=("ip/rudlo_rail.spice",))
-    bench.ngspice("ladder", text, setting)
+    parents = ("ip/rudlo_rail.spice", "ip/rudlo_gain_string.spice", "ip/rudlo_gain_reg.spice")
+    text = bench.deck(f"Rudlo ladder: extracted ladder, {name}", body, setting, parents=parents)
+    bench.ngspice(name, text, setting)
     result = {}
-    for code in codes:
-        data = read_wrdata(os.path.join(setting["dir"], f"ladder_{code:02d}.txt"), ["frequency", "gain_db"])
-        result[code] = (data["frequency"], data["gain_db"])
+    for code, gcode in pairs:
+        data = read_wrdata(os.path.join(setting["dir"], f"{name}_{code:02d}_{gcode:02d}.txt"), ["frequency", "gain_db"])
+        result[(code, gcode)] = (data["frequency"], data["gain_db"])
     return result
 
 
 def measure(setting):
-    responses = sweep(setting)
+    dc = sweep(setting, "gains", [0], bench.CODES, stop=2e6, points=10)
+    gains = {gcode: ac.dc_gain_db(*dc[(0, gcode)]) for (_, gcode) in dc}
+    gcode = bench.trimmed_gain_code(gains)
+    swept = sweep(setting, "ladder", bench.CODES, [gcode])
+    responses = {code: swept[(code, gcode)] for code in bench.CODES}
     cutoffs = bench.cutoffs_of(responses)
     code = bench.trimmed_code(cutoffs)
     freq, gain = responses[code]
 
     bench.figure("f3db_trimmed_mhz", cutoffs[code] / 1e6)
     bench.figure("code_trimmed", code)
+    bench.figure("gain_code_trimmed", gcode)
     bench.figure("f3db_code0_mhz", cutoffs[0] / 1e6)
     bench.figure("f3db_code31_mhz", cutoffs[31] / 1e6)
     bench.figure("trim_step_pct", ac.max_trim_step_pct(cutoffs))

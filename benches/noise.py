@@ -8,9 +8,10 @@ from rudlo_meas.wrdata import read_wrdata
 
 
 def measure(setting):
-    code = bench.trimmed_code(bench.cutoffs_of(bench.code_sweep(setting)))
+    trim = bench.trim(setting)
+    code, gcode = trim["code"], trim["gcode"]
     # KLU breaks .noise, so the default solver stays
-    body = bench.source_lines(setting["vdd"], code) + """
+    body = bench.source_lines(setting["vdd"], code, gcode=gcode) + """
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,6 +25,7 @@ wrdata density.txt onoise_spectrum
     rms = integrated_rms(data["frequency"], data["onoise_spectrum"], 1e6, 264e6)
     bench.figure("noise_uv", rms * 1e6)
     bench.figure("code_trimmed", code)
+    bench.figure("gain_code_trimmed", gcode)
 
 
 if __name__ == "__main__":

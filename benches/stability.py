@@ -1,4 +1,4 @@
-"""Stability bench: ladder DM and CM steps at codes 0 and 31, and the rail regulator's loop gain."""
+"""Stability bench: ladder DM and CM steps at codes 0 and 31, and the loop gains of the rail and the gain regulator."""
 
 import os
 
@@ -12,12 +12,12 @@ STEP_AT = 50e-9
 STEP = 20e-3
 
 
-def step_settle(setting, code, mode):
+def step_settle(setting, code, gcode, mode):
     """Settling to 1 % after a 20 mV step at the receiver input, DM or CM."""
     swing = STEP / 2 if mode == "dm" else STEP
     other = f"-{swing}" if mode == "dm" else swing
     edge = f"0 0 {STEP_AT} 0 {STEP_AT + 100e-12}"
-    body = bench.source_lines(setting["vdd"], code, rx=[f"Vrxp sp cm pwl({edge} {swing})",
+    body = bench.source_lines(setting["vdd"], code, gcode=gcode, rx=[f"Vrxp sp cm pwl({edge} {swing})",
                                                         f"Vrxn sn cm pwl({edge} {other})"])
     probe = "v(out_p) - v(out_n)" if mode == "dm" else "(v(out_p) + v(out_n)) / 2"
     body += f"""
@@ -38,38 +38,33 @@ wrdata step.txt vout
     return settling_time(data["time"], data["vout"], STEP_AT, tol=0.01, reference=reference)
 
 
-def rail_phase_margin(setting, load):
-    """Regulator loop broken at its sense input; phase margin in degrees."""
-    cells = {
-        "light": "Xcell vcm vcm lp ln vdda vdda 0 rudlo_gm",
-        "heavy": "Xladder inp inn outp outn 0 0 0 0 0 0 vdda vdda vdd 0 rudlo_ladder\n"
-                 "Ecm cm 0 vcm 0 1\nRinp cm inp 200\nRinn cm inn 200\nCloadp outp 0 200f\nCloadn outn 0 200f",
-    }[load]
+def phase_margin(setting, name, regulator, output, load):
+    """Loop broken at a regulator's sense input; phase margin in degrees and the crossing in Hz."""
     body = f"""Vdd vdd 0 {setting['vdd']}
-Xrail vdda vsense vcm vdd 0 rudlo_rail
-Lbreak vdda vsense 1
+{regulator}
+Lbreak {output} vsense 1
 Cinject vsense inject 1m
 Vinject inject 0 dc 0 ac 1
-{cells}
+{load}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 50 1e3 1e10
-let loop_gain = -v(vdda) / v(vsense)
+let loop_gain = -v({output}) / v(vsense)
 let loop_re = real(loop_gain)
 let loop_im = imag(loop_gain)
-wrdata loop_{load}.txt loop_re loop_im
+wrdata {name}.txt loop_re loop_im
 .endc"""
-    bench.ngspice(f"loop_{load}", bench.deck(f"Rudlo rail loop gain, {load} load", body, setting, parents=("ip/rudlo_gm.spice",)), setting)
-    data = read_wrdata(os.path.join(setting["dir"], f"loop_{load}.txt"), ["frequency", "loop_re", "loop_im"])
+    bench.ngspice(name, bench.deck(f"Rudlo loop gain, {name}", body, setting, parents=("ip/rudlo_gm.spice",)), setting)
+    data = read_wrdata(os.path.join(setting["dir"], f"{name}.txt"), ["frequency", "loop_re", "loop_im"])
     gain = data["loop_re"] + 1j * data["loop_im"]
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
-        raise bench.BenchError(f"rail loop gain below 1 at {data['frequency'][0]:.3g} Hz ({load} load)")
+        raise bench.BenchError(f"{name}: loop gain below 1 at {data['frequency'][0]:.3g} Hz")
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0:
-        raise bench.BenchError(f"rail loop gain never falls below 1 ({load} load)")
+        raise bench.BenchError(f"{name}: loop gain never falls below 1")
     crossing = below[0]
     phase = np.degrees(np.unwrap(np.angle(gain)))
     # the first point is the low-frequency reference of the negative-feedback loop
@@ -77,14 +72,45 @@ wrdata loop_{load}.txt loop_re loop_im
     return 180 + phase[crossing], data["frequency"][crossing]
 
 
+LOADS = {
+    "light": "Xcell vcm vcm lp ln vdda vddx 0 rudlo_gm",
+    "heavy": "Xladder inp inn outp outn 0 0 0 0 0 vdd vdda vddx vdd 0 rudlo_ladder\n"
+             "Ecm cm 0 vcm 0 1\nRinp cm inp 200\nRinn cm inn 200\nCloadp outp 0 200f\nCloadn outn 0 200f",
+}
+
+
+def gain_pins(setting, gcode):
+    return "\n".join(f"Vg{bit} g{bit} 0 {setting['vdd'] * value}" for bit, value in enumerate(bench.bits_of(gcode)))
+
+
+def rail_phase_margin(setting, load, gcode):
+    """The rail's loop, with vddx from the gain regulator at the trimmed gain code."""
+    regulator = "Xrail vdda vsense vcm vdd 0 rudlo_rail\n" \
+                "Xgreg vddx vddx vdda vdd g0 g1 g2 g3 g4 vdd 0 rudlo_gain_reg\n" + gain_pins(setting, gcode)
+    return phase_margin(setting, f"loop_rail_{load}", regulator, "vdda", LOADS[load])
+
+
+def gain_reg_phase_margin(setting, load, gcode):
+    """The gain regulator's loop at a gain code, on the rail."""
+    regulator = "Xrail vdda vdda vcm vdd 0 rudlo_rail\n" \
+                "Xgreg vddx vsense vdda vdd g0 g1 g2 g3 g4 vdd 0 rudlo_gain_reg\n" + gain_pins(setting, gcode)
+    return phase_margin(setting, f"loop_gain_reg_{load}_gcode{gcode:02d}", regulator, "vddx", LOADS[load])
+
+
 def measure(setting):
-    dm = max(step_settle(setting, code, "dm") for code in (0, 31))
-    cm = max(step_settle(setting, code, "cm") for code in (0, 31))
+    gcode = bench.trimmed_gain_code(bench.gain_sweep(setting))
+    dm = max(step_settle(setting, code, gcode, "dm") for code in (0, 31))
+    cm = max(step_settle(setting, code, gcode, "cm") for code in (0, 31))
     bench.figure("dm_settle_ns", dm * 1e9)
     bench.figure("cm_settle_ns", cm * 1e9)
-    margins = [rail_phase_margin(setting, load) for load in ("light", "heavy")]
-    bench.figure("rail_phase_margin_deg", min(margin for margin, _ in margins))
-    bench.figure("rail_unity_gain_mhz", max(freq for _, freq in margins) / 1e6)
+    rail = [rail_phase_margin(setting, load, gcode) for load in LOADS]
+    bench.figure("rail_phase_margin_deg", min(margin for margin, _ in rail))
+    bench.figure("rail_unity_gain_mhz", max(freq for _, freq in rail) / 1e6)
+    # gain codes 0 and 31 give the highest and the lowest vddx, so the widest spread of the pass device's current
+    gain = [gain_reg_phase_margin(setting, load, at) for load in LOADS for at in (0, 31)]
+    bench.figure("gain_reg_phase_margin_deg", min(margin for margin, _ in gain))
+    bench.figure("gain_reg_unity_gain_mhz", max(freq for _, freq in gain) / 1e6)
+    bench.figure("gain_code_trimmed", gcode)
 
 
 if __name__ == "__main__":

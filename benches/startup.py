@@ -9,7 +9,7 @@ from rudlo_meas.wrdata import read_wrdata
 
 RAMP = 200e-9
 END = 3e-6
-NODES = {"vrep": "v(xdut.xrail.vrep)", "vdda": "v(xdut.vdda)", "vcm": "v(vcm)",
+NODES = {"vrep": "v(xdut.xrail.vrep)", "vdda": "v(xdut.vdda)", "vddx": "v(xdut.vddx)", "vcm": "v(vcm)",
          "node1": "v(xdut.xladder.n1p)", "node2": "v(xdut.xladder.n2p)", "out": "v(out_p)"}
 
 
@@ -25,7 +25,8 @@ def settled_after(time, value, tol=0.01):
 
 
 def measure(setting):
-    body = bench.source_lines(setting["vdd"], 13, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"])
+    # codes near the middle of both ranges, where a part trims at typical
+    body = bench.source_lines(setting["vdd"], 13, gcode=16, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"])
     body = body.replace(f"Vdd vdd 0 {setting['vdd']}", f"Vdd vdd 0 pwl(0 0 {RAMP} {setting['vdd']})")
     names = list(NODES)
     lets = "\n".join(f"let {name} = {probe}" for name, probe in NODES.items())

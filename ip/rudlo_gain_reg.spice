@@ -31,11 +31,12 @@ XET2 et nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * PASS DEVICE AND COMPENSATION
 * The cross-coupled pfets draw about 0.6 mA and load vddx with their source conductance (near 10 mS),
-* so the output pole lies far above the crossing and the gate pole on ea is dominant.
+* so the output pole lies far above the crossing and the gate pole on ea is dominant. One cell alone
+* draws a tenth of that and brings the output pole down, so Cc keeps the crossing near 20 MHz.
 * With vdd 1.71 V and vdda near 1.6 V the pass device runs in triode and the loop gain drops, while
 * vddx still follows the tap.
 XPASS vddx ea vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58   ; 3 uA/um at 0.6 mA
-XCc1 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1    ; 8 units, about 0.17 pF
+XCc1 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1    ; 24 units, about 0.5 pF
 XCc2 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XCc3 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XCc4 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
@@ -43,5 +44,21 @@ XCc5 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XCc6 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XCc7 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XCc8 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc9 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc10 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc11 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc12 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc13 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc14 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc15 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc16 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc17 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc18 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc19 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc20 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc21 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc22 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc23 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCc24 ea vdd sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 XCd vss vddx vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; about 1.6 pF decoupling
 .ends rudlo_gain_reg
