@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings clean layout layout-png
+.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch clean
 
 all: test
 
@@ -51,11 +51,17 @@ gmid: $(VENV)/ready
 search-no-tone: $(VENV)/ready
 	RUDLO_SEARCH_TONE=0 signoff sim signoff/rudlo.toml search --corner tt --samples 0
 
-# Process and temperature crossed against the locked corners: ff hot and tt at both ends.
-crossings: $(VENV)/ready
-	for bench in filter stability startup; do \
-	  signoff sim signoff/rudlo.toml $$bench --corner ff_1v89_0c,tt --at temp=0,85 --samples 0; \
-	done
+# The crossings beyond the locked corners (studies/crossings.toml), each bench at each crossing.
+CROSSINGS := ss_1v89_0c,ff_1v71_85c,ss_1v71_0c_rc_low,ff_1v89_0c_rc_high
+crossings: $(VENV)/ready $(LAYOUT_GDS)
+	status=0; for bench in filter detect stability startup search; do \
+	  signoff sim studies/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
+	    --out $(BUILD)/crossings/$$bench || status=1; \
+	done; exit $$status
+
+# The whole circuit trims itself under 8 mismatch samples at tt.
+search-mismatch: $(VENV)/ready $(LAYOUT_GDS)
+	signoff sim signoff/rudlo.toml search --corner tt --samples 8 -j 4 --out $(BUILD)/search-mismatch
 
 # The untrimmed spread with the rail bypassed, on a patched copy outside the product.
 UNREGULATED := $(BUILD)/unregulated
