@@ -37,3 +37,20 @@ S is 1.82 at code 0 and 1.95 at code 31. vdda comes from an operating point of t
 in a scratch deck. S at code 31 misses the 1.9 that we aimed at, because the reach at
 ff_1v89_0c is only 1.70. The fix of the rail that brought S down from 2.17 is in
 rail_headroom_ss0c.md.
+
+## With the gain trim and the extracted ladder
+
+With the cells trimmed to 0 dB of DC gain at each corner and the ladder drawn (signoff sim filter
+at each corner, fixed MIM of 2, 42 and 2 units a side):
+
+| Corner | Gain code | f3db_code0_mhz | f3db_code31_mhz |
+|---|---|---|---|
+| tt | 17 | 346.6 | 204.4 |
+| ss_1v71_85c | 25 | 276.2 | 154.7 |
+| ss_1v71_0c | 17 | 245.5 | 138.5 |
+| ff_1v89_0c | 10 | 448.3 | 278.3 |
+
+S is 1.83 at code 0 and 2.01 at code 31, as design review finding 17 foresaw: the lossy fast
+cells and the lossless slow cells of the first cut had pulled the cutoffs together, and the gain
+trim takes that away. Both ends still trim inside 264 MHz +-10% (245.5 MHz at code 0 and
+278.3 MHz at code 31), but not inside the +-5% stretch row.
