@@ -1,4 +1,4 @@
-.subckt rudlo_comparator inp inn cmp nbias en reset vdd vss
+.subckt rudlo_comparator ap an bp bn cmp nbias en reset vdd vss
 
 * ENABLE AND RESET LOGIC
 Xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -10,11 +10,14 @@ Xgo_n2 go en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 Xgo_p1 go_m reset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xgo_p2 go en_b go_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* INPUT PAIR
-Xm1 a inp cs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, gm/ID near 20
-Xm2 b inn cs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xtail_1 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 uA with the envelopes near 0.94 V, 8 uA at the 0.68 V rest level without a tone
-Xtail_2 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* INPUT PAIRS
+* cmp is 1 when ap - an exceeds bp - bn. The two pairs sum their currents into the shared load.
+Xm1 a ap csa vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 10 um2 for offset
+Xm2 b an csa vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xm3 b bp csb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xm4 a bn csb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtail_a1 csa nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 uA a pair
+Xtail_b1 csb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOAD
 * The cross-coupled devices are 17 units against 16 in the diodes, which sets the hysteresis

@@ -17,9 +17,10 @@ XHP half test vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 
 * TEST PATH
 Xdiv in_p in_n div_p div_n test gain_phase vdd vss rudlo_divider
-Xdeto out_p out_n env_out nbias test vdd vss rudlo_detector
-Xdeti div_p div_n env_in nbias test vdd vss rudlo_detector
-Xcmp env_out env_in cmp nbias test cmp_reset vdd vss rudlo_comparator
+Xdeto out_p out_n env_out ref_out nbias test vdd vss rudlo_detector
+Xdeti div_p div_n env_in ref_in nbias test vdd vss rudlo_detector
+* A larger tone pulls env down and ref up, so cmp is 1 while ref_out - env_out exceeds ref_in - env_in.
+Xcmp ref_out env_out ref_in env_in cmp nbias test cmp_reset vdd vss rudlo_comparator
 
 * TEST PATH BIAS
 * A resistor into a diode-connected NMOS has no zero-current state, so it needs no start-up.
