@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings clean layout layout-png
+.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings testpath clean layout layout-png
 
 all: test
 
@@ -46,6 +46,10 @@ sim: $(VENV)/ready $(LAYOUT_GDS)
 
 gmid: $(VENV)/ready
 	$(VENV)/bin/python tools/gmid.py --out $(BUILD)/gmid
+
+# Divider taps, mux and detector preamp at tt, schematic, outside signoff.
+testpath:
+	cd studies && ngspice -b testpath_tt.sp
 
 # The whole circuit with no tester tone must end its search with valid = 0.
 search-no-tone: $(VENV)/ready

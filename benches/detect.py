@@ -1,5 +1,5 @@
-"""Detect bench: a slow downward chirp through balance in test mode; the comparator's trip
-against the ladder's small-signal gain gives the detection error."""
+"""Detect bench: the detection error e of the whole circuit at the passband tone through the
+0 dB tap and at 264 MHz through the -3.01 dB tap, both tones in one run."""
 
 import math
 import os
@@ -7,158 +7,210 @@ import os
 import numpy as np
 
 import bench
-from rudlo_meas import ac
-from rudlo_meas.trip import trip_points_db
+from rudlo_meas.balance import level_at, window_mean
+from rudlo_meas.trip import hysteresis_band, trip_points_db
 from rudlo_meas.wrdata import read_wrdata
 
-TARGET_DB = 20 * math.log10(0.70795)  # the divider's design ratio, -3.01 dB
-RELEASE = 0.35e-6                      # comparator held in reset while the path settles
-SWEEP = 2.4e-6
-# Share of the linear term in the frequency law. The cubic rest sweeps the ends three times
-# faster than the middle, so the rate near balance stays near 0.3 dB/us in a short run.
-LINEAR = 0.5
-# The chirp must reach this far past balance on both sides. A comparator stuck at 0 or 1 then
-# trips outside the specification's 0.5 dB or never, instead of inside a narrow span.
-REACH_DB = 0.55
-AIM_DB = 0.65                          # span chosen from the AC response, checked against REACH_DB
-# A trip beyond the first span, as mismatch can give, is measured by a second chirp this wide,
-# so the figure reads the error instead of failing the run.
-WIDE_AIM_DB = 2.5
-EDGE_DB = 0.05                         # a trip this close to the start of a chirp is not a crossing
+TONES = {
+    # name: frequency, tester amplitude (peak differential), gain_phase, design tap in dB
+    "passband": (100e6, 0.0496, 1, 0.0),
+    "cutoff": (264e6, 0.070, 0, 20 * math.log10(0.70795)),
+}
+MAX_STEP = {"passband": 80e-12, "cutoff": 40e-12}
+
+SETTLE = 0.3e-6        # tone on and comparator held in reset until here
+RAMP = 20e-9           # amplitude changes are this smooth, so no coupling capacitor takes a DC step
+SWEEP = 0.2e-6         # each direction of the trip sweep
+SEGMENT = 0.2e-6       # each further amplitude
+WINDOW = 25e-9         # levels are the mean over the last part of each segment
+HOLD_OHM, HOLD_FARAD = 1e3, 20e-12   # the sample of the input difference averages the ripple
+INJECT_OHM = 200e3     # ref_out to vdd through R2 and Rd, only to size the current
+# Each attempt widens the amplitudes and the sweep, until the levels bracket balance and the
+# comparator has tripped both ways.
+REACH_DB = [0.6, 1.5, 4.0]
+SPAN_V = [0.03, 0.06, 0.12]
+AGREE_V = 0.3e-3       # u_in must read the same in every run, or the runs are not one part
+# A stop time on the step grid can end a run with a step of 1e-22 s, which ngspice rejects.
+STOP_PAST = 15e-12
 
 
-def test_mode_response(setting, code):
-    """Small-signal gain from the ladder input (after the mux) to the output, in test mode."""
-    tone = ["Vtonep tp cm dc 0 ac 0.5", "Vtonen tn cm dc 0 ac -0.5"]
-    body = bench.source_lines(setting["vdd"], code, test=1, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone)
-    body += """
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-ac dec 400 1e6 2e9
-let gain_db = db((v(out_p) - v(out_n)) / (v(xdut.in_p) - v(xdut.in_n)))
-wrdata test_mode.txt gain_db
-.endc"""
-    bench.ngspice("test_mode", bench.deck("Rudlo test-mode response", body, setting), setting)
-    data = read_wrdata(os.path.join(setting["dir"], "test_mode.txt"), ["frequency", "gain_db"])
-    return data["frequency"], data["gain_db"]
+def tone_sources(amplitude, frequency, scale):
+    """Tester sources whose amplitude follows the node kamp, set by a pwl in scale."""
+    points = " ".join(f"{time:.6g} {value:.8g}" for time, value in scale)
+    return [f"Vkamp kamp 0 pwl({points})",
+            f"Btonep tp cm v={amplitude / 2}*v(kamp)*sin(2*pi*{frequency}*time)",
+            f"Btonen tn cm v={-amplitude / 2}*v(kamp)*sin(2*pi*{frequency}*time)"]
 
 
-def sweep_position(time):
-    """u runs from 1 at the release to -1 at the end of the sweep."""
-    return 1 - 2 * np.clip(time - RELEASE, 0, None) / SWEEP
-
-
-def instant_frequency(f_balance, span, u):
-    """From f_balance (1 + span) at u = 1 down to f_balance (1 - span) at u = -1."""
-    return f_balance * (1 + span * (LINEAR * u + (1 - LINEAR) * u ** 3))
-
-
-def sweep_span(freq, gain, f_balance, aim_db=AIM_DB):
-    """Relative span that takes the ratio to aim_db on both sides of balance.
-
-    The slope at balance differs by corner (the test-mode DC gain was -0.9 dB at ff_1v89_0c,
-    which puts balance on the flatter part of the response), so a fixed span falls short.
-    """
-    ratio = gain - TARGET_DB
-    low = freq[(freq < f_balance) & (ratio >= aim_db)]
-    high = freq[(freq > f_balance) & (ratio <= -aim_db)]
-    if not low.size or not high.size:
-        raise bench.BenchError(f"detect: the test-mode response never reaches {aim_db} dB on both sides of balance")
-    return max(1 - low.max() / f_balance, high.min() / f_balance - 1)
-
-
-def tone_phase(f_balance, span):
-    """ngspice expression of the tone's phase in radians: 2 pi times the integral of
-    instant_frequency, written out in u = v(sweep_u)."""
-    f_start = instant_frequency(f_balance, span, 1.0)
-    scale = f_balance * span * SWEEP / 2
-    law = f"{LINEAR}*(1-v(sweep_u)*v(sweep_u))/2 + {1 - LINEAR}*(1-pow(v(sweep_u),4))/4 - (1-v(sweep_u))"
-    return f"2*pi*({f_start}*time + {scale}*({law}))"
-
-
-def chirp(setting, code, f_balance, span):
+def source_lines(setting, codes, tone, scale, reset):
+    frequency, amplitude, gain_phase, _ = TONES[tone]
     vdd = setting["vdd"]
-    phase = tone_phase(f_balance, span)
-    tone = [f"Bsweep sweep_u 0 v=1-2*max(time-{RELEASE},0)/{SWEEP}",
-            f"Btonep tp cm v=0.035*sin({phase})", f"Btonen tn cm v=-0.035*sin({phase})"]
-    body = bench.source_lines(vdd, code, test=1, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone)
-    body = body.replace("Vreset cmp_reset 0 0", f"Vreset cmp_reset 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 100e-12} 0)")
-    # The stop time sits off the 40 ps grid. A run that lands on the grid exactly can end with a
-    # step of 1e-22 s, which ngspice rejects as too small.
-    body += f"""
+    body = bench.source_lines(vdd, codes["code"] if tone == "cutoff" else 0, gcode=codes["gcode"], test=1,
+                              gain_phase=gain_phase, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"],
+                              tone=tone_sources(amplitude, frequency, scale))
+    return body.replace("Vreset cmp_reset 0 0", f"Vreset cmp_reset 0 {reset}")
+
+
+def ladder_gains(setting, codes):
+    """Test-mode AC gain of the ladder (input after the mux to the output) and of the divider
+    tap at each tone, in dB, with the pins as the search sets them."""
+    control = ["set num_threads=1"]
+    for tone, (frequency, _, gain_phase, _) in TONES.items():
+        control += [f"alter vgain_phase dc={setting['vdd'] * gain_phase}"]
+        bench.alter_code(control, "code", codes["code"] if tone == "cutoff" else 0, setting["vdd"])
+        control += [f"ac lin 1 {frequency} {frequency}",
+                    "let input = v(xdut.in_p) - v(xdut.in_n)",
+                    "let ladder = db((v(out_p) - v(out_n)) / input)",
+                    "let tap = db((v(xdut.div_p) - v(xdut.div_n)) / input)",
+                    f'echo "{tone} $&ladder $&tap"']
+    tone_ac = ["Vtonep tp cm dc 0 ac 0.5", "Vtonen tn cm dc 0 ac -0.5"]
+    body = bench.source_lines(setting["vdd"], 0, gcode=codes["gcode"], test=1,
+                              rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone_ac)
+    body += "\n.control\n" + "\n".join(control) + "\n.endc"
+    log = bench.ngspice("detect_ac", bench.deck("Rudlo test-mode gains at both tones", body, setting), setting)
+    gains = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] in TONES:
+            gains[fields[0]] = (float(fields[1]), float(fields[2]))
+    missing = [tone for tone in TONES if tone not in gains]
+    if missing:
+        raise bench.BenchError(f"detect: no AC gain at {', '.join(missing)}")
+    return gains
+
+
+def schedule(reach_db):
+    """Times of one run: the settled tone, the trip sweep, then the output amplitude at
+    reach_db below and above the tester's."""
+    release = SETTLE
+    resume = release + 2 * SWEEP
+    ends = [resume + SEGMENT, resume + 2 * SEGMENT]
+    scale = [(0, 0), (RAMP, 1), (resume, 1), (resume + RAMP, 10 ** (-reach_db / 20)),
+             (ends[0], 10 ** (-reach_db / 20)), (ends[0] + RAMP, 10 ** (reach_db / 20))]
+    return release, resume, ends, scale
+
+
+def run(setting, codes, tone, reach_db, span):
+    """One transient at one tone.
+
+    The tone settles with the comparator in reset, and the input difference of the comparator
+    is sampled. The comparator is then released while a current into ref_out sweeps that
+    difference from -span to +span about zero and back. Last, with the comparator in reset
+    again and no current, the tone steps to reach_db below and above the tester's amplitude,
+    and only the output detector's level is read there: it stands for a ladder gain moved by
+    the same dB.
+    """
+    vdd = setting["vdd"]
+    release, resume, ends, scale = schedule(reach_db)
+    reset = f"pwl(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0 {resume:.6g} 0 {resume + 100e-12:.6g} {vdd})"
+    text = source_lines(setting, codes, tone, scale, reset)
+    text += f"""
+* TRIP SWEEP
+Bdifference difference 0 v=v(xdut.ref_out)-v(xdut.env_out)-v(xdut.ref_in)+v(xdut.env_in)
+Shold difference hold track 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron={HOLD_OHM:g} roff=1e15
+Chold hold 0 {HOLD_FARAD:g}
+Vtrack track 0 pwl(0 1 {release:.6g} 1 {release + 100e-12:.6g} 0)
+Vgate gate 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} 1 {resume:.6g} 1 {resume + 100e-12:.6g} 0)
+Vsweep sweep 0 pwl(0 {-span} {release:.6g} {-span} {release + SWEEP:.6g} {span} {resume:.6g} {-span})
+Binject 0 xdut.ref_out i=v(gate)*(v(sweep)-v(hold))/{INJECT_OHM:g}"""
+    name = f"{tone}_{reach_db:g}db"
+    stop = ends[1] + STOP_PAST
+    control = f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p {RELEASE + SWEEP + 15e-12} 0 40p
-let difference = v(xdut.env_out) - v(xdut.env_in)
-wrdata chirp.txt v(cmp) difference
+tran 20p {stop} 0 {MAX_STEP[tone]}
+let u_out = v(xdut.ref_out) - v(xdut.env_out)
+let u_in = v(xdut.ref_in) - v(xdut.env_in)
+wrdata {name}.txt u_out u_in v(cmp)
 .endc"""
-    bench.ngspice("chirp", bench.deck("Rudlo detection error: chirp through balance", body, setting), setting)
-    return read_wrdata(os.path.join(setting["dir"], "chirp.txt"), ["time", "v(cmp)", "difference"])
-
-
-def wide_aim_db(freq, gain, f_balance):
-    """Reach of the second chirp: WIDE_AIM_DB, or less where the passband gain ends sooner."""
-    passband = np.max(gain[freq < f_balance]) - TARGET_DB
-    return min(WIDE_AIM_DB, 0.9 * passband)
-
-
-def first_crossing(trips, start_db):
-    """Ratio of the first rising trip, or None.
-
-    A rise right at the release is the comparator deciding on an offset beyond the span, not a
-    crossing, so it counts as no trip and the wider chirp measures it.
-    """
-    rising = [ratio for ratio, direction in trips if direction > 0 and ratio > start_db + EDGE_DB]
-    return rising[0] if rising else None
-
-
-def trip_of_chirp(setting, code, freq, gain, f_balance, aim_db):
-    """Ratio of the first rising trip during one chirp, or None, with the chirp's data."""
-    span = sweep_span(freq, gain, f_balance, aim_db)
-    data = chirp(setting, code, f_balance, span)
-    # wrdata prints 10 digits, so the closing step can repeat the last time; keep the first.
+    bench.ngspice(name, bench.deck(f"Rudlo detection error at the {tone} tone", text + control, setting), setting)
+    data = read_wrdata(os.path.join(setting["dir"], name + ".txt"), ["time", "u_out", "u_in", "v(cmp)"])
+    # wrdata prints 10 digits, so the closing step can repeat the last time; keep the first
     kept = np.concatenate(([True], np.diff(data["time"]) != 0))
-    data = {name: values[kept] for name, values in data.items()}
-    time = data["time"]
-    after = time >= RELEASE
-    instant = instant_frequency(f_balance, span, sweep_position(time))
-    ratio_db = np.interp(np.log(instant[after]), np.log(freq), gain) - TARGET_DB
-    reach = REACH_DB * aim_db / AIM_DB
-    if min(-ratio_db[0], ratio_db[-1]) < reach:
-        raise bench.BenchError(f"detect: chirp spans {ratio_db[0]:.3f} to {ratio_db[-1]:.3f} dB, short of {reach:.3f} dB")
-    trips = trip_points_db(time[after], ratio_db, data["v(cmp)"][after], setting["vdd"])
-    return first_crossing(trips, ratio_db[0]), trips, span, time[after], ratio_db, data["difference"][after]
+    time, u_out, u_in, cmp = (data[key][kept] for key in ("time", "u_out", "u_in", "v(cmp)"))
+
+    levels = [window_mean(time, u_out, end - WINDOW, end) for end in [release] + ends]
+    u_in_settled = window_mean(time, u_in, release - WINDOW, release)
+    near = (time >= release - WINDOW) & (time <= release)
+    ripple = np.ptp(u_out[near] - u_in[near])
+
+    # the difference is read through a boxcar of one ripple period, on a uniform grid
+    frequency = TONES[tone][0]
+    grid = np.arange(release + 20e-9, resume, 10e-12)
+    difference = np.interp(grid, time, u_out - u_in)
+    width = max(1, int(round(1 / (2 * frequency) / 10e-12)))
+    smooth = np.convolve(difference, np.ones(width) / width, mode="same")[width:-width]
+    points = trip_points_db(grid[width:-width], smooth, np.interp(grid, time, cmp)[width:-width], vdd)
+    # a rise before the sweep has moved is the comparator deciding on a trip below the span
+    if points and points[0][1] > 0 and points[0][0] < smooth[0] + 0.2 * span:
+        points = []
+    return {"points_db": [0.0, -reach_db, reach_db], "levels": levels, "u_in": u_in_settled,
+            "points": points, "ripple": ripple}
+
+
+def error_at(setting, codes, gains, tone):
+    """e at one tone in dB, with what it was read from."""
+    _, _, _, tap_db = TONES[tone]
+    ladder_db, _ = gains[tone]
+    first, band, shift_db = None, None, None
+    levels_db, levels = [], []
+    for reach, span in zip(REACH_DB, SPAN_V):
+        result = run(setting, codes, tone, reach, span)
+        if first is None:
+            first = result
+            levels_db, levels = result["points_db"], result["levels"]
+        else:
+            if abs(result["u_in"] - first["u_in"]) > AGREE_V:
+                raise bench.BenchError(f"detect: u_in reads {first['u_in']:.5f} V and {result['u_in']:.5f} V "
+                                       f"in two runs at {tone}")
+            levels_db, levels = levels_db + result["points_db"][1:], levels + result["levels"][1:]
+        if band is None:
+            try:
+                band = hysteresis_band(result["points"]), len(result["points"])
+            except ValueError:
+                pass
+        if band is not None:
+            try:
+                # balance: u_out reaches u_in + trip
+                shift_db = level_at(levels_db, levels, first["u_in"] + band[0][0])
+                break
+            except ValueError:
+                pass
+    if band is None:
+        raise bench.BenchError(f"detect: the comparator never tripped both ways at {tone} within "
+                               f"+-{SPAN_V[-1] * 1e3:g} mV")
+    if shift_db is None:
+        raise bench.BenchError(f"detect: balance at {tone} lies beyond +-{REACH_DB[-1]:g} dB of output amplitude")
+
+    (trip, half_width), toggles = band
+    slope = (first["levels"][2] - first["levels"][1]) / (2 * REACH_DB[0])
+    return {"e": ladder_db + shift_db - tap_db, "trip_mv": 1e3 * trip, "hysteresis_mv": 1e3 * half_width,
+            "toggles": toggles, "slope_mv_db": 1e3 * slope, "ripple_mv": 1e3 * first["ripple"],
+            "ladder_db": ladder_db, "tap_db": gains[tone][1]}
 
 
 def measure(setting):
-    code = bench.trimmed_code(bench.cutoffs_of(bench.code_sweep(setting)))
-    freq, gain = test_mode_response(setting, code)
-    f_balance = ac.f3db(freq, gain, ref_db=TARGET_DB + 3.0103)
-    trip, trips, span, time, ratio_db, difference = trip_of_chirp(setting, code, freq, gain, f_balance, AIM_DB)
-    if trip is None:
-        wide = wide_aim_db(freq, gain, f_balance)
-        trip, trips, span, time, ratio_db, difference = trip_of_chirp(setting, code, freq, gain, f_balance, wide)
-        if trip is None:
-            raise bench.BenchError(f"detect: cmp never rose during a chirp to +-{wide:.2f} dB")
+    codes = bench.trim(setting)
+    gains = ladder_gains(setting, codes)
+    results = {tone: error_at(setting, codes, gains, tone) for tone in TONES}
 
-    # The envelope difference moves about 2 mV across the window, so the ripple is taken
-    # about a straight-line fit.
-    near = np.abs(ratio_db) <= 0.02
-    window = difference[near]
-    if window.size >= 3:
-        fit = np.polyfit(time[near], window, 1)
-        window = window - np.polyval(fit, time[near])
-    bench.figure("error_db", abs(trip))
-    bench.figure("trip_db", trip)
-    bench.figure("toggles", len(trips))
-    bench.figure("ripple_mv", 1e3 * (window.max() - window.min()) if window.size else float("nan"))
-    bench.figure("f_balance_mhz", f_balance / 1e6)
-    bench.figure("span_pct", 100 * span)
-    bench.figure("code_trimmed", code)
+    passband, cutoff = results["passband"]["e"], results["cutoff"]["e"]
+    bench.figure("error_db", max(abs(passband), abs(cutoff)))
+    bench.figure("tone_difference_db", abs(passband - cutoff))
+    for tone, result in results.items():
+        bench.figure(f"e_{tone}_db", result["e"])
+        bench.figure(f"trip_{tone}_mv", result["trip_mv"])
+        bench.figure(f"hysteresis_{tone}_mv", result["hysteresis_mv"])
+        bench.figure(f"toggles_{tone}", result["toggles"])
+        bench.figure(f"slope_{tone}_mv_db", result["slope_mv_db"])
+        bench.figure(f"ripple_{tone}_mv", result["ripple_mv"])
+        bench.figure(f"tap_{tone}_db", result["tap_db"])
+        bench.figure(f"ladder_{tone}_db", result["ladder_db"])
+    bench.figure("code_trimmed", codes["code"])
+    bench.figure("gcode_trimmed", codes["gcode"])
 
 
 if __name__ == "__main__":

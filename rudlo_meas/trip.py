@@ -44,3 +44,20 @@ def detection_error_db(trip_up_db, trip_down_db=None, compression_db=0.0):
     trips = [trip_up_db] if trip_down_db is None else [trip_up_db, trip_down_db]
     worst = max(abs(finite_number(trip, "trip")) for trip in trips)
     return worst + abs(finite_number(compression_db, "compression_db"))
+
+
+def hysteresis_band(points):
+    """(centre, half-width) from the first rising crossing and the first falling one after it.
+
+    points are (x, direction) pairs as trip_points_db returns them, x being whatever the
+    crossing was read against (a ratio in dB or a voltage at the comparator inputs).
+    """
+    rise_index = next((index for index, (_, direction) in enumerate(points) if direction > 0), None)
+    if rise_index is None:
+        raise ValueError("no rising crossing")
+    rise = finite_number(points[rise_index][0], "rising crossing")
+    fall = next((x for x, direction in points[rise_index + 1:] if direction < 0), None)
+    if fall is None:
+        raise ValueError("no falling crossing after the rising one")
+    fall = finite_number(fall, "falling crossing")
+    return (rise + fall) / 2, (rise - fall) / 2
