@@ -111,3 +111,74 @@ Cases of the second reading
        0.1 dB at which the fallback must be decided, and the search ends 2 codes off at
        ss_1v71_85c and 4 codes off at ff_1v89_0c. A Go fix in the cell, or the fallback, is
        still to be chosen (doc/notes/cell_go_over_corners.md).
+
+Findings of the review of revision 2
+------------------------------------
+
+Revision 2 of the plan added the gain trim on vddx, the divider's 0 dB tap and the two-phase
+search. Its review found the cases below, and the first runs of the revision added case 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 32 32
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - 10
+     - Once the gain is right, the extreme corners end at code 0 or 31 and get valid = 0.
+     - serious
+     - Phase F makes only the checks that fall inside 0 to 31, and code_edge marks N = 0 or 31.
+       Phase G stays strict.
+     - logic testbench cases for a part at each end of the cutoff range and for a missing tone;
+       search bench at ss_1v71_0c (code 0) and ff_1v89_0c (code 31), row search_valid at every
+       corner; ``make crossings``.
+   * - 11
+     - A detection offset of the wrong sign cannot be absorbed.
+     - serious
+     - The cross-coupled pair is 1.25 times the diode loads, so gain code 0 gives Go/Gm of -4.6 to
+       -8.6% and code 31 +2.2 to +7.6% over the corners (filter bench). The plan's +6% at code 31
+       is not reached at ss_1v71_85c (doc/notes/gain_trim.md).
+     - filter bench ``cell_go_gm_gcode0_pct`` and ``cell_go_gm_gcode31_pct`` at every corner and
+       crossing. The search with a +-0.5 dB offset between the detectors is not run yet and is
+       on the pending list.
+   * - 12
+     - A negative-gm NMOS pair as the knob runs in weak inversion and compresses.
+     - serious
+     - The knob is vddx, the supply of the cells' own cross-coupled pfets, from
+       ip/rudlo_gain_reg.spice, about 1.1 mV a step.
+     - im3 bench at the trimmed gain code (row im3 at every corner), search bench at ff_1v89_0c.
+   * - 13
+     - The offset does not cancel if the detectors' slope differs between the two tones.
+     - serious
+     - Each detector's preamp is two AC-coupled stages flat from 100 to 264 MHz.
+     - detect bench, e at both tones in one run and ``tone_difference_db`` (own row
+       tone_difference, at most 0.05 dB at every corner and sample).
+   * - 14
+     - The gain residual is a full step and one-sided.
+     - serious
+     - ghalf adds half a gain step after phase G, through the odd taps of the gain string.
+     - logic testbench (ghalf low only in phase G); search bench ``code_error`` at tt and
+       ff_1v89_0c (row search_code).
+   * - 15
+     - Three detect runs under mismatch end without a figure.
+     - minor
+     - The detect bench reads the comparator's balance from a held sample of its input
+       difference, so every sample gives a figure whatever its offset.
+     - row detection_error_mismatch, eight figures.
+   * - 16
+     - The filter bench trims with the ideal code, which leaves out the detection error.
+     - minor
+     - The search bench prints DC gain and cutoff at the codes it found.
+     - search bench ``dc_gain_found_db`` (own row dc_gain_found, +-0.5 dB at every corner) and
+       ``f3db_found_mhz`` (rows function and function_typical).
+   * - 17
+     - The gain trim widens the cutoff spread.
+     - minor for the binding rows
+     - The fixed MIM went from 4, 48 and 4 to 2, 42 and 2 units a side after ss_1v71_0c trimmed
+       to 229.6 MHz (doc/notes/ladder_fixed_mim_gain_trim.md). S is now 1.83 at code 0 and 2.01
+       at code 31, and the stretch row (+-5%) is missed at ss_1v71_0c and ff_1v89_0c.
+     - filter bench ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner and crossing
+       (doc/notes/untrimmed_spread.md, doc/notes/corner_crossings.md).
