@@ -13,15 +13,15 @@ RTL = ROOT / "rtl" / "rudlo_trim_sar.sv"
 SMOKE_DECK = ROOT / "tests" / "logic" / "cosim_smoke.cir"
 
 CASES = (
-    ["reset_unknowns", "fuse_code_passthrough"]
-    + [f"threshold_k{k:02d}" for k in range(32)]
-    + ["stuck_low", "stuck_high"]
-    + ["late_tone_k09", "late_tone_k16", "late_tone_k20", "late_tone_k31"]
-    + ["tone_after_search_k01", "tone_after_search_k20"]
-    + [f"marginal_{side}_k{k:02d}" for k in (1, 5, 16, 30) for side in ("high", "low")]
-    + ["marginal_low_k00", "marginal_high_k31", "marginal_high_k00"]
-    + ["done_edge_count_early", "done_edge_count_late"]
-    + ["reset_mid_sequence", "return_to_idle", "abort_mid_search"]
+    ["reset_unknowns", "mission_mode"]
+    + [f"grid_g{g:02d}" for g in range(32)]
+    + ["cutoff_end_n00", "cutoff_end_n31", "missing_tone", "stuck_low", "stuck_high"]
+    + [f"late_tone_{delay}ns_n{n:02d}" for delay in (450, 600) for n in (0, 1, 5, 16, 29, 30, 31)]
+    + ["tone_after_wait_n09", "tone_after_wait_n20", "gain_tone_late_g09", "gain_tone_late_g20"]
+    + [f"hysteresis_gain_{side}_g{g:02d}" for g in (0, 1, 2, 5, 16, 30, 31) for side in ("high", "low")]
+    + [f"hysteresis_cutoff_{side}_n{n:02d}" for n in (0, 1, 5, 16, 29, 30, 31) for side in ("high", "low")]
+    + ["done_edge_count_early", "done_edge_count_late", "reset_mid_sequence", "return_to_idle"]
+    + ["abort_at_edge_8", "abort_at_edge_17"]
 )
 
 # Cases that fail today stay listed here with the reason, never removed.
@@ -88,12 +88,16 @@ def test_cosim_smoke(tmp_path):
                re.findall(r"^(\w+)\s+=\s+(\S+)", simulated.stdout, re.MULTILINE)}
 
     # edges at 125 ns + 250 ns * n, test_en at 300 ns, bridges add 0.27 ns
-    assert figures["test_rise"] == pytest.approx(875e-9, abs=1e-9)
-    assert figures["first_reset"] == pytest.approx(1375e-9, abs=1e-9)
-    assert figures["last_reset"] == pytest.approx(2875e-9, abs=1e-9)
-    assert figures["done_rise"] == pytest.approx(3125e-9, abs=1e-9)
-    assert figures["code_idle"] == pytest.approx(21)
-    assert figures["code_msb"] == pytest.approx(16)
-    assert figures["code_end"] == pytest.approx(19)
-    assert figures["result_end"] == pytest.approx(19)
-    assert figures["valid_end"] == pytest.approx(1.8)
+    def edge(n):
+        return (125 + 250 * n + 0.27) * 1e-9
+
+    for name, n in [("test_rise", 3), ("gain_phase_rise", 3), ("ghalf_fall", 3), ("first_reset", 5),
+                    ("gain_last_reset", 11), ("gain_phase_fall", 12), ("ghalf_rise", 12),
+                    ("tone_hi_rise", 12), ("cutoff_first_reset", 14), ("last_reset", 20),
+                    ("done_rise", 21)]:
+        assert figures[name] == pytest.approx(edge(n), abs=1e-9), name
+    expected = {"code_idle": 21, "gcode_idle": 6, "ghalf_idle": 1.8, "code_gain": 0, "gcode_gain": 16,
+                "gcode_held": 11, "code_msb": 16, "code_end": 19, "gcode_end": 11, "result_end": 19,
+                "gresult_end": 11, "valid_end": 1.8, "edge_end": 0}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value), name
