@@ -1,18 +1,37 @@
-"""Search bench: the whole circuit trims itself, with the search logic in d_cosim on Icarus."""
+"""Search bench: the whole circuit trims itself in both phases, with the search logic in d_cosim on Icarus."""
 
 import os
 import re
 import subprocess
 
 import bench
+from rudlo_meas import ac
 
 CLOCK_HZ = 4e6
-RUN = 3.5e-6
+RUN = 6e-6
+STEP_MAX = 50e-12
 EDGE = 1e-9  # tester edges; bridges keep their own 100 ps edges
+TEST_EN_AT = 150e-9
+
+# TESTER TONES
+PASSBAND_HZ = 100e6
+PASSBAND_PEAK = 49.6e-3  # differential, phase G
+CUTOFF_HZ = bench.TARGET_HZ
+CUTOFF_PEAK = 70e-3  # differential, phase F
+
+# LOGIC
 LOGIC = ["rtl/rudlo_trim_sar_cosim.sv", "rtl/rudlo_trim_sar.sv"]
-OUTPUTS = ["valid", "done", "result4", "result3", "result2", "result1", "result0",
-           "cmp_reset", "test", "code4", "code3", "code2", "code1", "code0"]
-INPUTS = ["fuse4", "fuse3", "fuse2", "fuse1", "fuse0", "cmp_l", "test_en", "rst_n", "clk"]
+BITS = [4, 3, 2, 1, 0]
+INPUTS = ([f"gfuse{bit}" for bit in BITS] + [f"fuse{bit}" for bit in BITS]
+          + ["cmp_l", "test_en", "rst_n", "clk"])
+OUTPUTS = (["code_edge", "valid", "done"] + [f"gresult{bit}" for bit in BITS] + [f"result{bit}" for bit in BITS]
+           + ["tone_hi", "cmp_reset", "ghalf", "gain_phase", "test"]
+           + [f"gcode{bit}" for bit in BITS] + [f"code{bit}" for bit in BITS])
+# pins of rudlo_top that the logic drives in place of the bench's fixed sources
+DRIVEN = [f"code{bit}" for bit in range(5)] + [f"gcode{bit}" for bit in range(5)] + [
+    "test", "gain_phase", "ghalf", "cmp_reset"]
+FIXED_SOURCES = re.compile(r"^V(code\d|gcode\d|test|gain_phase|ghalf|reset) .*\n", re.MULTILINE)
+READ = ["valid", "done", "code_edge"] + [f"result{bit}" for bit in range(5)] + [f"gresult{bit}" for bit in range(5)]
 
 
 def compile_logic(setting):
@@ -37,20 +56,34 @@ def buffer(name, source, target):
     ])
 
 
+def tone_lines(tone=True):
+    """The tester's pads: the passband tone while tone_sel is 0, the 264 MHz tone while it is 1.
+
+    tone_sel follows tone_hi through the tester's own 1 ns edges and crossfades the two tones.
+    """
+    passband = PASSBAND_PEAK / 2 if tone else 0
+    cutoff = CUTOFF_PEAK / 2 if tone else 0
+    wave = (f"{passband}*(1-v(tone_sel))*sin(2*pi*{PASSBAND_HZ}*time)"
+            f" + {cutoff}*v(tone_sel)*sin(2*pi*{CUTOFF_HZ}*time)")
+    return [f"Btonep tp cm v = {wave}", f"Btonen tn cm v = -({wave})"]
+
+
 def whole_circuit(setting, image, tone=True):
     vdd = setting["vdd"]
     period = 1 / CLOCK_HZ
-    amplitude = "35m" if tone else "0"
-    tone_lines = [f"Vtonep tp cm dc 0 sin(0 {amplitude} 264e6)", f"Vtonen tn cm dc 0 sin(0 -{amplitude} 264e6)"]
-    lines = [bench.source_lines(vdd, 0, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone_lines)]
-    # the top's pins come from the logic here, not from the bench's fixed sources
-    lines[0] = re.sub(r"^V(code\d|test|reset) .*\n", "", lines[0], flags=re.MULTILINE)
+    sources = bench.source_lines(vdd, 0, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone_lines(tone))
+    lines = [FIXED_SOURCES.sub("", sources)]
     lines += [
         "* TESTER",
         f"Vclk clk 0 pulse(0 {vdd} {period / 2} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
         f"Vrst rst_n 0 pwl(0 0 50n 0 {50e-9 + EDGE} {vdd})",
-        f"Vtest_en test_en 0 pwl(0 0 {period * 0.6} 0 {period * 0.6 + EDGE} {vdd})",
-    ] + [f"Vfuse{bit} fuse{bit} 0 0" for bit in range(5)]
+        f"Vtest_en test_en 0 pwl(0 0 {TEST_EN_AT} 0 {TEST_EN_AT + EDGE} {vdd})",
+    ] + [f"V{name} {name} 0 0" for name in INPUTS[:10]]
+    lines += [
+        "atester [d_tone_hi] [tone_sel] tester",
+        f".model tester dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={EDGE} t_fall={EDGE})",
+    ]
+
     lines += ["* LOGIC",
               f"aadc [{' '.join(INPUTS)}] [{' '.join('d_' + name for name in INPUTS)}] to_logic",
               f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)",
@@ -58,23 +91,25 @@ def whole_circuit(setting, image, tone=True):
               f'.model trim_sar d_cosim(simulation="ivlng" sim_args=["{image}"] delay=100p)',
               f"adac [{' '.join('d_' + name for name in OUTPUTS)}] [{' '.join(name + '_l' for name in OUTPUTS)}] to_analog",
               f".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)"]
+
     lines.append("* BUFFERS")
-    pins = {"code0": "code0", "code1": "code1", "code2": "code2", "code3": "code3", "code4": "code4",
-            "test": "test", "cmp_reset": "cmp_reset"}
-    for name, pin in pins.items():
-        lines.append(buffer(name, name + "_l", pin))
+    for pin in DRIVEN:
+        lines.append(buffer(pin, pin + "_l", pin))
     lines.append(buffer("cmp", "cmp", "cmp_l"))
-    names = ["valid", "done"] + [f"result{bit}" for bit in range(5)]
-    probes = "\n".join(f"meas tran {name}_end find v({name}_l) at={RUN - 10e-9}" for name in names)
+
+    probes = "\n".join(f"meas tran {name}_end find v({name}_l) at={RUN - 10e-9}" for name in READ)
+    saved = ["test", "gain_phase", "ghalf", "cmp_reset", "cmp", "tone_sel", "xdut.env_out", "xdut.env_in"]
+    saved += [f"{name}_l" for name in READ] + [f"code{bit}" for bit in range(5)] + [f"gcode{bit}" for bit in range(5)]
     lines.append(f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p {RUN} 0 40p
+save {' '.join(f'v({name})' for name in saved)}
+tran {STEP_MAX} {RUN} 0 {STEP_MAX}
 {probes}
 meas tran done_at when v(done_l)={vdd / 2} rise=1
-wrdata search.txt v(test) v(cmp_reset) v(cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.env_out) v(xdut.env_in) v(done_l) v(valid_l)
+wrdata search.txt {' '.join(f'v({name})' for name in saved)}
 .endc""")
     return "\n".join(lines)
 
@@ -83,32 +118,44 @@ def read_measures(log, names):
     values = {}
     for name in names:
         found = re.search(rf"^{name}\s*=\s*(\S+)", log, flags=re.MULTILINE)
-        if not found:
-            raise bench.BenchError(f"search: {name} not measured (did the logic finish?)")
-        values[name] = float(found.group(1))
+        try:
+            values[name] = float(found.group(1))
+        except (AttributeError, ValueError):
+            raise bench.BenchError(f"search: {name} not measured (see search.log)") from None
     return values
 
 
+def code_of(bits, name):
+    return sum(int(bits[f"{name}{bit}_end"]) << bit for bit in range(5))
+
+
 def measure(setting):
-    cutoffs = bench.cutoffs_of(bench.code_sweep(setting))
-    best = bench.trimmed_code(cutoffs)
     image = compile_logic(setting)
     # make search-no-tone sets RUDLO_SEARCH_TONE=0 for the missing-tone case, which must end with valid = 0
     tone = os.environ.get("RUDLO_SEARCH_TONE", "1") != "0"
     text = whole_circuit(setting, image, tone=tone)
     log = bench.ngspice("search", bench.deck("Rudlo whole circuit trimming itself", text, setting), setting)
-    names = ["valid_end", "done_end", "done_at"] + [f"result{bit}_end" for bit in range(5)]
+    names = [f"{name}_end" for name in READ] + ["done_at"]
     values = read_measures(log, names)
-    bits = {name: values[name] > setting["vdd"] / 2 for name in values if name != "done_at"}
+    bits = {name: value > setting["vdd"] / 2 for name, value in values.items() if name != "done_at"}
     if not bits["done_end"]:
         raise bench.BenchError("search: done never rose")
-    found = sum(int(bits[f"result{bit}_end"]) << bit for bit in range(5))
+    found = code_of(bits, "result")
+    found_gain = code_of(bits, "gresult")
+
+    # mission-mode response at the gain code found, half-LSB units on
+    responses = bench.code_sweep(setting, name="found", gcode=found_gain)
+    cutoffs = bench.cutoffs_of(responses)
+    best = bench.trimmed_code(cutoffs)
 
     bench.figure("f3db_found_mhz", cutoffs[found] / 1e6)
+    bench.figure("dc_gain_found_db", ac.dc_gain_db(*responses[found]))
     bench.figure("code_error", abs(found - best))
     bench.figure("code_found", found)
     bench.figure("code_best", best)
+    bench.figure("gain_code", found_gain)
     bench.figure("valid", int(bits["valid_end"]))
+    bench.figure("edge", int(bits["code_edge_end"]))
     bench.figure("done_ns", values["done_at"] * 1e9)
 
 
