@@ -9,7 +9,9 @@ from rudlo_meas import ac
 
 CLOCK_HZ = 4e6
 RUN = 6e-6
-STEP_MAX = 50e-12
+# 120 ps holds the run near 10 CPU minutes and gave the same decisions as 50 ps at tt. Keep it off
+# divisors of the 125 ns clock half-period: at 100 ps a step lands on a clock breakpoint and stops.
+STEP_MAX = 120e-12
 EDGE = 1e-9  # tester edges; bridges keep their own 100 ps edges
 TEST_EN_AT = 150e-9
 
