@@ -12,6 +12,6 @@ The two-phase search runs 6 us of the whole circuit, and the bench must stay wit
 
 Cause: every step sat at the 50 ps ceiling (120 657 points in 6 us), and each step costs about 10 ms, mostly device evaluation. The gain regulator's tap string adds 300 transistors to about 580, which raised the cost of a step by about a third.
 
-Fix: the ceiling is now 120 ps. At tt the run took 9.5 CPU minutes in all (the transient, the mission-mode sweep at the found gain code and the Icarus build). It made the same 14 decisions as the 50 ps run, and the envelope difference at the end of each decision moved by 0.08 to 0.26 mV in phase G (0.1 mV near balance, where one gain code is about 3.4 mV) and by at most 0.7% in phase F. The found codes, cutoff and DC gain were unchanged. Note that the regulator's compensation capacitor grew between the two runs, so the comparison covers that change too.
+Fix: the ceiling is now 120 ps. A whole run (the transient, the mission-mode sweep at the found gain code and the Icarus build) then took 9.5 CPU minutes at tt and ff_1v89_0c and 9.6 at ss_1v71_0c, which leaves little margin. At tt it made the same 14 decisions as the 50 ps run, and the envelope difference at the end of each decision moved by 0.08 to 0.26 mV in phase G (0.1 mV near balance, where one gain code is about 3.4 mV) and by at most 0.7% in phase F. The found codes, cutoff and DC gain were unchanged, at ff_1v89_0c and ss_1v71_0c too. Note that the regulator's compensation capacitor grew between the two runs, so the comparison covers that change too.
 
 A 100 ps ceiling stopped at 3.25 us with "Timestep too small" on the CM buffer's branch, at a falling clock edge. 125 ns is a whole number of 100 ps steps there, which is the breakpoint trap of search_bench_timestep.md again, so the ceiling must not divide the clock's half-period.
