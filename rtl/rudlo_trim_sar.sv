@@ -135,7 +135,7 @@ module rudlo_trim_sar (
 
         CHECK_HIGH: begin
           if (gain_phase) begin
-            // phase F: the tester changes tone in the two wait cycles
+            // into phase F, the tester changes tone during the next two wait cycles
             state       <= WAIT;
             gain_phase  <= 1'b0;
             ghalf       <= 1'b1;
