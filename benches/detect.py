@@ -18,19 +18,29 @@ TONES = {
 }
 MAX_STEP = {"passband": 80e-12, "cutoff": 40e-12}
 
-SETTLE = 0.3e-6        # tone on and comparator held in reset until here
+# Events sit 13 ps off the 40 ps step grid: a breakpoint on the grid can end in a step of
+# 5e-23 s, which ngspice rejects.
+SETTLE = 0.3e-6 + 13e-12   # tone on and comparator held in reset until here
 RAMP = 20e-9           # amplitude changes are this smooth, so no coupling capacitor takes a DC step
-SWEEP = 0.2e-6         # each direction of the trip sweep
-SEGMENT = 0.2e-6       # each further amplitude
+SWEEP = 0.15e-6        # each direction of the trip sweep
+# The sweep rests at its low end before it rises and after it falls, because the comparator
+# takes about 45 ns to follow it and the falling crossing must come before the next reset.
+REST_BEFORE, REST_AFTER = 50e-9, 80e-9
+SEGMENT = 0.15e-6      # each further amplitude
 WINDOW = 25e-9         # levels are the mean over the last part of each segment
 HOLD_OHM, HOLD_FARAD = 1e3, 20e-12   # the sample of the input difference averages the ripple
-INJECT_OHM = 200e3     # ref_out to vdd through R2 and Rd, only to size the current
+# The current goes into the output detector's first smoothing node, whose Rd (69 kohm) and
+# 17 ns let the comparator inputs follow the sweep. ref_out itself lies behind R2 and lags
+# by about 80 ns. The resistance only sizes the current; the crossings are read at the
+# comparator inputs.
+INJECT_NODE = "xdut.xdeto.rest"
+INJECT_OHM = 69e3
 # Each attempt widens the amplitudes and the sweep, until the levels bracket balance and the
-# comparator has tripped both ways.
+# comparator has tripped both ways. The smoothing lags the sweep by about 60 ns, so the
+# comparator inputs see about half of the span.
 REACH_DB = [0.6, 1.5, 4.0]
-SPAN_V = [0.03, 0.06, 0.12]
+SPAN_V = [0.1, 0.2, 0.3]
 AGREE_V = 0.3e-3       # u_in must read the same in every run, or the runs are not one part
-# A stop time on the step grid can end a run with a step of 1e-22 s, which ngspice rejects.
 STOP_PAST = 15e-12
 
 
@@ -83,7 +93,7 @@ def schedule(reach_db):
     """Times of one run: the settled tone, the trip sweep, then the output amplitude at
     reach_db below and above the tester's."""
     release = SETTLE
-    resume = release + 2 * SWEEP
+    resume = release + REST_BEFORE + 2 * SWEEP + REST_AFTER
     ends = [resume + SEGMENT, resume + 2 * SEGMENT]
     scale = [(0, 0), (RAMP, 1), (resume, 1), (resume + RAMP, 10 ** (-reach_db / 20)),
              (ends[0], 10 ** (-reach_db / 20)), (ends[0] + RAMP, 10 ** (reach_db / 20))]
@@ -93,27 +103,27 @@ def schedule(reach_db):
 def run(setting, codes, tone, reach_db, span):
     """One transient at one tone.
 
-    The tone settles with the comparator in reset, and the input difference of the comparator
-    is sampled. The comparator is then released while a current into ref_out sweeps that
-    difference from -span to +span about zero and back. Last, with the comparator in reset
+    The tone settles with the comparator in reset, and the comparator's input difference is
+    sampled. The comparator is then released while a current into the output detector sweeps
+    that difference from -span to +span about zero and back. Last, with the comparator in reset
     again and no current, the tone steps to reach_db below and above the tester's amplitude,
     and only the output detector's level is read there: it stands for a ladder gain moved by
     the same dB.
     """
     vdd = setting["vdd"]
     release, resume, ends, scale = schedule(reach_db)
+    rise = release + REST_BEFORE
     reset = f"pwl(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0 {resume:.6g} 0 {resume + 100e-12:.6g} {vdd})"
     text = source_lines(setting, codes, tone, scale, reset)
     text += f"""
 * TRIP SWEEP
 Bdifference difference 0 v=v(xdut.ref_out)-v(xdut.env_out)-v(xdut.ref_in)+v(xdut.env_in)
-Shold difference hold track 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0.1 ron={HOLD_OHM:g} roff=1e15
+Bhold 0 hold i=v(track)*(v(difference)-v(hold))/{HOLD_OHM:g}
 Chold hold 0 {HOLD_FARAD:g}
 Vtrack track 0 pwl(0 1 {release:.6g} 1 {release + 100e-12:.6g} 0)
 Vgate gate 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} 1 {resume:.6g} 1 {resume + 100e-12:.6g} 0)
-Vsweep sweep 0 pwl(0 {-span} {release:.6g} {-span} {release + SWEEP:.6g} {span} {resume:.6g} {-span})
-Binject 0 xdut.ref_out i=v(gate)*(v(sweep)-v(hold))/{INJECT_OHM:g}"""
+Vsweep sweep 0 pwl(0 {-span} {rise:.6g} {-span} {rise + SWEEP:.6g} {span} {rise + 2 * SWEEP:.6g} {-span})
+Binject 0 {INJECT_NODE} i=v(gate)*(v(sweep)-v(hold))/{INJECT_OHM:g}"""
     name = f"{tone}_{reach_db:g}db"
     stop = ends[1] + STOP_PAST
     control = f"""

@@ -37,8 +37,8 @@ Xrb_p gp vb vss sky130_fd_pr__res_high_po w=0.35 l=250
 Xrb_n gn vb vss sky130_fd_pr__res_high_po w=0.35 l=250
 
 * PREAMP, FIRST STAGE
-* gm/ID 12 at 80 uA a side. RL1 of 2.6 kohm against about 23 fF puts the pole near 3 GHz,
-* for a gain of 2.2.
+* gm/ID 11 at 110 uA a side. RL1 of 2.6 kohm against about 23 fF puts the pole near 3 GHz,
+* for a gain of 2.9.
 Xm1 o1n gp s1 vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
 Xm2 o1p gn s1 vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
 * Half-width dummies carry the overlap of M1 and M2 to the opposite output, so the Miller
@@ -47,7 +47,7 @@ Xneu1_p o1p gp o1p vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.8 as=0.8 pd=6.
 Xneu1_n o1n gn o1n vss sky130_fd_pr__nfet_01v8 w=2.75 l=0.15 ad=0.8 as=0.8 pd=6.08 ps=6.08
 * Long tails, because their current sets the stage's gm and so the gain of one detector
 * against the other.
-Xt1_1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 160 uA
+Xt1_1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 220 uA
 Xt1_2 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xt1_3 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xt1_4 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -55,8 +55,8 @@ Xrl1_p vdd o1p vss sky130_fd_pr__res_high_po w=3 l=23
 Xrl1_n vdd o1n vss sky130_fd_pr__res_high_po w=3 l=23
 
 * PREAMP, SECOND STAGE
-* gm/ID 12 at 200 uA a side. RL2 of 1.44 kohm in parallel with ro against about 50 fF (mostly
-* the rectifier) puts the pole near 2.6 GHz, for a gain of 2.8.
+* gm/ID 11 at 290 uA a side. RL2 of 1.44 kohm in parallel with ro against about 50 fF (mostly
+* the rectifier coupling) puts the pole near 2.6 GHz, for a gain of 3.3.
 * The first stage's offset (about 7 mV sigma at its input) would reach the rectifier as a
 * differential DC of 50 mV against a 185 mV tone and move its gain, so each stage is AC coupled.
 * Both stages run at 20 uA/um, so vb biases both.
@@ -76,7 +76,7 @@ Xm3 o2p g2p s2 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 
 Xm4 o2n g2n s2 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 Xneu2_p o2n g2p o2n vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 Xneu2_n o2p g2n o2p vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-Xt2_1 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 uA
+Xt2_1 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 580 uA
 Xt2_2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xt2_3 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xt2_4 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -120,8 +120,8 @@ Xrb3_p g5 vb vss sky130_fd_pr__res_high_po w=0.35 l=100
 Xrb3_n g6 vb vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * RECTIFIER
-* M5 is 12 times M3 or M4 and takes 6/7 of the tail at rest. The tone raises the share of
-* M3 and M4 to about 0.6 at balance. The envelope is the difference of the two shares, so an
+* M7 is 12 times M5 or M6 and takes 6/7 of the tail at rest. The tone raises the share of
+* M5 and M6 to about half at balance. The envelope is the difference of the two shares, so an
 * error in the tail current scales a difference near zero and drops out.
 Xm5 rect g5 sq vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xm6 rect g6 sq vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -137,7 +137,7 @@ Xm7_9 rest vb sq vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58
 Xm7_10 rest vb sq vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xm7_11 rest vb sq vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xm7_12 rest vb sq vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xt3 sq nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
+Xt3 sq nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12 uA
 * The shared source must not follow the rectified ripple, or the rectifier's gain depends
 * on the tone: 40 units (840 fF) hold its pole near 60 MHz.
 Xcsq1 sq vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
@@ -182,43 +182,31 @@ Xcsq39 sq vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xcsq40 sq vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * SMOOTHING
-* Rd carries 8 uA at most, 0.55 V. Two poles of about 18 ns on each side.
+* Rd carries the 12 uA tail at most, 0.8 V. Two poles of about 13 and 12 ns on each side, so
+* a step settles to 99% in 100 ns. With 10 and 6 units the envelope took 250 ns and the search
+* read code 14 still moving.
 Xrd_e vdd rect vss sky130_fd_pr__res_high_po w=1 l=211 $ 69 kohm
 Xrd_r vdd rest vss sky130_fd_pr__res_high_po w=1 l=211
-Xc1e_1 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 10 units with the resistor's own 23 fF
+Xc1e_1 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 6 units with the resistor's own 23 fF
 Xc1e_2 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1e_3 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1e_4 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1e_5 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1e_6 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc1e_7 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc1e_8 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc1e_9 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc1e_10 vdd rect sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1r_1 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1r_2 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1r_3 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1r_4 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1r_5 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc1r_6 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc1r_7 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc1r_8 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc1r_9 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc1r_10 vdd rest sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xr2_e rect env vss sky130_fd_pr__res_high_po w=0.35 l=140 $ 130 kohm
 Xr2_r rest ref vss sky130_fd_pr__res_high_po w=0.35 l=140
-Xc2e_1 vdd env sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 6 units
+Xc2e_1 vdd env sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 3 units and the comparator's gate
 Xc2e_2 vdd env sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc2e_3 vdd env sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc2e_4 vdd env sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc2e_5 vdd env sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc2e_6 vdd env sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc2r_1 vdd ref sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc2r_2 vdd ref sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Xc2r_3 vdd ref sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc2r_4 vdd ref sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc2r_5 vdd ref sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-Xc2r_6 vdd ref sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * WIRE LOADS
 Cwire_gp gp vss 4f

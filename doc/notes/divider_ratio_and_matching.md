@@ -20,3 +20,29 @@ benches/testpath_tt.sp at tt, before and after:
 | ratio spread, 3 sigma (estimate from the kit's mismatch terms) | 0.11 dB | 0.019 dB |
 
 The compensation depends on the MIM against the detector's gate capacitance and the poly parasitics, so it is worth a look at the cap corners. A 10% error in Ca moves the ratio by about 0.006 dB.
+
+## 0 dB tap for the gain phase
+
+Phase G compares the ladder output with its input at the passband tone, so the divider needs a
+0 dB tap that reaches detector B through the same input switches and into the same load as the
+-3.01 dB tap. With test and gain_phase both at 1, a transmission gate (8 um NMOS, 3.36 um PMOS)
+shorts each Ra and the middle switch opens. The string then carries no current, and only the tap's
+capacitive load sees the input switch and the bypass. A two-input NAND for each control keeps the
+bypass off unless test is 1 as well.
+
+The bypass junctions add load on the tap while it is off. With the first bypass (4 um NMOS) the
+0 dB tap read 0.019 dB low at 100 MHz, close to its 0.02 dB budget, so the bypass was doubled,
+which loaded the -3.01 dB tap enough to read 0.021 dB low at 264 MHz with 7 compensation units.
+An eighth unit across each Ra restored it.
+
+`make testpath` (studies/testpath_tt.sp, tt, schematic, with the new detector as the tap's load):
+
+| Tap | 1 MHz | 100 MHz | 264 MHz |
+|---|---|---|---|
+| 0 dB, error against 0 dB | -0.0003 dB | -0.012 dB | -0.038 dB |
+| -3.01 dB, error against 0.70795 | +0.002 dB | -0.011 dB | +0.004 dB |
+
+The 0 dB tap is used only at the passband tone and the -3.01 dB tap only at 264 MHz, so the
+figures that count are -0.012 dB and +0.004 dB. With test at 0 the tap is isolated by 94 dB at
+264 MHz. The whole test path (two detectors and the comparator) draws 1.66 mA at tt in test mode
+and 2.2 nA with test at 0.
