@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset testpath clean
 
 all: test
 
@@ -66,6 +66,17 @@ crossings: $(VENV)/ready $(LAYOUT_GDS)
 # The whole circuit trims itself under 8 mismatch samples at tt.
 search-mismatch: $(VENV)/ready $(LAYOUT_GDS)
 	signoff sim signoff/rudlo.toml search --corner tt --samples 8 -j 4 --out $(BUILD)/search-mismatch
+
+# The search with an offset of +0.5 dB and -0.5 dB between the detectors, on patched copies.
+OFFSET_CORNERS := tt,ff_1v89_0c
+search-offset: $(VENV)/ready $(LAYOUT_GDS)
+	status=0; for sign in plus minus; do \
+	  copy=$(BUILD)/offset_$$sign; rm -rf $$copy && mkdir -p $$copy; \
+	  tar -c --exclude=./build . | tar -x -C $$copy; \
+	  mkdir -p $$copy/build/layout && cp $(LAYOUT_GDS) $$copy/build/layout/; \
+	  (cd $$copy && patch -p1 --quiet < studies/detector_offset_$$sign.patch) || exit 1; \
+	  (cd $$copy && signoff sim signoff/rudlo.toml search --corner $(OFFSET_CORNERS) --samples 0 -j 2) || status=1; \
+	done; exit $$status
 
 # The untrimmed spread with the rail bypassed, on a patched copy outside the product.
 UNREGULATED := $(BUILD)/unregulated

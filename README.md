@@ -3,23 +3,27 @@
 Rudlo is a 264 MHz third-order Butterworth Gm-C lowpass for one I or Q baseband channel of an
 MB-OFDM UWB direct-conversion receiver, on SKY130 at 1.71 to 1.89 V. The ladder is built from
 Nauta's six-inverter transconductor on a regulated rail that holds the cell gm to a resistor. A
-5-bit MIM trim code sets the cutoff, and an on-chip search finds that code in one tester insertion:
-the tester drives a 264 MHz tone, two envelope detectors compare the filter output with the input
-divided to -3.01 dB, and a successive-approximation search in SystemVerilog settles on the code
-for fusing.
+second regulator sets the supply of the cells' cross-coupled pfets (vddx) a few mV below the rail
+by a 5-bit gain code, which trims the cells' output conductance and so the DC gain. A 5-bit MIM
+code sets the cutoff. One on-chip search finds both codes in one tester insertion: the tester
+drives a 100 MHz passband tone and then a 264 MHz tone, two envelope detectors compare the filter
+output with the input (through a 0 dB tap in the gain phase and a -3.01 dB tap in the cutoff
+phase), and a successive-approximation engine in SystemVerilog settles first on the gain code and
+then on the cutoff code for fusing.
 
 ```
                  vcm (CM reference for mixer and tester)
                   ^
- vdd --[rail: R-referenced current -> replica inverter -> LDO]-- vdda (ladder cells only)
+ vdd --[rail: R-referenced current -> replica inverter -> LDO]-- vdda (ladder cells)
+                                   +--[gain regulator, gcode[4:0], ghalf]-- vddx <= vdda (cross-coupled pfets)
                                                  |
  rx_p/n --+                                      v                    +-- out_p/n (200 fF/side next stage)
           +-[mux]-- in_p/n -+-[ladder: 8 gm cells + MIM + 4 trim banks]-+
  tone_p/n +                 |        ^ code[4:0], test                  +-[detector A]--+
- (tester)                   +-[TG]-[divider -3.01 dB]-------------------[detector B]--+-[comparator]-- cmp
+ (tester)                   +-[TG]-[divider: -3.01 dB, or 0 dB in the gain phase]-[detector B]--+-[comparator]-- cmp
                                                                                              |
- clk, rst_n, test_en, fuse_code -[rudlo_trim_sar]<-------------------------------------------+
-                                  +-- code[4:0], test, cmp_reset, result[4:0], done, valid
+ clk, rst_n, test_en, fuse_code, fuse_gcode -[rudlo_trim_sar]<-------------------------------+
+        +-- code, gcode, test, gain_phase, ghalf, cmp_reset, tone_hi, result, gresult, done, valid, code_edge
 ```
 
 ## Results
@@ -103,21 +107,38 @@ is above the 1.9 that we aimed at, and stays on the pending list (doc/notes/untr
 
 ## Getting started
 
-The machine must have ngspice, Icarus Verilog and `signoff`, the project's sign-off tool. Python
-packages go into a virtual environment under build/.
+The machine must have ngspice, Icarus Verilog, Magic, Netgen, KLayout and `signoff`, the project's
+sign-off tool. Python packages (numpy, pytest, matplotlib, gdstk) go into a virtual environment
+under build/.
 
 ```
-make trim    # the whole circuit trims itself at tt and prints code, valid and cutoff
+make trim    # the whole circuit trims itself at tt: both codes, valid and edge
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make trim` runs the search bench, in which every analog block is transistors and the search
-logic runs in d_cosim on Icarus. It prints the cutoff at the code found (f3db_found_mhz), that code
-(code_found), the code with the least cutoff error (code_best) and valid.
+`make trim` runs the search bench, in which every analog block is transistors, the ladder is its
+extracted layout and the search logic runs in d_cosim on Icarus. The tester's part is modelled as
+a production tester would play it: a 100 MHz tone at 49.6 mV peak differential while tone_hi is
+0, then 264 MHz at 70 mV once the logic raises tone_hi, each through 50 ohm a side with 1 ns
+edges. The bench prints the gain code found (gain_code), the cutoff code found (code_found), the
+code with the least cutoff error at that gain code (code_best), valid, edge (1 when the cutoff
+code sits at 0 or 31, which the extreme corners need and which is a good part), the cutoff and
+DC gain at the codes found (f3db_found_mhz, dc_gain_found_db) and the time at which done rose.
 
 Only a run whose last line reads SIGNOFF PASS is signed off. Every row, cell and fault of the
 specification that is not met or not built yet is listed in signoff/pending, which `.ci/run`
 prints at its end.
+
+Runs outside CI, whose results are in doc/notes:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | filter, detect, stability, startup and search at the crossings of studies/crossings.toml |
+| `make search-mismatch` | the search under 8 mismatch samples at tt |
+| `make search-no-tone` | the search at tt with no tester tone, which must end with valid 0 |
+| `make testpath` | the test-path study deck studies/testpath_tt.sp |
+| `make spread-unregulated` | the untrimmed spread with the rail bypassed, on a patched copy |
+| `make gmid` | the gm/ID tables that every block is sized from |
 
 ## Layout of the project
 
