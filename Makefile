@@ -23,7 +23,7 @@ $(VENV)/ready: pyproject.toml
 include rtl/cosim.mk
 
 # MAIN JOB
-# The whole circuit trims itself at typical: code, valid and cutoff.
+# The whole circuit trims itself at typical: gain code, cutoff code, valid, edge and cutoff.
 trim: $(VENV)/ready $(LAYOUT_GDS)
 	signoff sim signoff/rudlo.toml search --corner tt --samples 0
 
