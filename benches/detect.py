@@ -23,8 +23,10 @@ MAX_STEP = {"passband": 80e-12, "cutoff": 40e-12}
 SETTLE = 0.3e-6 + 13e-12   # tone on and comparator held in reset until here
 RAMP = 20e-9           # amplitude changes are this smooth, so no coupling capacitor takes a DC step
 SWEEP = 0.15e-6        # each direction of the trip sweep
-# The sweep rests at its low end before it rises and after it falls, because the comparator
-# takes about 45 ns to follow it and the falling crossing must come before the next reset.
+# The sweep is one cosine period with no corner, because a pwl corner during the release made
+# ngspice stop with a step of 5e-23 s at 264 MHz. It rests at its low end before it rises and
+# after it falls, because the comparator takes about 45 ns to follow it and the falling
+# crossing must come before the next reset.
 REST_BEFORE, REST_AFTER = 50e-9, 80e-9
 SEGMENT = 0.15e-6      # each further amplitude
 WINDOW = 25e-9         # levels are the mean over the last part of each segment
@@ -120,9 +122,10 @@ def run(setting, codes, tone, reach_db, span):
 Bdifference difference 0 v=v(xdut.ref_out)-v(xdut.env_out)-v(xdut.ref_in)+v(xdut.env_in)
 Bhold 0 hold i=v(track)*(v(difference)-v(hold))/{HOLD_OHM:g}
 Chold hold 0 {HOLD_FARAD:g}
+Rhold hold 0 1e12
 Vtrack track 0 pwl(0 1 {release:.6g} 1 {release + 100e-12:.6g} 0)
 Vgate gate 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} 1 {resume:.6g} 1 {resume + 100e-12:.6g} 0)
-Vsweep sweep 0 pwl(0 {-span} {rise:.6g} {-span} {rise + SWEEP:.6g} {span} {rise + 2 * SWEEP:.6g} {-span})
+Bsweep sweep 0 v={-span}*cos(pi*min(max(time-{rise:.9g},0),{2 * SWEEP:.9g})/{SWEEP:.9g})
 Binject 0 {INJECT_NODE} i=v(gate)*(v(sweep)-v(hold))/{INJECT_OHM:g}"""
     name = f"{tone}_{reach_db:g}db"
     stop = ends[1] + STOP_PAST

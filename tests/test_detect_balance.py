@@ -138,3 +138,19 @@ def test_tone_sources_follow_the_scale():
     assert lines[0].startswith("Vkamp kamp 0 pwl(0 0 2e-08 1 3e-07 1 3.2e-07 1.0593)")
     assert "0.035*v(kamp)*sin(2*pi*264000000.0*time)" in lines[1]
     assert "-0.035*v(kamp)" in lines[2]
+
+
+def test_schedule_keeps_the_sweep_inside_the_release():
+    release, resume, ends, scale = detect.schedule(0.6)
+    assert release == detect.SETTLE
+    assert resume == pytest.approx(release + detect.REST_BEFORE + 2 * detect.SWEEP + detect.REST_AFTER)
+    assert ends == pytest.approx([resume + detect.SEGMENT, resume + 2 * detect.SEGMENT])
+    times = [time for time, _ in scale]
+    assert times == sorted(times)
+    # the tester's amplitude holds until the comparator is back in reset, then 0.6 dB down and up
+    assert scale[2] == (resume, 1)
+    assert scale[4][1] == pytest.approx(10 ** (-0.6 / 20))
+    assert scale[5][1] == pytest.approx(10 ** (0.6 / 20))
+    # no event on the 40 ps step grid
+    for time in [release, resume] + ends:
+        assert abs(time / 40e-12 - round(time / 40e-12)) > 0.1

@@ -22,3 +22,7 @@ in any case. In the CI run of the whole configuration the eight samples at tt th
 with signoff's header and netlist of that sample but outside signoff, gave 1.17 dB at another
 balance frequency (276.6 MHz against 258.9 MHz), so a hand rerun does not reproduce a sample's
 mismatch draw, and only signoff's own sample runs are quoted.
+
+The chirp bench was replaced for revision 2, because the passband tone cannot be chirped through
+balance and three mismatch samples still ended without a figure. doc/notes/detect_bench_balance.md
+describes the bench that reads balance at a steady tone.

@@ -27,3 +27,40 @@ order, so adding devices anywhere gives every sample new draws. After the rail's
 capacitor became 18 MIM units, the CI run gave 1.30, 1.69, 1.85, 2.21 and 0.48 dB in five samples
 and no figure in three (trip beyond the widest chirp, or a passband too low for it), against 1.99,
 2.00, 0.78, 0.71, 1.58, 0.009, 1.96 and 0.90 dB the run before. The row is missed either way.
+
+## Third cut: rest-level output, resistor loads, AC-coupled stages
+
+The first two cuts lost their matching in three places, and the third cut removes each.
+
+- The output mirror. A pfet mirror of 2 um2 a device has a Vth sigma of 4 mV, so its ratio
+  moved the whole envelope (rest level and signal) by several percent. The rectifier now drives
+  69 kohm res_high_po loads to vdd (0.14% sigma) and no mirror.
+- The rest level. The rectifier gives two outputs: env from M5 and M6, which carry the tone,
+  and ref from M7, which holds the rest of the tail. The comparator compares ref - env of one
+  detector with ref - env of the other (two input pairs on one load). At balance the two shares
+  are near half, so an error in the tail current or in both loads scales a difference near zero.
+- The preamp offset. A first stage offset of about 7 mV sigma reached the rectifier as 50 mV of
+  differential DC against a 185 mV tone, and the rectifier's gain moved with it (sigma near
+  0.4 dB between detectors in a scratch pair deck). Both stages and the rectifier are now AC
+  coupled, and the rectifier's gates and M7 share one bias, vb.
+
+What is left is the Vth of M5 and M6 against M7 referred to the tone at the rectifier, about
+0.07 dB per mV. The preamp's two stages (gain 7.5, poles near 3 and 2.6 GHz) raise the tone to
+185 mV a side, and M5 and M6 are 12 x 0.5 um. A scratch pair deck (two detectors and the
+comparator, ideal 300 ohm sources at 264 MHz, MC_MM_SWITCH=1, seeds 1 to 8 at tt, not kept in the
+project) gave detector-pair errors of 0.28, 0.07, -0.01, -0.07, 0.03, -0.02, -0.23 and 0.05 dB,
+and the 100 MHz tone moved none of them by more than 0.006 dB in an earlier run of the same deck.
+The whole-circuit figures come from the detect bench below.
+
+The shared source sq carries 840 fF. With 84 fF it followed the rectified ripple in part, more
+at 100 MHz than at 264 MHz, and the envelope read 0.2 dB more at 264 MHz. With 840 fF its pole
+sits near 60 MHz and the two tones agree to 0.002 dB in the pair deck.
+
+The smoothing first had 10 and 6 MIM units on its two nodes. The second node also carried the
+comparator's 10 x 1 um gates, and the two poles interacted, so a step took 250 ns to settle to
+99%. The one-phase search at tt then read code 15 against a best of 13, with the envelope
+difference still moving by 2 mV during the last decision. With 6 and 3 units and 5 x 1 um
+comparator inputs the same step settles to 99% in 100 ns.
+
+The test path draws 1.66 mA at tt in test mode (two detectors and the comparator, about 3 mW)
+and 2 nA with test at 0.
