@@ -32,18 +32,18 @@ SEGMENT = 0.15e-6      # each further amplitude
 WINDOW = 25e-9         # levels are the mean over the last part of each segment
 HOLD_OHM, HOLD_FARAD = 1e3, 20e-12   # the sample of the input difference averages the ripple
 # The current goes into the output detector's first smoothing node, whose Rd (69 kohm) and
-# 17 ns let the comparator inputs follow the sweep. ref_out itself lies behind R2 and lags
-# by about 80 ns. The resistance only sizes the current; the crossings are read at the
+# 13 ns let the comparator inputs follow the sweep. ref_out itself lies behind R2 and lags
+# further. The resistance only sizes the current; the crossings are read at the
 # comparator inputs.
 INJECT_NODE = "xdut.xdeto.rest"
 INJECT_OHM = 69e3
 # Each attempt widens the amplitudes and the sweep, until the levels bracket balance and the
-# comparator has tripped both ways. The smoothing lags the sweep by about 60 ns, so the
-# comparator inputs see about half of the span.
+# comparator has tripped both ways. The smoothing lags the sweep, so the comparator inputs
+# see about 80% of the span.
 REACH_DB = [0.6, 1.5, 4.0]
 SPAN_V = [0.1, 0.2, 0.3]
 AGREE_V = 0.3e-3       # u_in must read the same in every run, or the runs are not one part
-STOP_PAST = 15e-12
+STOP_PAST = 15e-12      # the stop time too
 
 
 def tone_sources(amplitude, frequency, scale):

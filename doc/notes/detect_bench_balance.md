@@ -19,7 +19,7 @@ Each tone takes one transient of 1.03 us at its tone, and each reading below com
 1. The tone rises over 20 ns and settles for 0.3 us with the comparator in reset. The
    comparator's input difference, (ref_out - env_out) - (ref_in - env_in), is sampled.
 2. The comparator is released, and a current into the output detector's first smoothing node
-   sweeps that difference from about -span to +span around zero and back. The rising and
+   sweeps that difference from about -span to +span around zero and back, as one cosine period. The rising and
    falling crossings give the trip as their mean and the hysteresis as half their distance. The
    comparator takes about 40 ns to follow the sweep, and the two delays cancel in the mean.
 3. With the comparator in reset again and no current, the tone steps to reach_db below and
@@ -37,3 +37,38 @@ each tone with the same pins.
 
 The bench prints error_db (the larger |e|, which the detection rows read), tone_difference_db,
 e, trip, hysteresis, slope, ripple, tap and ladder gain at each tone, and the codes.
+
+## Problems on the way
+
+- The first sweep went into ref_out, behind R2, and lagged by about 80 ns, so the comparator
+  inputs saw a third of the span and the falling crossing never came. The current now goes into
+  the first smoothing node, the sweep rests at its low end for 80 ns before the reset, and the
+  first span is 100 mV.
+- A pwl corner of the sweep during the release ended the 264 MHz run with "timestep too small"
+  (a step of 5e-23 s) at the corner, twice. A cosine has no corner. Events also sit 13 ps off the
+  40 ps step grid.
+- An ideal switch for the sample left its node without a DC path, and ngspice reported a singular
+  matrix; a behavioural current into a 20 pF hold with 1 Tohm to ground replaced it.
+
+## Figures
+
+signoff sim signoff/rudlo.toml detect --corner tt --samples 0 (schematic, with the extracted
+ladder and the gain regulator of revision 2; gain code 2 and cutoff code 12 from bench.trim),
+8.7 CPU minutes:
+
+| Figure | Passband tone | 264 MHz |
+|---|---|---|
+| e | +0.038 dB | -0.046 dB |
+| comparator trip (input difference) | +2.3 mV | +0.03 mV |
+| apparent hysteresis, half-width, at the sweep | 51 mV | 49 mV |
+| detector slope | 116 mV/dB | 117 mV/dB |
+| ripple at the comparator inputs | 4.2 mV pp | 0.75 mV pp |
+| tap against design, whole circuit | -0.011 dB | +0.015 dB |
+
+error_db is 0.046 dB, which meets the detection row. tone_difference_db is 0.084 dB, which
+misses its 0.05 dB row. Part of it is the taps (0.026 dB of the 0.084 dB). The rest is not
+explained yet. The same detector pair in a scratch deck with ideal sources agrees to 0.003 dB
+between the tones, so the difference comes from the whole circuit (the ladder output against the
+divider tap as sources, or the ripple at 100 MHz, which is 4 mV pp) or from the trip read at a
+sweep whose apparent hysteresis is mostly the comparator's 40 ns delay. A reset-release trip, as
+the search makes it, would remove the delay from the reading.

@@ -58,9 +58,17 @@ sits near 60 MHz and the two tones agree to 0.002 dB in the pair deck.
 
 The smoothing first had 10 and 6 MIM units on its two nodes. The second node also carried the
 comparator's 10 x 1 um gates, and the two poles interacted, so a step took 250 ns to settle to
-99%. The one-phase search at tt then read code 15 against a best of 13, with the envelope
-difference still moving by 2 mV during the last decision. With 6 and 3 units and 5 x 1 um
-comparator inputs the same step settles to 99% in 100 ns.
+99% in the pair deck. The one-phase search at tt (signoff sim search, gain code 0) read code 15
+against a best of 13, with the envelope difference still moving by 2 mV during the decision at
+code 15. With 6 and 3 units and 5 x 1 um comparator inputs the same step settles to 99% in
+100 ns, and in the search the envelope difference moves by under 0.5 mV from the release to the
+decision at every trial.
+
+The search still ends at code 15 against a best of 13 (f3db_found 255.2 MHz, valid 1, done at
+3126 ns). The one-phase search balances at -3.01 dB absolute, and at gain code 0 the DC gain is
++0.23 dB, which accounts for about one code. The detect bench gives e = -0.05 dB at 264 MHz,
+which moves balance by a fifth of a code, so about one code is not explained by these two
+figures. The two-phase search, which sets the gain code first, is the one to judge this with.
 
 The test path draws 1.66 mA at tt in test mode (two detectors and the comparator, about 3 mW)
 and 2 nA with test at 0.
