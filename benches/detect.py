@@ -39,7 +39,7 @@ INJECT_NODE = "xdut.xdeto.rest"
 INJECT_OHM = 69e3
 # Each attempt widens the amplitudes and the sweep, until the levels bracket balance and the
 # comparator has tripped both ways. The smoothing lags the sweep, so the comparator inputs
-# see about 80% of the span.
+# see about two thirds of the span.
 REACH_DB = [0.6, 1.5, 4.0]
 SPAN_V = [0.1, 0.2, 0.3]
 AGREE_V = 0.3e-3       # u_in must read the same in every run, or the runs are not one part
