@@ -72,3 +72,19 @@ between the tones, so the difference comes from the whole circuit (the ladder ou
 divider tap as sources, or the ripple at 100 MHz, which is 4 mV pp) or from the trip read at a
 sweep whose apparent hysteresis is mostly the comparator's 40 ns delay. A reset-release trip, as
 the search makes it, would remove the delay from the reading.
+
+Under mismatch (signoff sim signoff/rudlo.toml detect --corner tt --samples 8, schematic, two
+samples at a time, about 9 CPU minutes each, each tone measured in its first attempt). The run was
+stopped after the samples below, because of the time it takes; the remaining samples were not run.
+
+| Sample | e, passband | e, 264 MHz | error_db | tone_difference_db |
+|---|---|---|---|---|
+| 1 | -0.206 dB | -0.352 dB | 0.352 dB | 0.146 dB |
+| 2 | -0.040 dB | -0.294 dB | 0.294 dB | 0.254 dB |
+| 3 | +0.220 dB | +0.066 dB | 0.220 dB | 0.154 dB |
+
+Every sample so far has a figure and meets the 0.5 dB detection row. tone_difference misses its
+0.05 dB row in each, by more than at tt without mismatch, so the two tones see the pair's mismatch
+differently in the whole circuit, while the scratch pair deck with ideal sources did not show
+this (under 0.006 dB). That difference between the pair deck and the whole circuit is the next
+thing to find.
