@@ -75,16 +75,19 @@ the search makes it, would remove the delay from the reading.
 
 Under mismatch (signoff sim signoff/rudlo.toml detect --corner tt --samples 8, schematic, two
 samples at a time, about 9 CPU minutes each, each tone measured in its first attempt). The run was
-stopped after the samples below, because of the time it takes; the remaining samples were not run.
+stopped after sample 5, because of the time it takes; samples 6 to 8 have no figure yet, and
+sample 6 had needed the wider second attempt at the passband tone when it was stopped.
 
 | Sample | e, passband | e, 264 MHz | error_db | tone_difference_db |
 |---|---|---|---|---|
 | 1 | -0.206 dB | -0.352 dB | 0.352 dB | 0.146 dB |
 | 2 | -0.040 dB | -0.294 dB | 0.294 dB | 0.254 dB |
 | 3 | +0.220 dB | +0.066 dB | 0.220 dB | 0.154 dB |
+| 4 | +0.333 dB | +0.281 dB | 0.333 dB | 0.052 dB |
+| 5 | +0.034 dB | +0.005 dB | 0.034 dB | 0.029 dB |
 
 Every sample so far has a figure and meets the 0.5 dB detection row. tone_difference misses its
-0.05 dB row in each, by more than at tt without mismatch, so the two tones see the pair's mismatch
-differently in the whole circuit, while the scratch pair deck with ideal sources did not show
+0.05 dB row in four of five, by more than at tt without mismatch, so the two tones see the pair's mismatch
+differently in the whole circuit (misses in samples 1 to 4), while the scratch pair deck with ideal sources did not show
 this (under 0.006 dB). That difference between the pair deck and the whole circuit is the next
 thing to find.
