@@ -87,7 +87,7 @@ sample 6 had needed the wider second attempt at the passband tone when it was st
 | 5 | +0.034 dB | +0.005 dB | 0.034 dB | 0.029 dB |
 
 Every sample so far has a figure and meets the 0.5 dB detection row. tone_difference misses its
-0.05 dB row in four of five, by more than at tt without mismatch, so the two tones see the pair's mismatch
-differently in the whole circuit (misses in samples 1 to 4), while the scratch pair deck with ideal sources did not show
-this (under 0.006 dB). That difference between the pair deck and the whole circuit is the next
-thing to find.
+0.05 dB row in samples 1 to 4 (up to 0.254 dB) and meets it in sample 5, so the two tones see
+the pair's mismatch differently in the whole circuit. The scratch pair deck with ideal sources
+did not show this (under 0.006 dB between the tones), and that difference between the pair deck
+and the whole circuit is the next thing to find.
