@@ -23,25 +23,27 @@ MAX_STEP = {"passband": 80e-12, "cutoff": 40e-12}
 SETTLE = 0.3e-6 + 13e-12   # tone on and comparator held in reset until here
 RAMP = 20e-9           # amplitude changes are this smooth, so no coupling capacitor takes a DC step
 SWEEP = 0.15e-6        # each direction of the trip sweep
-# The sweep rests at its low end before it rises and after it falls, because the comparator
-# takes about 45 ns to follow it and the falling crossing must come before the next reset.
+# The sweep is one cosine period with no corner, because a pwl corner during the release made
+# ngspice stop with a step of 5e-23 s at 264 MHz. It rests at its low end before it rises and
+# after it falls, because the comparator takes about 45 ns to follow it and the falling
+# crossing must come before the next reset.
 REST_BEFORE, REST_AFTER = 50e-9, 80e-9
 SEGMENT = 0.15e-6      # each further amplitude
 WINDOW = 25e-9         # levels are the mean over the last part of each segment
 HOLD_OHM, HOLD_FARAD = 1e3, 20e-12   # the sample of the input difference averages the ripple
 # The current goes into the output detector's first smoothing node, whose Rd (69 kohm) and
-# 17 ns let the comparator inputs follow the sweep. ref_out itself lies behind R2 and lags
-# by about 80 ns. The resistance only sizes the current; the crossings are read at the
+# 13 ns let the comparator inputs follow the sweep. ref_out itself lies behind R2 and lags
+# further. The resistance only sizes the current; the crossings are read at the
 # comparator inputs.
 INJECT_NODE = "xdut.xdeto.rest"
 INJECT_OHM = 69e3
 # Each attempt widens the amplitudes and the sweep, until the levels bracket balance and the
-# comparator has tripped both ways. The smoothing lags the sweep by about 60 ns, so the
-# comparator inputs see about half of the span.
+# comparator has tripped both ways. The smoothing lags the sweep, so the comparator inputs
+# see about two thirds of the span.
 REACH_DB = [0.6, 1.5, 4.0]
 SPAN_V = [0.1, 0.2, 0.3]
 AGREE_V = 0.3e-3       # u_in must read the same in every run, or the runs are not one part
-STOP_PAST = 15e-12
+STOP_PAST = 15e-12      # the stop time too
 
 
 def tone_sources(amplitude, frequency, scale):
@@ -120,9 +122,10 @@ def run(setting, codes, tone, reach_db, span):
 Bdifference difference 0 v=v(xdut.ref_out)-v(xdut.env_out)-v(xdut.ref_in)+v(xdut.env_in)
 Bhold 0 hold i=v(track)*(v(difference)-v(hold))/{HOLD_OHM:g}
 Chold hold 0 {HOLD_FARAD:g}
+Rhold hold 0 1e12
 Vtrack track 0 pwl(0 1 {release:.6g} 1 {release + 100e-12:.6g} 0)
 Vgate gate 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} 1 {resume:.6g} 1 {resume + 100e-12:.6g} 0)
-Vsweep sweep 0 pwl(0 {-span} {rise:.6g} {-span} {rise + SWEEP:.6g} {span} {rise + 2 * SWEEP:.6g} {-span})
+Bsweep sweep 0 v={-span}*cos(pi*min(max(time-{rise:.9g},0),{2 * SWEEP:.9g})/{SWEEP:.9g})
 Binject 0 {INJECT_NODE} i=v(gate)*(v(sweep)-v(hold))/{INJECT_OHM:g}"""
     name = f"{tone}_{reach_db:g}db"
     stop = ends[1] + STOP_PAST
