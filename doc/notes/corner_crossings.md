@@ -16,3 +16,22 @@ The rail holds the cutoff within 2% from 0 C to 85 C at both processes, so the f
 does not widen the untrimmed spread beyond the locked corners. It trims at code 31 like the
 fast-cold corner, and its DC gain, -0.97 dB, is the worst seen so far, from the same output
 conductance that misses the dc_gain row at ff_1v89_0c (cell_go_gm_pct +2.90% against +2.70%).
+
+## Crossings with the gain trim
+
+`make crossings` now runs over studies/crossings.toml, which adds four settings to the locked
+corners: slow at 1.89 V and 0 C, fast and hot at 1.71 V (85 C), and the passives against the
+transistors (ss with res and cap low at 1.71 V and 0 C, ff with res and cap high at 1.89 V and
+0 C). signoff sim filter and startup at the four crossings (extracted ladder, schematic blocks):
+
+| Crossing | Gain code | DC gain | Cutoff trimmed (code) | Code 0 / 31 | Go/Gm at gain codes 0 / 31 | Gain step | Cell Go/Gm | Start-up |
+|---|---|---|---|---|---|---|---|---|
+| ss_1v89_0c | 17 | +0.07 dB | 266.7 MHz (4) | 293.7 / 165.5 MHz | -8.61 / +5.72% | 0.205 dB | -0.05% | 365.5 ns |
+| ff_1v71_85c | 15 | -0.04 dB | 265.3 MHz (29) | 420.8 / 259.4 MHz | -4.38 / +4.34% | 0.106 dB | +0.04% | 286.5 ns |
+| ss_1v71_0c_rc_low | 17 | +0.05 dB | 263.2 MHz (11) | 319.0 / 199.3 MHz | -8.40 / +5.81% | 0.199 dB | +0.04% | 357.5 ns |
+| ff_1v89_0c_rc_high | 10 | -0.03 dB | 261.8 MHz (6) | 301.3 / 169.0 MHz | -4.78 / +8.10% | 0.167 dB | -0.15% | 371.5 ns |
+
+Every filter and start-up row is met there. The gain range at ff_1v71_85c reaches only +4.3% at
+code 31, short of the plan's +6%. The first stability run at the crossings ended with netlist
+errors, because the analog top was changed under the running benches, and was not repeated; the
+detect and search benches were not run at the crossings.
