@@ -1,4 +1,4 @@
-# Phase G decides before the detectors settle at ss_1v71_0c
+# Phase G at ss_1v71_0c
 
 The two-phase search at ss_1v71_0c (signoff sim search, commit c7d26f1, extracted ladder) ended at
 gain code 24 against the 17 that the filter bench finds, with DC gain -1.05 dB at the codes found
@@ -13,6 +13,11 @@ second. The settled difference between the two envelopes is a few mV per gain co
 decisions are not about the tone. At the other corners env_in is within 15 mV of its final value
 by the second half cycle, and at ff_1v89_0c the first decision still falls inside the settling.
 
-Not fixed yet. The search needs either more wait cycles between the rise of test and the first
-gain decision (the plan has two), or detectors that power up within one cycle at the slow, cold
-corner. The first costs 250 ns of search and of bench run time per cycle.
+The CI run of eaa3763 adds a second observation. Its detect bench found no trip of the
+comparator at the passband tone within its +-300 mV sweep at ss_1v71_0c and ff_1v89_0c, while it
+measured e at tt and ss_1v71_85c. So the pair or the comparator may also misbehave at the
+passband tone at the slow, cold corner, and the settling above may not be the whole cause.
+
+Not fixed yet. The next step is the detect bench's record at ss_1v71_0c, then either more wait
+cycles between the rise of test and the first gain decision (the plan has two, and each costs
+250 ns of search and of bench run time) or detectors that power up within one cycle there.
