@@ -29,81 +29,66 @@ then on the cutoff code for fusing.
 ## Results
 
 <!-- results table: written by tools/readme_table.py from signoff's spec/table.md -->
-From `.ci/run` on a clean clone of commit 9ad103b, 2026-12-23: `signoff run signoff/rudlo.toml`, schematic netlist of every block (nothing is drawn yet), four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
+From `.ci/run` on a clean clone of commit eaa3763, 2026-12-23: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency after trim, 264 MHz +-10% | at least 237.6, at most 290.4 | 272.88 | MHz | ff_1v89_0c | 255.31 | 272.88 | met on the schematic |
-| -3 dB frequency after trim under mismatch, 264 MHz +-10% | at least 237.6, at most 290.4 | 261.67 | MHz | tt sample 8 | 261.67 | 265.37 | met on the schematic |
-| -3 dB frequency after trim, 264 MHz +-5% | at least 250.8, at most 277.2 | 272.88 | MHz | ff_1v89_0c | 255.31 | 272.88 | met on the schematic (stretch) |
-| largest cutoff change between adjacent trim codes | at most 3 | 2.818 | % | ss_1v71_85c | 2.2809 | 2.818 | met on the schematic |
-| attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.091 | dB | ff_1v89_0c | 17.091 | 20.641 | met on the schematic |
-| DC gain, design value 0 dB | at least -0.5, at most 0.5 | -0.91713 | dB | ff_1v89_0c | -0.91713 | 0.55159 | missed on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -56.249 | dBc | tt | -59.975 | -56.249 | met on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -56.249 | dBc | tt | -59.975 | -56.249 | met on the schematic (stretch) |
-| output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 211.06 | uV | tt temp=85 | 192.96 | 211.06 | met on the schematic |
-| supply power at 1.8 V and 27 C, test path powered down | at most 36 | 4.4988 | mW | ff_1v89_0c temp=27 vdd=1.8 | 3.2831 | 4.4988 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 258.11 | MHz | tt | 258.11 | 258.11 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 288.04 | MHz | ff_1v89_0c | 248.37 | 288.04 | met on the schematic |
-| distance of the searched code from the code that minimises cutoff error | at most 1 | 4 | codes | ff_1v89_0c | 1 | 4 | missed on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.18569 | dB | ss_1v71_0c | 0.040568 | 0.18569 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 |  | dB |  |  |  | not measured |
-| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.123 | ns | ss_1v71_0c | 5.4073 | 11.123 | met on the schematic |
-| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 12.667 | ns | ss_1v71_85c | 6.4374 | 12.667 | met on the schematic |
-| phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 75.911 | deg | tt | 75.911 | 82.523 | met on the schematic |
-| rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 397.5 | ns | ss_1v71_0c | 253.5 | 397.5 | met on the schematic |
+| -3 dB frequency after trim, 264 MHz +-10% | at least 237.6, at most 290.4 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | met on the schematic |
+| -3 dB frequency after trim under mismatch, 264 MHz +-10% | at least 237.6, at most 290.4 | 266.84 | MHz | tt sample 1 | 261.7 | 266.84 | met on the schematic |
+| -3 dB frequency after trim, 264 MHz +-5% | at least 250.8, at most 277.2 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | missed on the schematic (stretch) |
+| largest cutoff change between adjacent trim codes | at most 3 | 2.6516 | % | ss_1v71_0c | 2.3554 | 2.6516 | met on the schematic |
+| attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.976 | dB | ff_1v89_0c | 17.976 | 21.199 | met on the schematic |
+| DC gain, design value 0 dB | at least -0.5, at most 0.5 | 0.052503 | dB | tt | -0.043958 | 0.052503 | met on the schematic |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -47.024 | dBc | ss_1v71_0c | -48.699 | -47.024 | met on the schematic |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -47.024 | dBc | ss_1v71_0c | -48.699 | -47.024 | met on the schematic (stretch) |
+| output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 210.66 | uV | tt temp=85 | 192.26 | 210.66 | met on the schematic |
+| supply power at 1.8 V and 27 C, test path powered down | at most 36 | 4.6819 | mW | ff_1v89_0c temp=27 vdd=1.8 | 3.3653 | 4.6819 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 259.75 | MHz | tt | 259.75 | 259.75 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 238.79 | MHz | ss_1v71_0c | 238.79 | 280.67 | met on the schematic |
+| distance of the searched code from the code that minimises cutoff error | at most 1 | 1 | codes | tt | 0 | 1 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 |  | dB |  |  |  | not measured |
+| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.34854 | dB | tt sample 5 | 0.090918 | 0.34854 | met on the schematic |
+| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.185 | ns | ss_1v71_0c | 5.7769 | 11.185 | met on the schematic |
+| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.559 | ns | ss_1v71_0c | 4.9367 | 11.559 | met on the schematic |
+| phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 75.764 | deg | ff_1v89_0c | 75.764 | 80.28 | met on the schematic |
+| rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 454.5 | ns | ss_1v71_0c | 283.5 | 454.5 | met on the schematic |
 | model cutoff against the transistors, worst of trim codes 0, 16 and 31 | at most 5 |  | % |  |  |  | not measured |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routing, DRC and antenna violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| valid from the search's own checks, which a part that trims correctly must raise | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| net output conductance of one cell over its Gm, which moves DC gain and the searched code | at least -0.3, at most 0.3 | 2.7007 | % | ff_1v89_0c | -1.3915 | 2.7007 | missed on the schematic |
+| valid from the search's own checks, which a part that trims correctly must raise | at least 1 | 0 | flag | ss_1v71_0c | 0 | 1 | missed on the schematic |
+| net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.40092 | % | ss_1v71_85c | -0.31894 | 0.40092 | missed on the schematic |
+| DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | -1.0506 | dB | ss_1v71_0c | -1.0506 | 0.32263 | missed on the schematic |
+| phase margin of the vddx regulator at gain codes 0 and 31, one cell or the ladder as load | at least 45 | 57.459 | deg | ff_1v89_0c | 57.459 | 64.044 | met on the schematic |
+| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 |  | dB |  |  |  | not measured |
+| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.21566 | dB | tt sample 3 | 0.086307 | 0.21566 | missed on the schematic |
 <!-- end of results table -->
 
-The table above is from the CI run of 9ad103b, before the ladder was drawn. The ladder is now drawn
-by layout/rudlo_ladder.py and signed off on its own (signoff/ladder.toml: Magic and KLayout DRC
-clean, netgen LVS match, 61,864 um2), and every row of signoff/rudlo.toml is judged with its
-extracted netlist. Runs of `signoff sim` on the extracted ladder at the four corners give, before the
-next CI run regenerates this table:
-
-| Figure | tt | ss_1v71_85c | ss_1v71_0c | ff_1v89_0c |
-|---|---|---|---|---|
-| f3db_trimmed_mhz (filter) | 264.0 | 261.8 | 237.7 | 265.6 |
-| dc_gain_db (filter) | -0.06 | +0.40 | +0.49 | -0.99 |
-| f3db_found_mhz (search) | 264.0 | 255.7 | 237.7 | 288.5 |
-| code found / best (search) | 12 / 12 | 2 / 1 | 0 / 0 | 24 / 31 |
-| valid (search) | 1 | 1 | 0 | 1 |
-
-The extracted wiring adds about 210, 220 and 130 fF a side to nodes 1, 2 and 3 (ten times the
-earlier estimate), and the fixed MIM was cut by 2, 4 and 2 units a side to make room for it.
+Every row of the table comes from the same run. The ladder rows (cutoff, trim step, attenuation,
+DC gain, IM3, noise, settling) use the extracted layout of the ladder, drawn by
+layout/rudlo_ladder.py (Magic and KLayout DRC clean, netgen LVS match, 60,541 um2), with the
+rail, the gain regulator and the test path on their schematics. The ladder's own configuration
+(signoff/ladder.toml) gives SIGNOFF PASS in the same run. rudlo.toml ends SIGNOFF OPEN: every
+missed row is on signoff/pending with its cause.
 
 ![Layout of the ladder](doc/layout.png)
 
-At tt the same run gives a trimmed cutoff of 262.6 MHz, DC gain +0.003 dB, attenuation at
-528 MHz of 19.0 dB, 3.77 mW, and 193 uV of noise at 27 C (211 uV at 85 C). The whole circuit's own
-search at tt ends at code 16 (258.1 MHz) against a best code of 15, with valid = 1, and it gives
-valid = 1 at every corner. The rows that are missed are listed with their figures and causes in
-signoff/pending. The detection error under mismatch reads not measured because three of
-its eight samples trip beyond the bench's widest chirp, and the other five give 0.48 to 2.2 dB. The largest open faults are the spread of the cell's output conductance over
-corners, which moves DC gain and the searched code at the slow and fast corners, and the matching
-of the two envelope detectors.
+The gain trim holds DC gain within 0.053 dB of 0 dB at every corner, and the two-phase search
+lands within one code of the best code at every corner. Its weak spot is the slow, cold corner,
+where phase G ends at gain code 24 instead of 17, DC gain at the codes found is -1.05 dB and
+valid is 0, and where the detect bench finds no comparator trip at the passband tone
+(doc/notes/search_power_up_settling.md). The detection error under mismatch is 0.09 to 0.35 dB in
+all eight samples, but the change of that error between the two tones is 0.09 to 0.22 dB against
+the own row's 0.05 dB. The other figures of the gain trim (gain codes, Go/Gm at gain codes 0 and
+31, gain step) are in doc/notes/gain_trim.md, and the untrimmed spread with the gain trim in
+doc/notes/untrimmed_spread.md (S of 1.83 at code 0 and 2.01 at code 31, so the stretch row is
+missed at ss_1v71_0c and ff_1v89_0c).
 
-That CI run took 19 min 23 s on 8 cores, of which `make test` took 1163 s. One
-search bench run costs about 4.6 CPU minutes per corner.
-
-
-We measured the untrimmed spread S of the cutoff over the four corners, the highest cutoff over
-the lowest at one code, with the filter bench on the schematic netlist:
-
-| Rail | S at code 0 | S at code 31 |
-|---|---|---|
-| regulated (the product, signoff sim filter at each corner) | 1.82 | 1.95 |
-| bypassed, vdda held at 1.562 V (make spread-unregulated) | 3.68 | 3.89 |
-
-The trim reach is 1.70 to 1.84 by corner, so every corner trims into 264 MHz +-10%. S at code 31
-is above the 1.9 that we aimed at, and stays on the pending list (doc/notes/untrimmed_spread.md).
+In that CI run `make test` took 2603 s (43 min) on 8 cores, over the 30 minutes aimed at.
+The stability bench (about 15 CPU minutes per corner, four 250 ns steps at 10 ps) and the search
+(about 9.5 CPU minutes per corner) are the longest runs.
 
 ## Getting started
 
@@ -150,7 +135,8 @@ Runs outside CI, whose results are in doc/notes:
 | rudlo_meas/ | measurement code of the benches (f3dB, trim step, IM3, noise, settling, trip point) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the logic testbench, test inputs and planted faults |
-| tools/ | the gm/ID table generator and small project scripts |
+| tools/ | the gm/ID table generator, the gain string generator and small project scripts |
+| studies/ | the crossings configuration, the test-path study deck and the detector offset patches, run by make targets outside CI |
 | doc/ | the trim logic, the design review and notes on design failures |
 
 ## Design notes
