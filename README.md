@@ -75,10 +75,13 @@ missed row is on signoff/pending with its cause.
 
 ![Layout of the ladder](doc/layout.png)
 
-The gain trim holds DC gain within 0.053 dB of 0 dB at every corner, and the two-phase search
-lands within one code of the best code at every corner. Its weak spot is the slow, cold corner,
-where phase G ends at gain code 24 instead of 17, DC gain at the codes found is -1.05 dB and
-valid is 0, and where the detect bench finds no comparator trip at the passband tone
+The gain trim holds DC gain within 0.053 dB of 0 dB at every corner. The two-phase search finds
+the ideal gain code and a cutoff code within one code of the best at tt and ss_1v71_85c. At
+ss_1v71_0c and ff_1v89_0c its cutoff codes (0 and 31) equal the best codes, but the comparator
+does not trip in the detect bench there, and a comparator stuck at one level would give the same
+end codes, so those two corners do not show a working search yet
+(doc/notes/comparator_slow_fast_corners.md). At ss_1v71_0c phase G also ends at gain code 24
+instead of 17, DC gain at the codes found is -1.05 dB and valid is 0
 (doc/notes/search_power_up_settling.md). The detection error under mismatch is 0.09 to 0.35 dB in
 all eight samples, but the change of that error between the two tones is 0.09 to 0.22 dB against
 the own row's 0.05 dB. The other figures of the gain trim (gain codes, Go/Gm at gain codes 0 and
