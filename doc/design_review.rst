@@ -134,7 +134,8 @@ search. Its review found the cases below, and the first runs of the revision add
        Phase G stays strict.
      - logic testbench cases for a part at each end of the cutoff range and for a missing tone;
        search bench at ss_1v71_0c (code 0) and ff_1v89_0c (code 31), row search_valid at every
-       corner; ``make crossings``.
+       corner; ``make crossings``. The comparator does not trip in the detect bench at those two
+       corners yet, so their search codes are not evidence (pending, comparator_corners).
    * - 11
      - A detection offset of the wrong sign cannot be absorbed.
      - serious
