@@ -100,7 +100,7 @@ def whole_circuit(setting, image, tone=True):
     lines.append(buffer("cmp", "cmp", "cmp_l"))
 
     probes = "\n".join(f"meas tran {name}_end find v({name}_l) at={RUN - 10e-9}" for name in READ)
-    saved = ["test", "gain_phase", "ghalf", "cmp_reset", "cmp", "tone_sel", "xdut.env_out", "xdut.env_in"]
+    saved = ["test", "gain_phase", "ghalf", "cmp_reset", "cmp", "tone_sel", "xdut.env_out", "xdut.env_in", "xdut.ref_out", "xdut.ref_in"]
     saved += [f"{name}_l" for name in READ] + [f"code{bit}" for bit in range(5)] + [f"gcode{bit}" for bit in range(5)]
     lines.append(f"""
 .control

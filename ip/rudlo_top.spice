@@ -22,7 +22,9 @@ Xdiv in_p in_n div_p div_n test gain_phase vdd vss rudlo_divider
 Xdeto out_p out_n env_out ref_out nbias test vdd vss rudlo_detector
 Xdeti div_p div_n env_in ref_in nbias test vdd vss rudlo_detector
 * A larger tone pulls env down and ref up, so cmp is 1 while ref_out - env_out exceeds ref_in - env_in.
-Xcmp ref_out env_out ref_in env_in cmp nbias test cmp_reset vdd vss rudlo_comparator
+* Each pair compares like nodes of the two detectors. Their levels part by up to 0.45 V over
+* corners, which would swamp a pair that took env and ref of one detector.
+Xcmp ref_out ref_in env_out env_in cmp nbias test cmp_reset vdd vss rudlo_comparator
 
 * TEST PATH BIAS
 * A resistor into a diode-connected NMOS has no zero-current state, so it needs no start-up.
