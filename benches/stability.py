@@ -10,6 +10,7 @@ from rudlo_meas.wrdata import read_wrdata
 
 STEP_AT = 50e-9
 STEP = 20e-3
+STOP = 150e-9   # 100 ns after the step, ten times the slowest settling at any corner
 
 
 def step_settle(setting, code, gcode, mode):
@@ -25,7 +26,7 @@ def step_settle(setting, code, gcode, mode):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 250n 0 10p
+tran 20p {STOP * 1e9:g}n 0 20p
 let vout = {probe}
 wrdata step.txt vout
 .endc"""
