@@ -10,7 +10,7 @@ from rudlo_meas.wrdata import read_wrdata
 
 STEP_AT = 50e-9
 STEP = 20e-3
-STOP = 150e-9   # 100 ns after the step, ten times the slowest settling at any corner
+STOP = 150e-9   # 100 ns after the step, over eight times the slowest settling at any corner (11.7 ns)
 
 
 def step_settle(setting, code, gcode, mode):
