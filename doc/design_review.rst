@@ -133,9 +133,10 @@ search. Its review found the cases below, and the first runs of the revision add
      - Phase F makes only the checks that fall inside 0 to 31, and code_edge marks N = 0 or 31.
        Phase G stays strict.
      - logic testbench cases for a part at each end of the cutoff range and for a missing tone;
-       search bench at ss_1v71_0c (code 0) and ff_1v89_0c (code 31), row search_valid at every
-       corner; ``make crossings``. The comparator does not trip in the detect bench at those two
-       corners yet, so their search codes are not evidence (pending, comparator_corners).
+       search bench at ss_1v71_0c (code 0, edge 1) and ff_1v89_0c (code 31, edge 1), row
+       search_valid at every corner; ``make crossings``. The comparator follows the tone in both
+       phases there since its pairs compare like nodes of the two detectors
+       (doc/notes/comparator_slow_fast_corners.md).
    * - 11
      - A detection offset of the wrong sign cannot be absorbed.
      - serious
