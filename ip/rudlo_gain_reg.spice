@@ -1,7 +1,7 @@
 * Gain regulator: vddx for the cross-coupled pfets, a code-set fraction of vdda below vdda
 .subckt rudlo_gain_reg vddx vsense vdda ghalf g0 g1 g2 g3 g4 vdd vss
 * vddx = vdda (1 - (2 gcode + ghalf)/2870), about 1.1 mV a gain step at tt. The ladder's
-* cross-coupled pfets lose about 0.4% of Go/Gm per mV, so a step moves DC gain near 0.15 dB.
+* cross-coupled pfets lose about 0.3% of Go/Gm per mV, so a step moves DC gain near 0.15 dB.
 
 * REFERENCE TAP
 Xstring vdda tap ghalf g0 g1 g2 g3 g4 vdd vss rudlo_gain_string

@@ -20,7 +20,7 @@ XP5 outp outp vdda vdda sky130_fd_pr__pfet_01v8 w=23 l=0.18 ad=6.67 as=6.67 pd=4
 * CROSS-COUPLED 3, 6
 * 1.25 times the diode loads, so at vddx = vdda the pair's surplus negative conductance leaves the
 * cell's net Go near -7% of Gm at tt, the negative end of the gain trim. The gain regulator lowers
-* vddx below vdda to weaken the pair and add loss, about 0.4% of Gm per mV.
+* vddx below vdda to weaken the pair and add loss, about 0.3% of Gm per mV.
 XN3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.25 ad=4.18 as=4.18 pd=29.38 ps=29.38
 XP3 outn outp vddx vdda sky130_fd_pr__pfet_01v8 w=28.8 l=0.18 ad=8.35 as=8.35 pd=58.18 ps=58.18
 XN6 outp outn vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.25 ad=4.18 as=4.18 pd=29.38 ps=29.38
