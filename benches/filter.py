@@ -1,9 +1,39 @@
 """Filter bench: gain code, then mission-mode response over the 32 cutoff codes, trimmed figures and cell Go/Gm."""
 
 import os
+import re
 
 import bench
 from bench import ac
+from layout.rudlo_ladder import GM as DRAWN
+
+DEVICE = re.compile(r"^X([NP])([1-6]) (\S+ \S+ \S+ \S+) (\S+) w=(\S+) l=(\S+) ad=(\S+) as=(\S+) pd=(\S+) ps=(\S+)")
+ROLE = {"1": "input", "2": "input", "3": "cross", "4": "diode", "5": "diode", "6": "cross"}
+
+
+def drawn_cell():
+    """rudlo_gm as the ladder draws it: each device split into the fingers of the layout's size table."""
+    lines, devices = [], 0
+    with open(os.path.join(bench.ROOT, "ip", "rudlo_gm.spice")) as handle:
+        for line in handle:
+            if line.startswith((".subckt", ".ends")):
+                lines.append(line.strip().replace("rudlo_gm", "rudlo_gm_drawn"))
+                continue
+            found = DEVICE.match(line)
+            if not found:
+                continue
+            side, index, nodes, model, width, length, *diffusion = found.groups()
+            drawn_width, drawn_length, fingers = DRAWN[ROLE[index]][side.lower()]
+            if abs(float(width) - drawn_width) > 1e-6 or abs(float(length) - drawn_length) > 1e-6:
+                raise bench.BenchError(f"cell Go/Gm: X{side}{index} is w={width} l={length} in rudlo_gm "
+                                       f"but w={drawn_width} l={drawn_length} in the layout")
+            ad, area_source, pd, ps = (float(value) / fingers for value in diffusion)
+            lines += [f"X{side}{index}f{finger} {nodes} {model} w={drawn_width / fingers:g} l={length} "
+                      f"ad={ad:g} as={area_source:g} pd={pd:g} ps={ps:g}" for finger in range(fingers)]
+            devices += 1
+    if devices != 12:
+        raise bench.BenchError(f"cell Go/Gm: {devices} of the 12 devices of rudlo_gm found")
+    return "\n".join(lines)
 
 
 def cell_go_gm(setting, gcode):
@@ -24,16 +54,19 @@ Clop lop 0 200f
 Clon lon 0 200f
 Ecella cella 0 vdda 0 1
 Ecellx cellx 0 vddx 0 1
+* The cells under test are built with the ladder's fingers. The models vary with the width of each
+* finger, so the single wide devices of rudlo_gm move Go/Gm by up to 0.2% from the drawn cells.
+{drawn_cell()}
 * inputs at vcm, outputs held at the cell's own trip point
 * The reference cell has crossed inputs, as a termination, so it is a 1/Gm load and cannot latch.
-Xself sn sp sp sn cella cellx 0 rudlo_gm
+Xself sn sp sp sn cella cellx 0 rudlo_gm_drawn
 Etrip trip 0 sp 0 1
 Vip ip vcm dc 0 ac 0.5
 Vin in vcm dc 0 ac -0.5
-Xgm ip in gp gn cella cellx 0 rudlo_gm
+Xgm ip in gp gn cella cellx 0 rudlo_gm_drawn
 Vgp gp trip 0
 Vgn gn trip 0
-Xgo vcm vcm op on cella cellx 0 rudlo_gm
+Xgo vcm vcm op on cella cellx 0 rudlo_gm_drawn
 Vop op trip dc 0 ac 0.5
 Von on trip dc 0 ac -0.5
 .control
@@ -45,8 +78,8 @@ let go = real(von#branch - vop#branch)
 print gm go
 .endc"""
     name = f"cell_gcode{gcode:02d}"
-    log = bench.ngspice(name, bench.deck(f"Rudlo cell Go/Gm at gain code {gcode}", body, setting,
-                                         parents=("ip/rudlo_gm.spice",)), setting)
+    log = bench.ngspice(name, bench.deck(f"Rudlo cell Go/Gm at gain code {gcode}", body, setting, parents=()),
+                        setting)
     values = {}
     for line in log.splitlines():
         parts = line.split("=")
