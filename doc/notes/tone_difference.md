@@ -42,31 +42,44 @@ e then splits into three parts:
 The ladder part is the whole figure. The taps and the pair take 0.019 dB off it, and the bench's
 own reading adds about 0.012 dB (next section).
 
-Checks on the ladder part, all at 264 MHz and tt:
+Checks on the ladder part give its gain from input to output at the tester's amplitude and at
+a tenth of it (tt, 40 ps step unless stated):
 
-| Deck | Ladder gain, 70 mV tone | Ladder gain, 7 mV tone | Change |
-|---|---|---|---|
-| Whole circuit, 40 ps step | -2.656 dB | -2.746 dB | +0.090 dB |
-| Whole circuit, 10 ps step | -2.651 dB | | |
-| Output detector behind an ideal buffer | -2.624 dB | -2.711 dB | +0.087 dB |
-| Ideal DC sources for vdda, vddx and vcm | -2.587 dB | -2.745 dB | +0.157 dB |
+| Deck | 100 MHz, 49.6 mV | 100 MHz, 5 mV | 264 MHz, 70 mV | 264 MHz, 7 mV |
+|---|---|---|---|---|
+| Whole circuit | +0.045 dB | +0.079 dB | -2.656 dB | -2.746 dB |
+| Whole circuit, 10 ps step | | | -2.651 dB | |
+| Output detector behind an ideal buffer | | | -2.624 dB | -2.711 dB |
+| Ideal DC sources for vdda, vddx and vcm | +0.043 dB | | -2.587 dB | -2.745 dB |
 
-- The AC deck gives -2.741 dB, and the 7 mV transient agrees with it, so the AC reading is sound.
-  A smaller time step does not move the large-signal gain, so it is not numerical.
-- The gain rises with amplitude (expansion) at 264 MHz. The phase lag falls by 3.1 deg with it,
-  as if the cutoff rose. At 100 MHz the gain falls with amplitude (compression). The third
-  harmonic at the ladder output is about -49 dBc at both tones, against -69 dBc (264 MHz) and
-  -81 dBc (100 MHz) at the tap.
+- The AC deck gives +0.079 dB and -2.741 dB, and the small-tone transients agree with it, so the
+  AC reading is sound. A smaller time step does not move the large-signal gain, so the effect is
+  not numerical.
+- The gain falls with amplitude at 100 MHz (compression, 0.034 dB) and rises with it at 264 MHz
+  (expansion, 0.090 dB). The phase lag at 264 MHz falls by 3.1 deg with it, as if the cutoff
+  rose. The third harmonic at the ladder output is about -49 dBc at both tones, against -69 dBc
+  (264 MHz) and -81 dBc (100 MHz) at the tap.
 - The output detector's load does not cause it. Behind an ideal buffer the ladder expands by the
   same 0.087 dB.
 - The rail and the gain regulator do not cause it either. With them replaced by ideal DC sources
-  at their no-tone levels the expansion grows to 0.157 dB. With the real blocks the tone moves
-  vdda by -0.19 mV and vddx by -0.26 mV, which takes part of the expansion back.
+  at their levels under a 7 mV tone, the expansion at 264 MHz grows to 0.157 dB and the
+  compression at 100 MHz stays at 0.035 dB. With the real blocks the 70 mV tone moves vdda by
+  -0.19 mV and vddx by -0.26 mV, which takes part of the expansion back.
 
-So the expansion belongs to the ladder's cells at the node swings of phase F. The same study at
-ss_1v71_0c (a hand-written header for ss, res high, cap high, 0 C and 1.71 V, gain code 17, cutoff
-code 0) gives -3.239 dB at 70 mV against -3.553 dB at 7 mV, an expansion of 0.31 dB, which is
-the size of the 0.342 dB that the detect bench reads there.
+So the change of gain with amplitude belongs to the ladder's cells at the node swings of the two
+phases. The same study at ss_1v71_0c makes the point larger. It used a header written for the
+study (kit ss, res high, cap high, 0 C, 1.71 V), gain code 17 and cutoff code 0, and its
+small-signal gain at 264 MHz (-3.55 dB) is not the detect bench's (-3.78 dB), so the header or
+the gain code differs from the bench's and only the differences within it are used:
+
+| ss_1v71_0c study | 100 MHz | 264 MHz | Change between tones |
+|---|---|---|---|
+| Ladder gain, tester's amplitude | -0.001 dB | -3.239 dB | |
+| Ladder gain, a tenth of it | +0.068 dB | -3.553 dB | |
+| Gain at a tenth less gain at the tester's amplitude | +0.069 dB | -0.315 dB | +0.384 dB |
+| Tap less design tap | -0.029 dB | -0.006 dB | -0.023 dB |
+
+The detect bench reads 0.342 dB there.
 
 ## The bench's own reading
 
@@ -78,19 +91,24 @@ the trip and the level at 0 dB are sound, but the levels at the far amplitudes a
 264 MHz balance lies 0.35 dB below the tester's amplitude, so it leans on the -0.6 dB level,
 which the bench reads 1.5 mV above the study's reading. With the quadratic through three
 points the bench reads e at 264 MHz 0.013 dB below the sum of the parts, and e at 100 MHz
-0.001 dB below it. It is small against the ladder part, and
-we left the bench as it is.
+0.001 dB below it. This is small against the ladder part, and we left the bench as it is.
+Segments long enough to settle would cost about 30% more CPU time per run.
 
 ## What was changed
 
-Nothing in the circuit. The ladder part cannot be reached from the detectors or the divider,
-because it is the ladder's gain at the node swings that the test amplitudes set. Trimming the
+Nothing in the circuit and nothing in the bench. The bench measures the right quantity. The
+specification counts filter compression in the detection error, and the search does balance on
+the ladder's gain at the tester's amplitude while the cutoff is judged on its small-signal
+response. The ladder part cannot be reached from the detectors or the divider, because it
+is the ladder's own gain at the node swings that the test amplitudes set. Trimming the
 tap against it would hold only at one corner (0.09 dB at tt, 0.31 dB at ss_1v71_0c). Correcting
 the 0 dB tap, which reads 0.011 dB low at 100 MHz, is right on its own but raises
 tone_difference_db by the same amount.
 
-The change has to come from the ladder, whose cells would need to hold their gain within about
-0.02 dB between 7 mV and the phase F amplitude at 264 MHz, or from the test amplitudes, which
-the specification fixes at 70 mV for phase F. The architecture's budget carries compression
+The change has to come from the ladder or from the test amplitudes, which the specification
+fixes at 70 mV for phase F. The ladder's compression at 100 MHz less its expansion at 264 MHz
+would have to come down from 0.119 dB to about 0.03 dB at tt, to leave the row room for
+mismatch. The two have opposite signs, so no choice of the passband amplitude alone matches
+them. The architecture's budget carries compression
 with hysteresis as one 0.06 dB term, and at tt the compression term alone changes by 0.119 dB
 between the tones.
