@@ -106,9 +106,8 @@ the 0 dB tap, which reads 0.011 dB low at 100 MHz, is right on its own but raise
 tone_difference_db by the same amount.
 
 The change has to come from the ladder or from the test amplitudes, which the specification
-fixes at 70 mV for phase F. The ladder's compression at 100 MHz less its expansion at 264 MHz
-would have to come down from 0.119 dB to about 0.03 dB at tt, to leave the row room for
+fixes at 70 mV for phase F. The sum of the ladder's compression at 100 MHz and its expansion at
+264 MHz would have to come down from 0.119 dB to about 0.03 dB at tt, to leave the row room for
 mismatch. The two have opposite signs, so no choice of the passband amplitude alone matches
-them. The architecture's budget carries compression
-with hysteresis as one 0.06 dB term, and at tt the compression term alone changes by 0.119 dB
-between the tones.
+them. The architecture's budget carries compression with hysteresis as one 0.06 dB term, and at
+tt the compression term alone changes by 0.119 dB between the tones.
