@@ -81,6 +81,16 @@ the gain code differs from the bench's and only the differences within it are us
 
 The detect bench reads 0.342 dB there.
 
+## Under mismatch
+
+The mismatch spread (0.086 to 0.216 dB over eight samples at tt) is not split yet. One study draw
+(mismatch on, seed 2, at the nominal codes 17 and 14, not retrimmed for the draw) points to the
+ladder again. Its ladder gain falls by 0.035 dB with amplitude at 100 MHz and rises by 0.163 dB
+at 264 MHz, a ladder part of 0.198 dB, while the taps change by -0.009 dB and the detector pair
+by about +0.015 dB between the tones. The comparator's trip was not measured in that draw. The
+draw leaves the ladder 1.4 dB low at 264 MHz, so the node swings are not those of a trimmed part,
+and a second draw (seed 3, 2.9 dB low) was too far from one to split.
+
 ## The bench's own reading
 
 The bench reads u_in once, at the end of the 0.3 us settling, and the output levels at -0.6 and
