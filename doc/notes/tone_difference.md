@@ -40,7 +40,9 @@ e then splits into three parts:
 | Detect bench | +0.021 dB | -0.090 dB | +0.111 dB |
 
 The ladder part is the whole figure. The taps and the pair take 0.019 dB off it, and the bench's
-own reading adds about 0.012 dB (next section).
+own reading adds about 0.012 dB (below). The pair part rests on detector levels read at the end
+of 0.15 us steps, which have not fully settled, and a second way of reading them (a fit of each
+level against its own input amplitude) moves it by about 0.008 dB.
 
 Checks on the ladder part give its gain from input to output at the tester's amplitude and at
 a tenth of it (tt, 40 ps step unless stated):
