@@ -16,7 +16,7 @@ TONES = {
     "passband": (100e6, 0.0496, 1, 0.0),
     "cutoff": (264e6, 0.070, 0, 20 * math.log10(0.70795)),
 }
-MAX_STEP = {"passband": 80e-12, "cutoff": 40e-12}
+MAX_STEP = {"passband": 100e-12, "cutoff": 60e-12}
 
 # Events sit 13 ps off the 40 ps step grid: a breakpoint on the grid can end in a step of
 # 5e-23 s, which ngspice rejects.
