@@ -18,8 +18,8 @@ TONES = {
 }
 MAX_STEP = {"passband": 100e-12, "cutoff": 60e-12}
 
-# Events sit 13 ps off the 40 ps step grid: a breakpoint on the grid can end in a step of
-# 5e-23 s, which ngspice rejects.
+# Events sit 13 ps off the step grid: a breakpoint on the grid can end in a step of 5e-23 s,
+# which ngspice rejects.
 SETTLE = 0.3e-6 + 13e-12   # tone on and comparator held in reset until here
 RAMP = 20e-9           # amplitude changes are this smooth, so no coupling capacitor takes a DC step
 SWEEP = 0.15e-6        # each direction of the trip sweep

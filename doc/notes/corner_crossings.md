@@ -33,5 +33,21 @@ transistors (ss with res and cap low at 1.71 V and 0 C, ff with res and cap high
 
 Every filter and start-up row is met there. The gain range at ff_1v71_85c reaches only +4.3% at
 code 31, short of the plan's +6%. The first stability run at the crossings ended with netlist
-errors, because the analog top was changed under the running benches, and was not repeated; the
-detect and search benches were not run at the crossings.
+errors, because the analog top was changed under the running benches.
+
+## Stability, detect and search at the crossings
+
+signoff sim stability, detect and search over studies/crossings.toml, commit ba72dce (comparator
+pairs on like nodes, extracted ladder, schematic blocks):
+
+| Crossing | DM / CM settling | Rail PM | Gain regulator PM | Detection error | Tone difference | Search: gain code, cutoff code (best) | Cutoff found | DC gain found | valid, edge |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_1v89_0c | 9.4 / 7.5 ns | 74.5 deg | 58.1 deg | 0.147 dB | 0.186 dB | 18, 5 (4) | 260.2 MHz | -0.08 dB | 1, 0 |
+| ff_1v71_85c | 6.1 / 7.1 ns | 80.1 deg | 63.9 deg | 0.029 dB | 0.010 dB | 14, 30 (30) | 263.0 MHz | +0.06 dB | 1, 0 |
+| ss_1v71_0c_rc_low | 8.1 / 8.9 ns | 85.1 deg | 57.0 deg | 0.216 dB | 0.258 dB | 17, 12 (11) | 258.5 MHz | +0.05 dB | 1, 0 |
+| ff_1v89_0c_rc_high | 9.2 / 7.5 ns | 77.4 deg | 63.5 deg | 0.115 dB | 0.125 dB | 10, 6 (6) | 262.1 MHz | -0.03 dB | 1, 0 |
+
+Every stability row, detection_error and every search row are met at the four crossings. The
+own row tone_difference is missed at three of them, for the reason found at the locked corners
+(doc/notes/tone_difference.md). At ff_1v71_85c the detectors' slope falls to 37 mV/dB, against
+117 mV/dB at tt, and the comparator still resolves the balance there.
