@@ -7,7 +7,8 @@ import gdstk
 
 # SIZES
 # Every device size of the ladder, in um. A cell finger stays 7 um or wider, so the extracted
-# devices fall in the same model bin as the schematic's.
+# devices fall in the same model bin as the schematic's. The models still vary with finger width
+# inside a bin, so the filter bench reads its cell Go/Gm on cells built with these fingers.
 GM = {  # inverter: (W, L, fingers) of the nfet and of the pfet
     "input": {"n": (23.0, 0.25, 2), "p": (46.0, 0.18, 4)},
     "diode": {"n": (11.5, 0.25, 1), "p": (23.0, 0.18, 2)},

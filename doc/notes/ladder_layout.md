@@ -21,10 +21,10 @@ Each half of the cell draws inverters 1, 4 and 3 onto one output. The other half
 | Inverters 1, 2, pfet | 46 | 0.18 | 4 | 11.5 |
 | Diode loads 4, 5, nfet | 11.5 | 0.25 | 1 | 11.5 |
 | Diode loads 4, 5, pfet | 23 | 0.18 | 2 | 11.5 |
-| Cross-coupled 3, 6, nfet | 12.9 | 0.25 | 1 | 12.9 |
-| Cross-coupled 3, 6, pfet (source on vddx) | 25.8 | 0.18 | 2 | 12.9 |
+| Cross-coupled 3, 6, nfet | 14.4 | 0.25 | 1 | 14.4 |
+| Cross-coupled 3, 6, pfet (source on vddx) | 28.8 | 0.18 | 2 | 14.4 |
 
-Every finger is 7 um or wider, so the extracted devices fall in the schematic's model bin. The cross-coupled pair can shrink by half before a finger drops below 7 um. The taps run along the rails, and the fingers stop 14.7 um from the far tap, which is inside Magic's 15 um latch-up limit.
+Every finger is 7 um or wider, so the extracted devices fall in the schematic's model bin. The models still vary with finger width inside a bin, by up to 0.2% of Go/Gm in a cell, so the filter bench builds its cells with these fingers (doc/notes/cell_go_bench_rails.md). The cross-coupled pair can shrink by half before a finger drops below 7 um. The taps run along the rails, and the fingers stop 14.7 um from the far tap, which is inside Magic's 15 um latch-up limit.
 
 The dummy cells carry the same devices with every terminal on its rail. Magic reports each of their 48 devices as "missing 1 terminal", because drain and source are one net. netgen drops them as shorted dummies.
 
