@@ -18,15 +18,16 @@ code takes about 1.1 mV off vddx and adds about 0.35% of Gm of loss.
 
 ## Figures
 
-signoff sim filter, one corner per run, extracted ladder with the regulators and cells' bench
-copies on their schematics:
+signoff sim filter, one corner per run, extracted ladder with the regulators on their schematics.
+The Go/Gm columns come from the bench's cells built with the layout's fingers (commit 04ea0b6);
+the other columns did not change with that:
 
 | Corner | Gain code | DC gain | Go/Gm at the code | Go/Gm at code 0 | Go/Gm at code 31 | Largest gain step | Cutoff trimmed | Cutoff code |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17 | +0.05 dB | -0.03% | -7.06% | +4.95% | 0.160 dB | 263.6 MHz | 14 |
-| ss_1v71_85c | 25 | -0.04 dB | +0.40% | -8.23% | +2.21% | 0.141 dB | 262.9 MHz | 2 |
-| ss_1v71_0c | 17 | -0.00 dB | +0.18% | -8.56% | +5.99% | 0.210 dB | 245.5 MHz | 0 |
-| ff_1v89_0c | 10 | +0.04 dB | -0.32% | -4.61% | +7.57% | 0.154 dB | 278.3 MHz | 31 |
+| tt | 17 | +0.05 dB | -0.02% | -7.01% | +4.93% | 0.160 dB | 263.6 MHz | 14 |
+| ss_1v71_85c | 25 | -0.04 dB | +0.41% | -8.19% | +2.21% | 0.141 dB | 262.9 MHz | 2 |
+| ss_1v71_0c | 17 | -0.00 dB | +0.21% | -8.48% | +5.99% | 0.210 dB | 245.5 MHz | 0 |
+| ff_1v89_0c | 10 | +0.04 dB | -0.12% | -4.35% | +7.64% | 0.154 dB | 278.3 MHz | 31 |
 
 DC gain is within 0.05 dB of 0 dB at every corner, against -0.99 to +0.49 dB with the fixed ratio
 of the first cut. The loop of the gain regulator (stability bench loops, gain codes 0 and 31, one
@@ -46,9 +47,9 @@ corners.
   corners, so 31 steps must span about 13.5% of Go/Gm, or 0.44% a step at the least sensitive
   corner. The residual after rounding is half a step, at most 0.105 dB at ss_1v71_0c.
 - Cell Go/Gm at the trimmed code. The own row cell_go (at most 0.3%) is missed at ss_1v71_85c
-  (+0.40%) and ff_1v89_0c (-0.32%), while DC gain there is within 0.05 dB. The cell figure and the
-  ladder's DC gain part where the ladder's node common mode leaves vcm: at ss_1v71_85c the nodes sit
-  4 to 7.5 mV below vcm (operating point of the cell bench), so the input cells and the
-  terminations work at slightly different Gm, and the gain code that nulls DC gain leaves the
-  cells' own Go at a few tenths of a percent. The gain trim aims at DC gain, which is the
+  (+0.41%), while DC gain there is within 0.05 dB. The ladder's nodes sit 4 to 7 mV below vcm
+  there, so the input cells and the terminations work at slightly different Gm, and the gain code
+  that nulls DC gain leaves the cells' own Go at a few tenths of a percent. The miss at
+  ff_1v89_0c (-0.32%) came from a bench cell with the schematic's single wide devices. Both are
+  worked through in doc/notes/cell_go_bench_rails.md. The gain trim aims at DC gain, which is the
   specification's row.
