@@ -21,7 +21,7 @@ def measure(setting):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 600n 300n 20p
+tran 50p 600n 300n 50p
 let vout = v(out_p) - v(out_n)
 wrdata tones.txt vout
 .endc"""

@@ -8,9 +8,9 @@ import bench
 from rudlo_meas.settle import settling_time
 from rudlo_meas.wrdata import read_wrdata
 
-STEP_AT = 50e-9
+STEP_AT = 20e-9
 STEP = 20e-3
-STOP = 150e-9   # 100 ns after the step, over eight times the slowest settling at any corner (11.7 ns)
+STOP = 120e-9   # 100 ns after the step, over eight times the slowest settling at any corner (11.7 ns)
 
 
 def step_settle(setting, code, gcode, mode):
