@@ -144,8 +144,9 @@ search. Its review found the cases below, and the first runs of the revision add
        -8.6% and code 31 +2.2 to +7.6% over the corners (filter bench). The plan's +6% at code 31
        is not reached at ss_1v71_85c (doc/notes/gain_trim.md).
      - filter bench ``cell_go_gm_gcode0_pct`` and ``cell_go_gm_gcode31_pct`` at every corner and
-       crossing. The search with a +-0.5 dB offset between the detectors is not run yet and is
-       on the pending list.
+       crossing; ``make search-offset``, where +0.5 and -0.5 dB between the detectors end at gain
+       codes 21 and 14 at tt and 14 and 6 at ff_1v89_0c, with the best cutoff code
+       (doc/notes/search_mismatch_and_offset.md).
    * - 12
      - A negative-gm NMOS pair as the knob runs in weak inversion and compresses.
      - serious
@@ -157,7 +158,10 @@ search. Its review found the cases below, and the first runs of the revision add
      - serious
      - Each detector's preamp is two AC-coupled stages flat from 100 to 264 MHz.
      - detect bench, e at both tones in one run and ``tone_difference_db`` (own row
-       tone_difference, at most 0.05 dB at every corner and sample).
+       tone_difference, at most 0.05 dB at every corner and sample). The detectors' slopes agree
+       within 2% between the tones, but the row is missed at three corners and under mismatch,
+       because the ladder's own gain at the test amplitudes differs between the tones by 0.12 dB
+       at tt (doc/notes/tone_difference.md, pending).
    * - 14
      - The gain residual is a full step and one-sided.
      - serious
