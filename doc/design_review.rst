@@ -159,7 +159,8 @@ search. Its review found the cases below, and the first runs of the revision add
      - Each detector's preamp is two AC-coupled stages flat from 100 to 264 MHz.
      - detect bench, e at both tones in one run and ``tone_difference_db`` (own row
        tone_difference, at most 0.05 dB at every corner and sample). The detectors' slopes agree
-       within 2% between the tones, but the row is missed at three corners and under mismatch,
+       within 2% between the tones at three corners and within 5.4% at ss_1v71_0c (detect bench,
+       commit 7970940), but the row is missed at three corners and under mismatch,
        because the ladder's own gain at the test amplitudes differs between the tones by 0.12 dB
        at tt (doc/notes/tone_difference.md, pending).
    * - 14
