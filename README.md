@@ -29,7 +29,7 @@ then on the cutoff code for fusing.
 ## Results
 
 <!-- results table: written by tools/readme_table.py from signoff's spec/table.md -->
-From `.ci/run` on a clean clone of commit eaa3763, 2026-12-23: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
+From `.ci/run` on a clean clone of commit 1326a00, 2026-12-24: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,18 +38,18 @@ From `.ci/run` on a clean clone of commit eaa3763, 2026-12-23: `signoff run sign
 | -3 dB frequency after trim, 264 MHz +-5% | at least 250.8, at most 277.2 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | missed on the schematic (stretch) |
 | largest cutoff change between adjacent trim codes | at most 3 | 2.6516 | % | ss_1v71_0c | 2.3554 | 2.6516 | met on the schematic |
 | attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.976 | dB | ff_1v89_0c | 17.976 | 21.199 | met on the schematic |
-| DC gain, design value 0 dB | at least -0.5, at most 0.5 | 0.052503 | dB | tt | -0.043958 | 0.052503 | met on the schematic |
+| DC gain, design value 0 dB | at least -0.5, at most 0.5 | 0.052502 | dB | tt | -0.043958 | 0.052502 | met on the schematic |
 | IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -47.024 | dBc | ss_1v71_0c | -48.699 | -47.024 | met on the schematic |
 | IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -47.024 | dBc | ss_1v71_0c | -48.699 | -47.024 | met on the schematic (stretch) |
 | output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 210.66 | uV | tt temp=85 | 192.26 | 210.66 | met on the schematic |
 | supply power at 1.8 V and 27 C, test path powered down | at most 36 | 4.6819 | mW | ff_1v89_0c temp=27 vdd=1.8 | 3.3653 | 4.6819 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 259.75 | MHz | tt | 259.75 | 259.75 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 238.79 | MHz | ss_1v71_0c | 238.79 | 280.67 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 259.77 | MHz | tt | 259.77 | 259.77 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | met on the schematic |
 | distance of the searched code from the code that minimises cutoff error | at most 1 | 1 | codes | tt | 0 | 1 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 |  | dB |  |  |  | not measured |
-| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.34854 | dB | tt sample 5 | 0.090918 | 0.34854 | met on the schematic |
-| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.185 | ns | ss_1v71_0c | 5.7769 | 11.185 | met on the schematic |
-| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.559 | ns | ss_1v71_0c | 4.9367 | 11.559 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.28604 | dB | ss_1v71_0c | 0.032498 | 0.28604 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.3516 | dB | tt sample 5 | 0.094631 | 0.3516 | met on the schematic |
+| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.146 | ns | ss_1v71_0c | 5.7768 | 11.146 | met on the schematic |
+| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.743 | ns | ss_1v71_0c | 4.9368 | 11.743 | met on the schematic |
 | phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 75.764 | deg | ff_1v89_0c | 75.764 | 80.28 | met on the schematic |
 | rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 454.5 | ns | ss_1v71_0c | 283.5 | 454.5 | met on the schematic |
 | model cutoff against the transistors, worst of trim codes 0, 16 and 31 | at most 5 |  | % |  |  |  | not measured |
@@ -58,12 +58,12 @@ From `.ci/run` on a clean clone of commit eaa3763, 2026-12-23: `signoff run sign
 | routing, DRC and antenna violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| valid from the search's own checks, which a part that trims correctly must raise | at least 1 | 0 | flag | ss_1v71_0c | 0 | 1 | missed on the schematic |
-| net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.40092 | % | ss_1v71_85c | -0.31894 | 0.40092 | missed on the schematic |
-| DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | -1.0506 | dB | ss_1v71_0c | -1.0506 | 0.32263 | missed on the schematic |
+| valid from the search's own checks, which a part that trims correctly must raise | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
+| net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.41346 | % | ss_1v71_85c | -0.12331 | 0.41346 | missed on the schematic |
+| DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | 0.052502 | dB | tt | -0.043958 | 0.052502 | met on the schematic |
 | phase margin of the vddx regulator at gain codes 0 and 31, one cell or the ladder as load | at least 45 | 57.459 | deg | ff_1v89_0c | 57.459 | 64.044 | met on the schematic |
-| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 |  | dB |  |  |  | not measured |
-| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.21566 | dB | tt sample 3 | 0.086307 | 0.21566 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.33361 | dB | ss_1v71_0c | 0.001726 | 0.33361 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.20038 | dB | tt sample 2 | 0.056887 | 0.20038 | missed on the schematic |
 <!-- end of results table -->
 
 Every row of the table comes from the same run. The ladder rows (cutoff, trim step, attenuation,
@@ -75,23 +75,35 @@ missed row is on signoff/pending with its cause.
 
 ![Layout of the ladder](doc/layout.png)
 
-The gain trim holds DC gain within 0.053 dB of 0 dB at every corner. The two-phase search finds
-the ideal gain code and a cutoff code within one code of the best at tt and ss_1v71_85c. At
-ss_1v71_0c and ff_1v89_0c its cutoff codes (0 and 31) equal the best codes, but the comparator
-does not trip in the detect bench there, and a comparator stuck at one level would give the same
-end codes, so those two corners do not show a working search yet
-(doc/notes/comparator_slow_fast_corners.md). At ss_1v71_0c phase G also ends at gain code 24
-instead of 17, DC gain at the codes found is -1.05 dB and valid is 0
-(doc/notes/search_power_up_settling.md). The detection error under mismatch is 0.09 to 0.35 dB in
-all eight samples, but the change of that error between the two tones is 0.09 to 0.22 dB against
-the own row's 0.05 dB. The other figures of the gain trim (gain codes, Go/Gm at gain codes 0 and
-31, gain step) are in doc/notes/gain_trim.md, and the untrimmed spread with the gain trim in
-doc/notes/untrimmed_spread.md (S of 1.83 at code 0 and 2.01 at code 31, so the stretch row is
-missed at ss_1v71_0c and ff_1v89_0c).
+The gain trim holds DC gain within 0.053 dB of 0 dB at every corner. The whole circuit's own
+two-phase search ends with valid 1 at every corner. It finds the gain code that the filter bench
+takes as ideal at all four corners (17, 25, 17 and 10), the best cutoff code at ss_1v71_85c,
+ss_1v71_0c and ff_1v89_0c and one code above it at tt, and DC gain at the codes found is within
+0.053 dB. At ss_1v71_0c and ff_1v89_0c the cutoff code is 0 and 31 with edge 1, because the
+cutoff range ends there, and the comparator follows the tone in both phases at those corners
+(doc/notes/comparator_slow_fast_corners.md). The detection error is at most 0.29 dB over the
+corners and 0.35 dB under mismatch.
 
-In that CI run `make test` took 2603 s (43 min) on 8 cores, over the 30 minutes aimed at.
-The stability bench (about 15 CPU minutes per corner, four 250 ns steps at 10 ps) and the search
-(about 9.5 CPU minutes per corner) are the longest runs.
+Two own rows are missed. The change of the detection error between the two tones reads 0.08 to
+0.33 dB at three corners and 0.06 to 0.20 dB under mismatch, against 0.05 dB, because the
+ladder's gain at the test amplitudes compresses at 100 MHz and expands at 264 MHz
+(doc/notes/tone_difference.md). Cell Go/Gm at the trimmed gain code reads +0.41% at ss_1v71_85c,
+where vcm lies a few mV above the ladder's nodes (doc/notes/cell_go_bench_rails.md). The other
+figures of the gain trim are in doc/notes/gain_trim.md, and the untrimmed spread with the gain
+trim in doc/notes/untrimmed_spread.md (S of 1.83 at code 0 and 2.01 at code 31, so the stretch
+row is missed at ss_1v71_0c and ff_1v89_0c).
+
+Outside CI (schematic blocks, extracted ladder), the search trims all 8 mismatch samples at tt
+with valid 1 and within one code of the best, and it takes up an offset of +-0.5 dB between the
+detectors in the gain code at tt and ff_1v89_0c while phase F still ends within one code of the
+best cutoff code
+(doc/notes/search_mismatch_and_offset.md). At the four crossings of studies/crossings.toml every
+stability, detection error and search row is met (doc/notes/corner_crossings.md).
+
+In that CI run `make test` took 2417 s (40 min) on 8 cores, over the 30 minutes aimed at. The
+detect bench (twelve runs of 9 to 16 minutes there) and the search (14 to 17 minutes a corner)
+are the longest runs. The CI run of 98be997, whose benches differ only in the IM3 bench's time
+step and the stability bench's step time, took 2111 s (doc/notes/ci_time.md).
 
 ## Getting started
 
@@ -123,6 +135,7 @@ Runs outside CI, whose results are in doc/notes:
 |---|---|
 | `make crossings` | filter, detect, stability, startup and search at the crossings of studies/crossings.toml |
 | `make search-mismatch` | the search under 8 mismatch samples at tt |
+| `make search-offset` | the search at tt and ff_1v89_0c with +-0.5 dB between the detectors, on patched copies |
 | `make search-no-tone` | the search at tt with no tester tone, which must end with valid 0 |
 | `make testpath` | the test-path study deck studies/testpath_tt.sp |
 | `make spread-unregulated` | the untrimmed spread with the rail bypassed, on a patched copy |
