@@ -23,8 +23,7 @@ fed 50 mV at 264 MHz) gave these settled levels:
 | ff_1v89_0c | 1.244 V | 1.651 V | 407 mV |
 
 At the two failing corners both pairs were steered fully, so the decision was the mismatch of
-the two tails and carried nothing of the tone. At tt they were partly steered, which is also why
-the detect bench read a hysteresis of 49 to 78 mV where the load was sized for about 5.5 mV.
+the two tails and carried nothing of the tone. At tt they were partly steered.
 
 ## Fix
 
@@ -47,9 +46,15 @@ now trips both ways everywhere, and signoff sim search (same commit) gives:
 | ff_1v89_0c | 10 | 31 (31) | 1 | 1 | +0.04 dB |
 
 The search's records show the comparator following the tone in both phases. At ss_1v71_0c the
-input difference in phase F stays negative down to code 0 (-34 mV there), and at ff_1v89_0c it
+input difference in phase F stays negative down to code 0 (-69 mV there), and at ff_1v89_0c it
 stays positive up to code 31 (+113 mV), as the cutoffs at the ends of the range require.
 
 The pair on the ref nodes works with little drain headroom at ss_1v71_0c (ref at 1.47 V, its
 common source at 0.66 V and the load nodes at about 0.72 V in the study), so its gain is low
 there and the latch does most of the work. It still resolves 0.05 dB at that corner.
+
+The detect bench still reads a half-width of 31 to 60 mV between its rising and falling trips
+(hysteresis_passband_mv and hysteresis_cutoff_mv, 49 mV at tt), against the 5.5 mV that the
+load's 17 to 16 ratio is sized for. That bench sweeps the input without a reset, while the search
+resets the comparator before every decision, so the search does not see it, and the bench takes
+the middle of the two trips. Its cause is not found yet.
