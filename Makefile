@@ -28,16 +28,23 @@ trim: $(VENV)/ready $(LAYOUT_GDS)
 	signoff sim signoff/rudlo.toml search --corner tt --samples 0
 
 # TESTS
+# Each step appends its wall time and CPU seconds (user plus system, children included) to
+# $(CPU_LOG), which .ci/run sums.
+CPU_LOG := $(BUILD)/cpu.txt
+TIMED = /usr/bin/time -a -o $(abspath $(CPU_LOG)) -f "$(1) %e %U %S"
+
 test: pytest signoff
 
 pytest: $(VENV)/ready
-	$(VENV)/bin/python -m pytest -q tests
+	@mkdir -p $(BUILD)
+	$(call TIMED,pytest) $(VENV)/bin/python -m pytest -q tests
 
 signoff: $(VENV)/ready $(LAYOUT_GDS)
+	@mkdir -p $(BUILD)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  $(call TIMED,$$config) signoff run $$config || exit 1; \
 	done
 
 # DESIGN AIDS

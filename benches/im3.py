@@ -3,12 +3,14 @@
 import os
 
 import bench
-from rudlo_meas.spectrum import im3_dbc
+from rudlo_meas.spectrum import im3_dbc, tone_amplitude
 from rudlo_meas.wrdata import read_wrdata
 
+F1, F2 = 30e6, 40e6
 # each side carries half of the 50 mV peak differential of each tone
-TONES = ["Vrxp sp1 cm dc 0 sin(0 12.5m 30e6)", "Vrxp2 sp sp1 dc 0 sin(0 12.5m 40e6)",
-         "Vrxn sn1 cm dc 0 sin(0 -12.5m 30e6)", "Vrxn2 sn sn1 dc 0 sin(0 -12.5m 40e6)"]
+SIDE = 25e-3
+TONES = [f"Vrxp sp1 cm dc 0 sin(0 {SIDE} {F1})", f"Vrxp2 sp sp1 dc 0 sin(0 {SIDE} {F2})",
+         f"Vrxn sn1 cm dc 0 sin(0 {-SIDE} {F1})", f"Vrxn2 sn sn1 dc 0 sin(0 {-SIDE} {F2})"]
 
 
 def measure(setting):
@@ -21,13 +23,21 @@ def measure(setting):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(out_p) v(out_n) v(xdut.in_p) v(xdut.in_n)
 tran 50p 600n 300n 50p
 let vout = v(out_p) - v(out_n)
-wrdata tones.txt vout
+let vin = v(xdut.in_p) - v(xdut.in_n)
+wrdata tones.txt vout vin
 .endc"""
     bench.ngspice("im3", bench.deck("Rudlo IM3: two tones at the trimmed code", body, setting), setting)
-    data = read_wrdata(os.path.join(setting["dir"], "tones.txt"), ["time", "vout"])
-    bench.figure("im3_dbc", im3_dbc(data["time"], data["vout"], 30e6, 40e6))
+    data = read_wrdata(os.path.join(setting["dir"], "tones.txt"), ["time", "vout", "vin"])
+
+    # the tones as the ladder sees them, after the source resistance and the mux
+    at_input = [tone_amplitude(data["time"], data["vin"], tone, periods_of=F2 - F1) for tone in (F1, F2)]
+    bench.figure("im3_dbc", im3_dbc(data["time"], data["vout"], F1, F2))
+    bench.figure("tone_in_mv", 1e3 * min(at_input))
+    bench.figure("tone_30mhz_in_mv", 1e3 * at_input[0])
+    bench.figure("tone_40mhz_in_mv", 1e3 * at_input[1])
     bench.figure("code_trimmed", code)
     bench.figure("gain_code_trimmed", gcode)
 
