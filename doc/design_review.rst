@@ -189,3 +189,91 @@ search. Its review found the cases below, and the first runs of the revision add
        at code 31, and the stretch row (+-5%) is missed at ss_1v71_0c and ff_1v89_0c.
      - filter bench ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner and crossing
        (doc/notes/untrimmed_spread.md, doc/notes/corner_crossings.md).
+
+Findings of the review of revision 3
+------------------------------------
+
+Revision 3 of the plan came from a review of the drawn ladder at commit dc224ea and from one
+fresh reading of the revised plan. Findings 18 to 23 are from the review, 24 to 28 from the
+reading. Where the part that a finding needs is not built yet, the finding is listed on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 10 32 32
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The IM3 bench drives half the specified tone level.
+     - critical
+     - Each side carries 25 mV of each tone, 50 mV peak differential, and the bench measures both
+       tones at the ladder input after the mux.
+     - im3 bench, ``tone_in_mv`` (own row tone_in, 50 mV +-2% at every corner) beside row im3.
+       At 50 mV the row is missed (-36.1 dBc at tt) and stands on the pending list
+       (doc/notes/im3_bench_level.md).
+   * - 19
+     - The gain trim costs about 9 dB of IM3.
+     - critical
+     - Not built yet. The split of IM3 by source comes first, then the centred gain knob.
+     - row im3 at every corner, pending.
+   * - 20
+     - The untrimmed cutoff spreads 13% under mismatch, and the slow corner cannot trim it.
+     - critical
+     - Not built yet. The rail's reference pair, replica and error amplifier are to be sized for
+       matching.
+     - own row on the sigma/mean of ``f3db_code0_mhz`` over 8 samples at tt, pending
+       (cutoff_spread_mismatch).
+   * - 21
+     - The detection error leaves out hysteresis.
+     - serious
+     - The detect bench reads e from reset decisions, as the search uses the comparator.
+     - detect bench, rows detection_error and detection_error_mismatch at every corner and
+       sample (doc/notes/detect_bench_balance.md).
+   * - 22
+     - Both ends of the cutoff range are already in use at the locked corners.
+     - serious
+     - Not built yet. The reach grows towards a 3% step and the range is centred between
+       ss_1v71_0c and ff_1v89_0c.
+     - filter bench ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner, pending
+       (trim_range_centring).
+   * - 23
+     - CI would not land on a 2-core machine.
+     - serious
+     - A budget of 150 CPU minutes for ``make test``. The trims bisect, and the detect bench
+       simulates less.
+     - ``.ci/run`` prints the CPU minutes of ``make test`` and of each configuration, and every
+       command bench prints its own ``cpu_minutes`` (doc/notes/ci_time.md, README).
+   * - 24
+     - Bisecting the tone amplitude cannot find balance, because the tone scales both detectors.
+     - critical
+     - The tone is held and only detector A moves, by a DC current into its first smoothing node.
+     - detect bench at every corner and sample, and ``make detect-readback``, a patched copy with
+       +0.3 dB between the detectors (doc/notes/detect_bench_balance.md).
+   * - 25
+     - The gain-trim budgets contradict each other and leave nothing for mismatch.
+     - serious
+     - Not built yet. Codes 0 and 31 are to reach each corner's own null by 0.5 dB plus 3 sigma,
+       with a sixth gain bit if five cannot span that at 0.43% a step.
+     - filter bench ``cell_go_gm_gcode0_pct``, ``cell_go_gm_gcode31_pct`` and ``gain_step_db`` at
+       every corner, pending (gain_trim_budget).
+   * - 26
+     - Centring the knob gives back the first cut, which misses -46 dBc, and leaves the tone
+       difference as it is.
+     - serious
+     - Not built yet. The tone difference is to be split with a one-cell large-signal bench.
+     - rows im3, tone_difference and tone_difference_mismatch, pending.
+   * - 27
+     - The CPU total rested on prices about half of today's.
+     - serious
+     - Every bench is priced from a measured run at tt, and each prints its own CPU time.
+     - doc/notes/ci_time.md and the CPU minutes that ``.ci/run`` prints.
+   * - 28
+     - A gain code fused away from the null drifts far past 0.5% of Go/Gm over temperature.
+     - serious
+     - Not built yet. A gain step that is flat over temperature, from a replica of the
+       cross-coupled pfet.
+     - codes fused at 27 C rerun at 0 and 85 C, pending (gain_code_drift).
