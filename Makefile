@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback testpath clean
 
 all: test
 
@@ -77,6 +77,16 @@ search-offset: $(VENV)/ready $(LAYOUT_GDS)
 	  (cd $$copy && patch -p1 --quiet < studies/detector_offset_$$sign.patch) || exit 1; \
 	  (cd $$copy && signoff sim signoff/rudlo.toml search --corner $(OFFSET_CORNERS) --samples 0 -j 2) || status=1; \
 	done; exit $$status
+
+# The detect bench at tt on a patched copy with +0.3 dB between the detectors, which must read
+# e 0.30 dB below the product's.
+READBACK_OUT ?= $(BUILD)/detect_readback_run
+detect-readback: $(VENV)/ready $(LAYOUT_GDS)
+	copy=$(BUILD)/detect_readback; rm -rf $$copy && mkdir -p $$copy; \
+	tar -c --exclude=./build . | tar -x -C $$copy; \
+	mkdir -p $$copy/build/layout && cp $(LAYOUT_GDS) $$copy/build/layout/; \
+	(cd $$copy && patch -p1 --quiet < studies/detector_offset_readback.patch) || exit 1; \
+	cd $$copy && signoff sim signoff/rudlo.toml detect --corner tt --samples 0 --out $(abspath $(READBACK_OUT))
 
 # The untrimmed spread with the rail bypassed, on a patched copy outside the product.
 UNREGULATED := $(BUILD)/unregulated
