@@ -1,5 +1,5 @@
 """Detect bench: the detection error e of the whole circuit at the passband tone through the
-0 dB tap and at 264 MHz through the -3.01 dB tap, both tones in one run."""
+0 dB tap and at 264 MHz through the -3.01 dB tap, read from reset decisions of the comparator."""
 
 import math
 import os
@@ -7,8 +7,8 @@ import os
 import numpy as np
 
 import bench
-from rudlo_meas.balance import level_at, window_mean
-from rudlo_meas.trip import hysteresis_band, trip_points_db
+from rudlo_meas.balance import decisions, flip_bracket, level_curve, shift_db, window_mean
+from rudlo_meas.spectrum import tone_amplitude
 from rudlo_meas.wrdata import read_wrdata
 
 TONES = {
@@ -18,49 +18,127 @@ TONES = {
 }
 MAX_STEP = {"passband": 100e-12, "cutoff": 60e-12}
 
+# SCHEDULE
 # Events sit 13 ps off the step grid: a breakpoint on the grid can end in a step of 5e-23 s,
 # which ngspice rejects.
-SETTLE = 0.3e-6 + 13e-12   # tone on and comparator held in reset until here
+OFFSET = 13e-12
 RAMP = 20e-9           # amplitude changes are this smooth, so no coupling capacitor takes a DC step
-SWEEP = 0.15e-6        # each direction of the trip sweep
-# The sweep is one cosine period with no corner, because a pwl corner during the release made
-# ngspice stop with a step of 5e-23 s at 264 MHz. It rests at its low end before it rises and
-# after it falls, because the comparator takes about 45 ns to follow it and the falling
-# crossing must come before the next reset.
-REST_BEFORE, REST_AFTER = 50e-9, 80e-9
-SEGMENT = 0.15e-6      # each further amplitude
-WINDOW = 25e-9         # levels are the mean over the last part of each segment
-HOLD_OHM, HOLD_FARAD = 1e3, 20e-12   # the sample of the input difference averages the ripple
-# The current goes into the output detector's first smoothing node, whose Rd (69 kohm) and
-# 13 ns let the comparator inputs follow the sweep. ref_out itself lies behind R2 and lags
-# further. The resistance only sizes the current; the crossings are read at the
-# comparator inputs.
+NOMINAL_END = 0.2e-6   # tone on at the tester's amplitude, comparator in reset
+CYCLE = 250e-9         # decision cycle at 4 MHz, reset in its first half
+DECISIONS = 4
+STEP_HOLD = 0.12e-6    # each slope step after the decisions, 100 ns settled after its ramp
+STEP_DB = 0.3
+WINDOW = 20e-9         # levels are means over whole ripple periods ending here
+STOP_PAST = 15e-12
+
+# LEVELS OF DETECTOR A
+# The current goes into the output detector's first smoothing node, whose Rd (69 kohm) sets
+# its scale. The scale need not be exact, because every level is read back from the waveform.
 INJECT_NODE = "xdut.xdeto.rest"
 INJECT_OHM = 69e3
-# Each attempt widens the amplitudes and the sweep, until the levels bracket balance and the
-# comparator has tripped both ways. The smoothing lags the sweep, so the comparator inputs
-# see about two thirds of the span.
-REACH_DB = [0.6, 1.5, 4.0]
-SPAN_V = [0.1, 0.2, 0.3]
-AGREE_V = 0.3e-3       # u_in must read the same in every run, or the runs are not one part
-STOP_PAST = 15e-12      # the stop time too
+# Half-range of the successive approximation about the predicted balance, in dB of A's level.
+# An attempt whose decisions all agree is repeated with the next, wider range.
+REACH_DB = [0.12, 0.5, 2.0]
+# The range is set in mV from the slope of the last attempt, or from this one at first.
+SLOPE_GUESS = 0.117    # V/dB at tt
+RESOLUTION_DB = 0.02   # a coarser bracket from a poor guess of the slope is run again
+ATTEMPTS = 3
+HOLD_OHM, HOLD_FARAD = 1e3, 20e-12   # the sample of the input difference averages the ripple
+BIT_OHM, BIT_FARAD = 500, 1e-12      # decision samples settle within their window
+BIT_WINDOW = (3e-9, 1e-9)            # before the cycle's end, where the logic registers cmp
 
 
 def tone_sources(amplitude, frequency, scale):
     """Tester sources whose amplitude follows the node kamp, set by a pwl in scale."""
-    points = " ".join(f"{time:.6g} {value:.8g}" for time, value in scale)
+    points = " ".join(f"{time:.9g} {value:.8g}" for time, value in scale)
     return [f"Vkamp kamp 0 pwl({points})",
             f"Btonep tp cm v={amplitude / 2}*v(kamp)*sin(2*pi*{frequency}*time)",
             f"Btonen tn cm v={-amplitude / 2}*v(kamp)*sin(2*pi*{frequency}*time)"]
 
 
-def source_lines(setting, codes, tone, scale, reset):
+def schedule():
+    """Event times of one transient, all OFFSET off the step grid.
+
+    The slope steps come after the decisions, because both detector levels overshoot by about
+    5 mV after the tone starts and settle only after some 0.3 us, which their difference does
+    not show.
+    """
+    starts = [NOMINAL_END + index * CYCLE for index in range(DECISIONS)]
+    high_end = starts[-1] + CYCLE + STEP_HOLD
+    low_end = high_end + STEP_HOLD
+    times = {"nominal_end": NOMINAL_END, "starts": starts,
+             "releases": [start + CYCLE / 2 for start in starts],
+             "ends": [start + CYCLE for start in starts], "high_end": high_end, "low_end": low_end}
+    shifted = {}
+    for name, value in times.items():
+        shifted[name] = [time + OFFSET for time in value] if isinstance(value, list) else value + OFFSET
+    shifted["stop"] = shifted["low_end"] + STOP_PAST
+    up, down = 10 ** (STEP_DB / 20), 10 ** (-STEP_DB / 20)
+    last = shifted["ends"][-1]
+    shifted["scale"] = [(0, 0), (RAMP, 1), (last, 1), (last + RAMP, up),
+                        (shifted["high_end"], up), (shifted["high_end"] + RAMP, down)]
+    return shifted
+
+
+def window_of(frequency):
+    """Whole ripple periods (twice the tone) nearest WINDOW."""
+    period = 1 / (2 * frequency)
+    return max(1, round(WINDOW / period)) * period
+
+
+def pulses(windows, high=1):
+    """pwl that is high inside each (start, stop) window and 0 elsewhere, with 100 ps edges."""
+    points = ["0 0"]
+    for start, stop in windows:
+        points += [f"{start:.9g} 0", f"{start + 100e-12:.9g} {high}", f"{stop:.9g} {high}",
+                   f"{stop + 100e-12:.9g} 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def reset_wave(times, vdd):
+    """cmp_reset high until the first release, then low in the second half of every cycle."""
+    points = ["0 " + str(vdd)]
+    for release, end in zip(times["releases"], times["ends"]):
+        points += [f"{release:.9g} {vdd}", f"{release + 100e-12:.9g} 0", f"{end:.9g} 0",
+                   f"{end + 100e-12:.9g} {vdd}"]
+    return f"pwl({' '.join(points)})"
+
+
+def approximation(times, reach_db, slope, vdd):
+    """Bench-side successive approximation of detector A's level.
+
+    A hold samples the input difference at the tester's amplitude before the first decision.
+    The decision of cycle k is held as +1 (cmp 0, go higher) or -1 (cmp 1, go lower), and the
+    level of cycle k + 1 moves by reach_db / 2^k from the last, at slope V/dB. A sample that has
+    not been taken holds 0, so the first cycle sits at the predicted balance.
+    """
+    nominal = times["nominal_end"]
+    lines = ["* SUCCESSIVE APPROXIMATION (test instrument)",
+             "Bdifference difference 0 v=v(xdut.ref_out)-v(xdut.env_out)-v(xdut.ref_in)+v(xdut.env_in)",
+             f"Vtrack track 0 {pulses([(nominal - 100e-9, nominal)])}",
+             f"Bhold 0 hold i=v(track)*(v(difference)-v(hold))/{HOLD_OHM:g}",
+             f"Chold hold 0 {HOLD_FARAD:g}", "Rhold hold 0 1e12"]
+    terms = []
+    before, after = BIT_WINDOW
+    for index, end in enumerate(times["ends"][:-1], start=1):
+        lines += [f"Vtrack_bit{index} track_bit{index} 0 {pulses([(end - before, end - after)])}",
+                  f"Bhold_bit{index} 0 bit{index} i=v(track_bit{index})*(1-2*v(cmp)/{vdd}-v(bit{index}))/{BIT_OHM:g}",
+                  f"Cbit{index} bit{index} 0 {BIT_FARAD:g}", f"Rbit{index} bit{index} 0 1e12"]
+        terms.append(f"v(bit{index})/{2 ** index}")
+    lines += [f"Blevel level 0 v={reach_db * slope:.6g}*({'+'.join(terms) or '0'})",
+              f"Vgate gate 0 {pulses([(times['starts'][0], times['ends'][-1])])}",
+              f"Binject 0 {INJECT_NODE} i=v(gate)*(v(level)-v(hold))/{INJECT_OHM:g}"]
+    return lines
+
+
+def source_lines(setting, codes, tone, times, reach_db, slope):
     frequency, amplitude, gain_phase, _ = TONES[tone]
     vdd = setting["vdd"]
     body = bench.source_lines(vdd, codes["code"] if tone == "cutoff" else 0, gcode=codes["gcode"], test=1,
                               gain_phase=gain_phase, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"],
-                              tone=tone_sources(amplitude, frequency, scale))
-    return body.replace("Vreset cmp_reset 0 0", f"Vreset cmp_reset 0 {reset}")
+                              tone=tone_sources(amplitude, frequency, times["scale"]))
+    body = body.replace("Vreset cmp_reset 0 0", f"Vreset cmp_reset 0 {reset_wave(times, vdd)}")
+    return body + "\n" + "\n".join(approximation(times, reach_db, slope, vdd))
 
 
 def ladder_gains(setting, codes):
@@ -91,135 +169,114 @@ def ladder_gains(setting, codes):
     return gains
 
 
-def schedule(reach_db):
-    """Times of one run: the settled tone, the trip sweep, then the output amplitude at
-    reach_db below and above the tester's."""
-    release = SETTLE
-    resume = release + REST_BEFORE + 2 * SWEEP + REST_AFTER
-    ends = [resume + SEGMENT, resume + 2 * SEGMENT]
-    scale = [(0, 0), (RAMP, 1), (resume, 1), (resume + RAMP, 10 ** (-reach_db / 20)),
-             (ends[0], 10 ** (-reach_db / 20)), (ends[0] + RAMP, 10 ** (reach_db / 20))]
-    return release, resume, ends, scale
-
-
-def run(setting, codes, tone, reach_db, span):
+def run(setting, codes, tone, reach_db, slope, attempt):
     """One transient at one tone.
 
-    The tone settles with the comparator in reset, and the comparator's input difference is
-    sampled. The comparator is then released while a current into the output detector sweeps
-    that difference from -span to +span about zero and back. Last, with the comparator in reset
-    again and no current, the tone steps to reach_db below and above the tester's amplitude,
-    and only the output detector's level is read there: it stands for a ladder gain moved by
-    the same dB.
+    The tone settles at the tester's amplitude with the comparator in reset, DECISIONS reset
+    decisions follow with A's level set at each cycle's start, and last the tone steps STEP_DB
+    up and down with the comparator in reset and no current, where only A's level is read.
     """
     vdd = setting["vdd"]
-    release, resume, ends, scale = schedule(reach_db)
-    rise = release + REST_BEFORE
-    reset = f"pwl(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0 {resume:.6g} 0 {resume + 100e-12:.6g} {vdd})"
-    text = source_lines(setting, codes, tone, scale, reset)
-    text += f"""
-* TRIP SWEEP
-Bdifference difference 0 v=v(xdut.ref_out)-v(xdut.env_out)-v(xdut.ref_in)+v(xdut.env_in)
-Bhold 0 hold i=v(track)*(v(difference)-v(hold))/{HOLD_OHM:g}
-Chold hold 0 {HOLD_FARAD:g}
-Rhold hold 0 1e12
-Vtrack track 0 pwl(0 1 {release:.6g} 1 {release + 100e-12:.6g} 0)
-Vgate gate 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} 1 {resume:.6g} 1 {resume + 100e-12:.6g} 0)
-Bsweep sweep 0 v={-span}*cos(pi*min(max(time-{rise:.9g},0),{2 * SWEEP:.9g})/{SWEEP:.9g})
-Binject 0 {INJECT_NODE} i=v(gate)*(v(sweep)-v(hold))/{INJECT_OHM:g}"""
-    name = f"{tone}_{reach_db:g}db"
-    stop = ends[1] + STOP_PAST
+    frequency = TONES[tone][0]
+    times = schedule()
+    name = f"{tone}_{attempt}"
+    saved = ["xdut.ref_out", "xdut.env_out", "xdut.ref_in", "xdut.env_in", "cmp", "xdut.in_p", "xdut.in_n"]
     control = f"""
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p {stop} 0 {MAX_STEP[tone]}
+save {' '.join(f'v({node})' for node in saved)}
+tran 20p {times['stop']:.9g} 0 {MAX_STEP[tone]}
 let u_out = v(xdut.ref_out) - v(xdut.env_out)
 let u_in = v(xdut.ref_in) - v(xdut.env_in)
-wrdata {name}.txt u_out u_in v(cmp)
+let tone_in = v(xdut.in_p) - v(xdut.in_n)
+wrdata {name}.txt u_out u_in v(cmp) tone_in
 .endc"""
-    bench.ngspice(name, bench.deck(f"Rudlo detection error at the {tone} tone", text + control, setting), setting)
-    data = read_wrdata(os.path.join(setting["dir"], name + ".txt"), ["time", "u_out", "u_in", "v(cmp)"])
+    text = source_lines(setting, codes, tone, times, reach_db, slope) + control
+    bench.ngspice(name, bench.deck(f"Rudlo detection error at the {tone} tone", text, setting), setting)
+    data = read_wrdata(os.path.join(setting["dir"], name + ".txt"), ["time", "u_out", "u_in", "v(cmp)", "tone_in"])
     # wrdata prints 10 digits, so the closing step can repeat the last time; keep the first
     kept = np.concatenate(([True], np.diff(data["time"]) != 0))
-    time, u_out, u_in, cmp = (data[key][kept] for key in ("time", "u_out", "u_in", "v(cmp)"))
+    time, u_out, u_in, cmp, tone_in = (data[key][kept] for key in ("time", "u_out", "u_in", "v(cmp)", "tone_in"))
 
-    levels = [window_mean(time, u_out, end - WINDOW, end) for end in [release] + ends]
-    u_in_settled = window_mean(time, u_in, release - WINDOW, release)
-    near = (time >= release - WINDOW) & (time <= release)
-    ripple = np.ptp(u_out[near] - u_in[near])
-
-    # the difference is read through a boxcar of one ripple period, on a uniform grid
-    frequency = TONES[tone][0]
-    grid = np.arange(release + 20e-9, resume, 10e-12)
-    difference = np.interp(grid, time, u_out - u_in)
-    width = max(1, int(round(1 / (2 * frequency) / 10e-12)))
-    smooth = np.convolve(difference, np.ones(width) / width, mode="same")[width:-width]
-    points = trip_points_db(grid[width:-width], smooth, np.interp(grid, time, cmp)[width:-width], vdd)
-    # a rise before the sweep has moved is the comparator deciding on a trip below the span
-    if points and points[0][1] > 0 and points[0][0] < smooth[0] + 0.2 * span:
-        points = []
-    return {"points_db": [0.0, -reach_db, reach_db], "levels": levels, "u_in": u_in_settled,
-            "points": points, "ripple": ripple}
+    window = window_of(frequency)
+    nominal, last = times["nominal_end"], times["releases"][-1]
+    difference = window_mean(time, u_out - u_in, nominal - window, nominal)
+    # Both levels drift together, so A's level at the tester's amplitude late in the run is
+    # B's level there plus the difference sampled early.
+    centre = window_mean(time, u_in, last - window, last) + difference
+    levels = [window_mean(time, u_out, times["low_end"] - window, times["low_end"]), centre,
+              window_mean(time, u_out, times["high_end"] - window, times["high_end"])]
+    near = (time >= nominal - window) & (time <= nominal)
+    settled = (time >= nominal - 100e-9) & (time <= nominal)
+    made = decisions(time, u_out - u_in, cmp, vdd, times["releases"], times["ends"], window)
+    return {"levels": levels, "difference": difference, "decisions": made,
+            "slope": (levels[2] - levels[0]) / (2 * STEP_DB),
+            "ripple": float(np.ptp(u_out[near] - u_in[near])),
+            "tone_in": tone_amplitude(time[settled], tone_in[settled], frequency)}
 
 
-def error_at(setting, codes, gains, tone):
-    """e at one tone in dB, with what it was read from."""
+def error_at(setting, codes, gains, tone, slope):
+    """e at one tone in dB, with what it was read from.
+
+    slope (V/dB) sets the range of the first attempt; later attempts take the slope just read.
+    """
     _, _, _, tap_db = TONES[tone]
     ladder_db, _ = gains[tone]
-    first, band, shift_db = None, None, None
-    levels_db, levels = [], []
-    for reach, span in zip(REACH_DB, SPAN_V):
-        result = run(setting, codes, tone, reach, span)
-        if first is None:
-            first = result
-            levels_db, levels = result["points_db"], result["levels"]
-        else:
-            if abs(result["u_in"] - first["u_in"]) > AGREE_V:
-                raise bench.BenchError(f"detect: u_in reads {first['u_in']:.5f} V and {result['u_in']:.5f} V "
-                                       f"in two runs at {tone}")
-            levels_db, levels = levels_db + result["points_db"][1:], levels + result["levels"][1:]
-        if band is None:
-            try:
-                band = hysteresis_band(result["points"]), len(result["points"])
-            except ValueError:
-                pass
-        if band is not None:
-            try:
-                # balance: u_out reaches u_in + trip
-                shift_db = level_at(levels_db, levels, first["u_in"] + band[0][0])
+    reach, found = 0, None
+    for attempt in range(ATTEMPTS):
+        result = run(setting, codes, tone, REACH_DB[reach], slope, attempt)
+        guess, slope = slope, result["slope"]
+        if slope <= 0:
+            raise bench.BenchError(f"detect: A's level does not rise with the tone at {tone}")
+        try:
+            bracket = flip_bracket(result["decisions"])
+        except ValueError:
+            reach += 1
+            if reach == len(REACH_DB):
                 break
-            except ValueError:
-                pass
-    if band is None:
-        raise bench.BenchError(f"detect: the comparator never tripped both ways at {tone} within "
-                               f"+-{SPAN_V[-1] * 1e3:g} mV")
-    if shift_db is None:
-        raise bench.BenchError(f"detect: balance at {tone} lies beyond +-{REACH_DB[-1]:g} dB of output amplitude")
+            continue
+        found = result, bracket, REACH_DB[reach], attempt + 1
+        if (bracket[1] - bracket[0]) / slope <= RESOLUTION_DB or guess / slope < 1.3:
+            break
+    if found is None:
+        raise bench.BenchError(f"detect: the decisions at {tone} do not bracket the flip within "
+                               f"+-{REACH_DB[min(reach, len(REACH_DB) - 1)]:g} dB of the predicted balance")
+    result, bracket, reach_db, attempts = found
 
-    (trip, half_width), toggles = band
-    slope = (first["levels"][2] - first["levels"][1]) / (2 * REACH_DB[0])
-    return {"e": ladder_db + shift_db - tap_db, "trip_mv": 1e3 * trip, "hysteresis_mv": 1e3 * half_width,
-            "toggles": toggles, "slope_mv_db": 1e3 * slope, "ripple_mv": 1e3 * first["ripple"],
-            "ladder_db": ladder_db, "tap_db": gains[tone][1]}
+    # A reaches the flip where its level, less its level at the tester's amplitude, equals
+    # the trip less the difference there
+    curve = level_curve([-STEP_DB, 0.0, STEP_DB], np.array(result["levels"]) - result["levels"][1])
+    below, above = (shift_db(curve, trip - result["difference"]) for trip in bracket)
+    trip = (bracket[0] + bracket[1]) / 2
+    return {"e": ladder_db + shift_db(curve, trip - result["difference"]) - tap_db,
+            "resolution_db": above - below, "trip_mv": 1e3 * trip, "reach_db": reach_db,
+            "attempts": attempts, "slope_mv_db": 1e3 * result["slope"],
+            "ripple_mv": 1e3 * result["ripple"], "tone_in_mv": 1e3 * result["tone_in"],
+            "ladder_db": ladder_db, "tap_db": gains[tone][1]}, result["slope"]
 
 
 def measure(setting):
     codes = bench.trim(setting)
     gains = ladder_gains(setting, codes)
-    results = {tone: error_at(setting, codes, gains, tone) for tone in TONES}
+    results, slope = {}, SLOPE_GUESS
+    for tone in TONES:
+        results[tone], slope = error_at(setting, codes, gains, tone, slope)
 
     passband, cutoff = results["passband"]["e"], results["cutoff"]["e"]
     bench.figure("error_db", max(abs(passband), abs(cutoff)))
     bench.figure("tone_difference_db", abs(passband - cutoff))
+    bench.figure("resolution_db", max(result["resolution_db"] for result in results.values()))
     for tone, result in results.items():
         bench.figure(f"e_{tone}_db", result["e"])
         bench.figure(f"trip_{tone}_mv", result["trip_mv"])
-        bench.figure(f"hysteresis_{tone}_mv", result["hysteresis_mv"])
-        bench.figure(f"toggles_{tone}", result["toggles"])
         bench.figure(f"slope_{tone}_mv_db", result["slope_mv_db"])
+        bench.figure(f"resolution_{tone}_db", result["resolution_db"])
+        bench.figure(f"reach_{tone}_db", result["reach_db"])
+        bench.figure(f"attempts_{tone}", result["attempts"])
         bench.figure(f"ripple_{tone}_mv", result["ripple_mv"])
+        bench.figure(f"tone_in_{tone}_mv", result["tone_in_mv"])
         bench.figure(f"tap_{tone}_db", result["tap_db"])
         bench.figure(f"ladder_{tone}_db", result["ladder_db"])
     bench.figure("code_trimmed", codes["code"])

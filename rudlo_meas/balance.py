@@ -19,46 +19,72 @@ def window_mean(t, v, start, stop):
     return float(area / (stop - start))
 
 
-def level_at(points_db, levels, target):
-    """dB at which a level curve reaches target, from three or more measured points.
+def decisions(t, difference, cmp, vdd, releases, ends, window):
+    """(level, decision) of every reset decision.
 
-    The curve is fitted by the quadratic through the three points nearest the target and solved
-    inside the span of the points that bracket it. The levels must move monotonically with dB,
-    in either direction, and the target must lie between two measured levels: outside them the
-    answer would be an extrapolation, so it raises.
+    The level is the mean of difference over the window that ends at the release, and the
+    decision is cmp 1 ns before the cycle's end, against vdd/2. cmp must be low at the release,
+    or the reset did not hold it.
     """
+    t, difference = paired(t, difference, "t", "difference")
+    cmp = finite_array(cmp, "cmp")
+    if cmp.size != t.size:
+        raise ValueError(f"t has {t.size} points but cmp has {cmp.size}")
+    vdd = finite_number(vdd, "vdd")
+    releases = finite_array(releases, "releases")
+    ends = finite_array(ends, "ends")
+    if releases.size == 0 or releases.size != ends.size:
+        raise ValueError("need one end for every release")
+    made = []
+    for release, end in zip(releases, ends):
+        if not release < end - 1e-9:
+            raise ValueError(f"cycle end {end:.6g} s does not follow its release {release:.6g} s")
+        if np.interp(release, t, cmp) >= vdd / 2:
+            raise ValueError(f"cmp is high in reset at {release:.6g} s")
+        level = window_mean(t, difference, release - window, release)
+        made.append((level, int(np.interp(end - 1e-9, t, cmp) >= vdd / 2)))
+    return made
+
+
+def flip_bracket(made):
+    """(highest level that decided 0, lowest level that decided 1).
+
+    Where the two overlap, the comparator decided both ways inside that band, which is
+    returned in rising order.
+    """
+    zeros = [finite_number(level, "level") for level, decision in made if decision == 0]
+    ones = [finite_number(level, "level") for level, decision in made if decision == 1]
+    if len(zeros) + len(ones) != len(made):
+        raise ValueError("a decision is neither 0 nor 1")
+    if not zeros or not ones:
+        raise ValueError("every decision is the same, so the flip is not bracketed")
+    below, above = max(zeros), min(ones)
+    return (below, above) if below <= above else (above, below)
+
+
+def level_curve(points_db, levels):
+    """Quadratic through three (dB, level) points of a level that rises with dB."""
     points_db = finite_array(points_db, "points_db")
     levels = finite_array(levels, "levels")
-    if points_db.size != levels.size:
-        raise ValueError(f"points_db has {points_db.size} points but levels has {levels.size}")
-    if points_db.size < 3:
-        raise ValueError("need at least three points")
-    target = finite_number(target, "target")
+    if points_db.size != 3 or levels.size != 3:
+        raise ValueError("need exactly three points and three levels")
     order = np.argsort(points_db)
     points_db, levels = points_db[order], levels[order]
     if np.any(np.diff(points_db) <= 0):
         raise ValueError("points_db repeats a value")
-    steps = np.diff(levels)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise ValueError("levels do not move monotonically with dB")
-    if not min(levels[0], levels[-1]) <= target <= max(levels[0], levels[-1]):
-        raise ValueError(f"target {target:.6g} lies outside the measured levels "
-                         f"({levels.min():.6g} to {levels.max():.6g})")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("levels do not rise with dB")
+    return np.polyfit(points_db, levels, 2)
 
-    exact = np.flatnonzero(levels == target)
-    if exact.size:
-        return float(points_db[exact[0]])
-    rising = steps[0] > 0
-    upper = int(np.flatnonzero(levels > target if rising else levels < target)[0])
-    lower = upper - 1
-    # third point: the neighbour of the bracket on the side nearer the target
-    if upper + 1 < levels.size and (lower == 0 or abs(levels[upper] - target) < abs(levels[lower] - target)):
-        chosen = [lower, upper, upper + 1]
-    else:
-        chosen = [lower - 1, lower, upper]
-    fit = np.polyfit(points_db[chosen], levels[chosen] - target, 2)
-    low, high = points_db[lower], points_db[upper]
-    inside = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and low <= root.real <= high]
-    if len(inside) != 1:
-        raise ValueError("the fitted curve does not cross the target once between the bracketing points")
-    return float(inside[0])
+
+def shift_db(curve, target):
+    """dB at which the level curve reaches target, on its rising branch nearest 0 dB."""
+    curve = finite_array(curve, "curve")
+    target = finite_number(target, "target")
+    square, linear, constant = curve
+    roots = np.roots([square, linear, constant - target]) if square != 0 else np.array([(target - constant) / linear])
+    rising = [root.real for root in np.atleast_1d(roots)
+              if abs(root.imag) < 1e-12 and 2 * square * root.real + linear > 0]
+    if not rising:
+        raise ValueError(f"the level curve never rises through {target:.6g}")
+    return float(min(rising, key=abs))

@@ -6,59 +6,56 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent))
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
-from rudlo_meas.balance import level_at, window_mean  # noqa: E402
-from rudlo_meas.trip import hysteresis_band, trip_points_db  # noqa: E402
+from rudlo_meas.balance import decisions, flip_bracket, level_curve, shift_db, window_mean  # noqa: E402
 import detect  # noqa: E402
+
+VDD = 1.8
 
 
 # LEVEL CURVE
 
 def envelope(db):
     # a detector level that rises faster than linear, as a rectifier's does
-    return 0.03 + 0.12 * db + 0.004 * db ** 2
+    return 0.03 + 0.117 * db + 0.004 * db ** 2
 
 
-def test_level_found_between_points():
-    points = [0.0, -0.5, 0.5]
-    levels = [envelope(point) for point in points]
-    assert level_at(points, levels, envelope(0.31)) == pytest.approx(0.31, abs=1e-9)
-    assert level_at(points, levels, envelope(-0.42)) == pytest.approx(-0.42, abs=1e-9)
+def test_shift_found_on_the_curve():
+    curve = level_curve([-0.3, 0.0, 0.3], [envelope(-0.3), envelope(0.0), envelope(0.3)])
+    assert shift_db(curve, envelope(0.05)) == pytest.approx(0.05, abs=1e-9)
+    assert shift_db(curve, envelope(-0.27)) == pytest.approx(-0.27, abs=1e-9)
+    # slightly past the steps, as a part with a large offset needs
+    assert shift_db(curve, envelope(-0.45)) == pytest.approx(-0.45, abs=1e-9)
 
 
-def test_falling_levels_and_any_order():
-    points = np.array([0.5, -0.5, 0.0, 1.0, -1.0])
-    levels = -envelope(points)
-    assert level_at(points, levels, -envelope(0.77)) == pytest.approx(0.77, abs=1e-9)
-    assert level_at(points[::-1], levels[::-1], -envelope(-0.9)) == pytest.approx(-0.9, abs=1e-9)
+def test_shift_scales_with_the_slope():
+    # a level 1 mV above the centre is 1/117 dB at 117 mV/dB, and twice that at half the slope
+    steep = level_curve([-0.3, 0.0, 0.3], [-0.0351, 0.0, 0.0351])
+    shallow = level_curve([-0.3, 0.0, 0.3], [-0.01755, 0.0, 0.01755])
+    assert shift_db(steep, 0.001) == pytest.approx(1 / 117, rel=1e-9)
+    assert shift_db(shallow, 0.001) == pytest.approx(2 / 117, rel=1e-9)
+    assert shift_db(steep, -0.001) == pytest.approx(-1 / 117, rel=1e-9)
 
 
-def test_wide_points_follow_a_curved_level():
-    points = np.array([0, -0.5, 0.5, -1, 1, -2, 2, -4, 4.0])
-    levels = np.tanh(points / 3)
-    # a quadratic over points 2 dB apart misses this curve by up to 0.04 dB
-    for answer in (-3.3, -1.7, 0.2, 2.9):
-        assert level_at(points, levels, np.tanh(answer / 3)) == pytest.approx(answer, abs=0.05)
-    assert level_at(points, levels, np.tanh(0.2 / 3)) == pytest.approx(0.2, abs=0.005)
-
-
-def test_target_outside_the_points_fails():
-    points = [0.0, -0.5, 0.5]
-    levels = [envelope(point) for point in points]
-    with pytest.raises(ValueError):
-        level_at(points, levels, envelope(0.6))
-    with pytest.raises(ValueError):
-        level_at(points, levels, envelope(-0.51))
+def test_points_in_any_order():
+    points = np.array([0.3, -0.3, 0.0])
+    curve = level_curve(points, envelope(points))
+    assert shift_db(curve, envelope(0.1)) == pytest.approx(0.1, abs=1e-9)
 
 
 def test_garbled_levels_fail():
     with pytest.raises(ValueError):
-        level_at([0, -0.5, 0.5], [0.0, 0.1, 0.05], 0.02)        # not monotonic
+        level_curve([-0.3, 0.0, 0.3], [0.03, 0.0, 0.06])          # not rising
     with pytest.raises(ValueError):
-        level_at([0, -0.5], [0.0, -0.06], -0.01)                # two points
+        level_curve([-0.3, 0.0, 0.3], [0.06, 0.03, 0.0])          # falling
     with pytest.raises(ValueError):
-        level_at([0, -0.5, 0.5], [0.0, float("nan"), 0.06], 0.01)
+        level_curve([-0.3, 0.3], [0.0, 0.06])                     # two points
     with pytest.raises(ValueError):
-        level_at([0, 0, 0.5], [0.0, 0.0, 0.06], 0.01)
+        level_curve([-0.3, 0.0, 0.3], [0.0, float("nan"), 0.06])
+    with pytest.raises(ValueError):
+        level_curve([0.0, 0.0, 0.3], [0.0, 0.01, 0.06])
+    with pytest.raises(ValueError):
+        # a level curve that turns over never reaches this far
+        shift_db([-1.0, 0.1, 0.0], 1.0)
 
 
 # WINDOW MEAN
@@ -87,41 +84,62 @@ def test_window_outside_the_record_fails():
         window_mean(time[::-1], np.zeros(101), 0.1e-6, 0.2e-6)
 
 
-# COMPARATOR TRIP
+# RESET DECISIONS
 
-def triangle_sweep(trip, half_width, span=0.015):
-    """cmp of an ideal hysteretic comparator on a difference swept up and back down."""
-    time = np.linspace(0, 1, 20001)
-    difference = np.where(time < 0.5, -span + 4 * span * time, 3 * span - 4 * span * time)
-    cmp, state = np.zeros_like(time), 0
-    for index, value in enumerate(difference):
-        if state == 0 and value > trip + half_width:
-            state = 1
-        elif state == 1 and value < trip - half_width:
-            state = 0
-        cmp[index] = 1.8 * state
-    return time, difference, cmp
-
-
-@pytest.mark.parametrize("trip, half_width", [(0.002, 0.004), (-0.006, 0.001)])
-def test_band_gives_trip_and_half_width(trip, half_width):
-    time, difference, cmp = triangle_sweep(trip, half_width)
-    points = trip_points_db(time, difference, cmp, 1.8)
-    assert [direction for _, direction in points] == [1, -1]
-    centre, half = hysteresis_band(points)
-    assert centre == pytest.approx(trip, abs=2e-6)
-    assert half == pytest.approx(half_width, abs=2e-6)
+def reset_decisions(levels, trip, cycle=250e-9, lag=30e-9):
+    """Waveforms of an ideal comparator reset in the first half of each cycle."""
+    time = np.arange(0, len(levels) * cycle + 1e-9, 0.1e-9)
+    difference = np.zeros_like(time)
+    cmp = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        start = index * cycle
+        inside = (time >= start) & (time < start + cycle)
+        difference[inside] = level
+        # kickback after the release, which the level must not include
+        difference[inside & (time >= start + cycle / 2 + 1e-9)] += 0.01
+        decided = inside & (time >= start + cycle / 2 + lag)
+        cmp[decided] = VDD * (level > trip)
+    releases = [index * cycle + cycle / 2 for index in range(len(levels))]
+    ends = [index * cycle + cycle for index in range(len(levels))]
+    return time, difference, cmp, releases, ends
 
 
-def test_band_needs_both_crossings():
+def test_decisions_read_level_and_bit():
+    levels = [0.0, -0.006, -0.003, -0.0045]
+    time, difference, cmp, releases, ends = reset_decisions(levels, trip=-0.004)
+    made = decisions(time, difference, cmp, VDD, releases, ends, 20e-9)
+    assert [bit for _, bit in made] == [1, 0, 1, 0]
+    assert [level for level, _ in made] == pytest.approx(levels, abs=1e-9)
+    assert flip_bracket(made) == pytest.approx((-0.0045, -0.003))
+
+
+def test_decisions_need_a_reset():
+    time, difference, cmp, releases, ends = reset_decisions([0.01, -0.01], trip=0.0)
+    cmp[:] = VDD
     with pytest.raises(ValueError):
-        hysteresis_band([])
+        decisions(time, difference, cmp, VDD, releases, ends, 20e-9)
     with pytest.raises(ValueError):
-        hysteresis_band([(0.003, 1)])
+        decisions(time, difference, cmp[:-1], VDD, releases, ends, 20e-9)
     with pytest.raises(ValueError):
-        hysteresis_band([(0.003, -1), (0.001, 1)])
-    # a fall before the first rise is a comparator that started high; it is skipped
-    assert hysteresis_band([(0.0, -1), (0.004, 1), (-0.002, -1)]) == pytest.approx((0.001, 0.003))
+        decisions(time, difference, cmp, VDD, releases, ends[:1], 20e-9)
+
+
+def test_bracket_in_either_order():
+    assert flip_bracket([(0.002, 1), (-0.001, 0), (0.001, 1), (-0.002, 0)]) == (-0.001, 0.001)
+    assert flip_bracket([(-0.002, 0), (0.001, 1), (-0.001, 0), (0.002, 1)]) == (-0.001, 0.001)
+    # decisions both ways inside a band give that band
+    assert flip_bracket([(0.001, 0), (-0.001, 1)]) == (-0.001, 0.001)
+
+
+def test_bracket_needs_both_decisions():
+    with pytest.raises(ValueError):
+        flip_bracket([(0.001, 1), (0.002, 1)])
+    with pytest.raises(ValueError):
+        flip_bracket([(0.001, 0), (0.002, 0)])
+    with pytest.raises(ValueError):
+        flip_bracket([])
+    with pytest.raises(ValueError):
+        flip_bracket([(0.001, 0), (0.002, 2)])
 
 
 # BENCH SETTINGS
@@ -133,24 +151,56 @@ def test_tones_balance_at_the_same_level():
     assert detect.TONES["passband"][2] == 1 and detect.TONES["cutoff"][2] == 0
 
 
-def test_tone_sources_follow_the_scale():
-    lines = detect.tone_sources(0.07, 264e6, [(0, 0), (20e-9, 1), (0.3e-6, 1), (0.32e-6, 1.0593)])
-    assert lines[0].startswith("Vkamp kamp 0 pwl(0 0 2e-08 1 3e-07 1 3.2e-07 1.0593)")
-    assert "0.035*v(kamp)*sin(2*pi*264000000.0*time)" in lines[1]
-    assert "-0.035*v(kamp)" in lines[2]
+def test_schedule_keeps_the_decision_timing():
+    times = detect.schedule()
+    for start, release, end in zip(times["starts"], times["releases"], times["ends"]):
+        assert release - start == pytest.approx(125e-9)
+        assert end - release == pytest.approx(125e-9)
+    assert times["starts"][0] == pytest.approx(times["nominal_end"])
+    assert times["high_end"] - times["ends"][-1] == pytest.approx(detect.STEP_HOLD)
+    assert times["stop"] > times["low_end"]
+    scale = times["scale"]
+    assert [time for time, _ in scale] == sorted(time for time, _ in scale)
+    # the tester's amplitude through every decision, then 0.3 dB up and down
+    assert scale[2] == (times["ends"][-1], 1)
+    assert scale[4] == (times["high_end"], pytest.approx(10 ** (0.3 / 20)))
+    assert scale[5][1] == pytest.approx(10 ** (-0.3 / 20))
+    # no event on the 20 or 40 ps step grid
+    events = [times["nominal_end"], times["high_end"], times["low_end"]] + times["releases"] + times["ends"]
+    for time in events:
+        assert abs(time / 20e-12 - round(time / 20e-12)) > 0.1
 
 
-def test_schedule_keeps_the_sweep_inside_the_release():
-    release, resume, ends, scale = detect.schedule(0.6)
-    assert release == detect.SETTLE
-    assert resume == pytest.approx(release + detect.REST_BEFORE + 2 * detect.SWEEP + detect.REST_AFTER)
-    assert ends == pytest.approx([resume + detect.SEGMENT, resume + 2 * detect.SEGMENT])
-    times = [time for time, _ in scale]
-    assert times == sorted(times)
-    # the tester's amplitude holds until the comparator is back in reset, then 0.6 dB down and up
-    assert scale[2] == (resume, 1)
-    assert scale[4][1] == pytest.approx(10 ** (-0.6 / 20))
-    assert scale[5][1] == pytest.approx(10 ** (0.6 / 20))
-    # no event on the 40 ps step grid
-    for time in [release, resume] + ends:
-        assert abs(time / 40e-12 - round(time / 40e-12)) > 0.1
+def test_reset_wave_releases_once_a_cycle():
+    times = detect.schedule()
+    wave = detect.reset_wave(times, VDD)
+    values = [float(field) for field in wave[4:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    assert points[0] == (0, VDD)
+    lows = [time for (time, value), (_, before) in zip(points[1:], points) if value == 0 and before == VDD]
+    assert lows == pytest.approx([release + 100e-12 for release in times["releases"]])
+
+
+def test_approximation_levels():
+    # the level expression of the deck, with held decisions of +1 (go higher) or -1
+    lines = detect.approximation(detect.schedule(), 0.12, 0.1, VDD)
+    expression = next(line for line in lines if line.startswith("Blevel level"))
+    formula = expression.split("v=", 1)[1]
+    held = {"v(bit1)": 0.0, "v(bit2)": 0.0, "v(bit3)": 0.0}
+
+    def level():
+        text = formula
+        for name, value in held.items():
+            text = text.replace(name, repr(value))
+        return eval(text)
+
+    assert level() == 0.0
+    held["v(bit1)"] = -1.0      # cmp 1 at the predicted balance: go lower
+    # in volts at 0.1 V/dB
+    assert level() == pytest.approx(-0.006)
+    held["v(bit2)"] = 1.0
+    assert level() == pytest.approx(-0.003)
+    held["v(bit3)"] = 1.0
+    assert level() == pytest.approx(-0.0015)
+    inject = next(line for line in lines if line.startswith("Binject"))
+    assert inject.startswith(f"Binject 0 {detect.INJECT_NODE} ")

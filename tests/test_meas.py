@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rudlo_meas import ac, noise, settle, spectrum, trip
+from rudlo_meas import ac, noise, settle, spectrum
 from rudlo_meas.wrdata import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -441,76 +441,3 @@ def test_settling_garbled(case):
         t[600] = t[599]
     with pytest.raises(ValueError):
         settle.settling_time(t, v, t_step)
-
-
-# TRIP POINT
-
-VDD = 1.8
-
-
-def comparator(ratio_db, trip_db, width_db=0.04):
-    return VDD * np.clip((ratio_db - trip_db) / width_db + 0.5, 0.0, 1.0)
-
-
-def test_trip_rising_then_falling():
-    t = np.linspace(0, 2e-6, 4001)
-    ratio_db = np.where(t < 1e-6, -1 + 2 * t / 1e-6, 3 - 2 * t / 1e-6)
-    cmp = np.where(t < 1e-6, comparator(ratio_db, 0.12), comparator(ratio_db, -0.05))
-    points = trip.trip_points_db(t, ratio_db, cmp, VDD)
-    assert [direction for _, direction in points] == [1, -1]
-    assert points[0][0] == pytest.approx(0.12, abs=1e-3)
-    assert points[1][0] == pytest.approx(-0.05, abs=1e-3)
-    assert trip.trip_error_db(t, ratio_db, cmp, VDD) == pytest.approx(0.12, abs=1e-3)
-
-
-def test_trip_falling_first():
-    t = np.linspace(0, 1e-6, 2001)
-    ratio_db = 1 - 2 * t / 1e-6
-    cmp = comparator(ratio_db, -0.2)
-    assert trip.trip_points_db(t, ratio_db, cmp, VDD) == [(pytest.approx(-0.2, abs=1e-3), -1)]
-    assert trip.trip_error_db(t, ratio_db, cmp, VDD) == pytest.approx(-0.2, abs=1e-3)
-
-
-def test_trip_threshold_is_half_vdd():
-    t = np.linspace(0, 1e-6, 2001)
-    ratio_db = -1 + 2 * t / 1e-6
-    cmp = 3.3 * np.clip((ratio_db - 0.1) / 0.4, 0.0, 1.0)
-    assert trip.trip_error_db(t, ratio_db, cmp, 3.3) == pytest.approx(0.3, abs=1e-3)
-
-
-@pytest.mark.parametrize("case", ["never", "nan", "lengths", "decreasing", "vdd"])
-def test_trip_garbled(case):
-    t = np.linspace(0, 1e-6, 2001)
-    ratio_db = -1 + 2 * t / 1e-6
-    cmp = comparator(ratio_db, 0.1)
-    vdd = VDD
-    if case == "never":
-        cmp = np.full(t.size, 0.8)
-    elif case == "nan":
-        cmp[10] = np.nan
-    elif case == "lengths":
-        cmp = cmp[:-1]
-    elif case == "decreasing":
-        t = t[::-1]
-    elif case == "vdd":
-        vdd = 0.0
-    with pytest.raises(ValueError):
-        trip.trip_error_db(t, ratio_db, cmp, vdd)
-
-
-@pytest.mark.parametrize("up, down, compression, expected", [
-    (0.12, None, 0.03, 0.15),
-    (-0.12, None, -0.03, 0.15),
-    (0.12, -0.2, 0.03, 0.23),
-    (-0.2, 0.12, 0.03, 0.23),
-    (0.3, None, 0.0, 0.3),
-])
-def test_detection_error(up, down, compression, expected):
-    assert trip.detection_error_db(up, down, compression) == pytest.approx(expected)
-
-
-def test_detection_error_garbled():
-    with pytest.raises(ValueError):
-        trip.detection_error_db(np.nan)
-    with pytest.raises(ValueError):
-        trip.detection_error_db(0.1, 0.1, np.inf)
