@@ -48,10 +48,20 @@ BIT_OHM, BIT_FARAD = 500, 1e-12      # decision samples settle within their wind
 BIT_WINDOW = (3e-9, 1e-9)            # before the cycle's end, where the logic registers cmp
 
 
-def tone_sources(amplitude, frequency, scale):
-    """Tester sources whose amplitude follows the node kamp, set by a pwl in scale."""
-    points = " ".join(f"{time:.9g} {value:.8g}" for time, value in scale)
-    return [f"Vkamp kamp 0 pwl({points})",
+def tone_sources(amplitude, frequency, times, slope):
+    """Tester sources whose amplitude follows the node kamp.
+
+    After the decisions the tone steps STEP_DB above and below the tester's amplitude. The
+    step on the side of the predicted balance goes that much further, so the balance lies
+    between the steps: -v(hold)/slope is the predicted balance in dB, clamped to 2 dB.
+    """
+    last, high = times["ends"][-1], times["high_end"]
+    balance = f"min(max(-v(hold)/{slope:.6g},-2),2)"
+    up, down = f"(max({balance},0)+{STEP_DB:g})", f"(min({balance},0)-{STEP_DB:g})"
+    return [f"Vbase base 0 pwl(0 0 {RAMP:.9g} 1)",
+            f"Vup up 0 {pulses([(last, high)], edge=RAMP)}",
+            f"Vdown down 0 pwl(0 0 {high:.9g} 0 {high + RAMP:.9g} 1)",
+            f"Bkamp kamp 0 v=v(base)*exp({math.log(10) / 20:.8f}*(v(up)*{up}+v(down)*{down}))",
             f"Btonep tp cm v={amplitude / 2}*v(kamp)*sin(2*pi*{frequency}*time)",
             f"Btonen tn cm v={-amplitude / 2}*v(kamp)*sin(2*pi*{frequency}*time)"]
 
@@ -73,10 +83,6 @@ def schedule():
     for name, value in times.items():
         shifted[name] = [time + OFFSET for time in value] if isinstance(value, list) else value + OFFSET
     shifted["stop"] = shifted["low_end"] + STOP_PAST
-    up, down = 10 ** (STEP_DB / 20), 10 ** (-STEP_DB / 20)
-    last = shifted["ends"][-1]
-    shifted["scale"] = [(0, 0), (RAMP, 1), (last, 1), (last + RAMP, up),
-                        (shifted["high_end"], up), (shifted["high_end"] + RAMP, down)]
     return shifted
 
 
@@ -86,12 +92,12 @@ def window_of(frequency):
     return max(1, round(WINDOW / period)) * period
 
 
-def pulses(windows, high=1):
-    """pwl that is high inside each (start, stop) window and 0 elsewhere, with 100 ps edges."""
+def pulses(windows, high=1, edge=100e-12):
+    """pwl that is high inside each (start, stop) window and 0 elsewhere."""
     points = ["0 0"]
     for start, stop in windows:
-        points += [f"{start:.9g} 0", f"{start + 100e-12:.9g} {high}", f"{stop:.9g} {high}",
-                   f"{stop + 100e-12:.9g} 0"]
+        points += [f"{start:.9g} 0", f"{start + edge:.9g} {high}", f"{stop:.9g} {high}",
+                   f"{stop + edge:.9g} 0"]
     return f"pwl({' '.join(points)})"
 
 
@@ -136,7 +142,7 @@ def source_lines(setting, codes, tone, times, reach_db, slope):
     vdd = setting["vdd"]
     body = bench.source_lines(vdd, codes["code"] if tone == "cutoff" else 0, gcode=codes["gcode"], test=1,
                               gain_phase=gain_phase, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"],
-                              tone=tone_sources(amplitude, frequency, times["scale"]))
+                              tone=tone_sources(amplitude, frequency, times, slope))
     body = body.replace("Vreset cmp_reset 0 0", f"Vreset cmp_reset 0 {reset_wave(times, vdd)}")
     return body + "\n" + "\n".join(approximation(times, reach_db, slope, vdd))
 
@@ -180,7 +186,7 @@ def run(setting, codes, tone, reach_db, slope, attempt):
     frequency = TONES[tone][0]
     times = schedule()
     name = f"{tone}_{attempt}"
-    saved = ["xdut.ref_out", "xdut.env_out", "xdut.ref_in", "xdut.env_in", "cmp", "xdut.in_p", "xdut.in_n"]
+    saved = ["xdut.ref_out", "xdut.env_out", "xdut.ref_in", "xdut.env_in", "cmp", "xdut.in_p", "xdut.in_n", "kamp"]
     control = f"""
 .control
 set num_threads=1
@@ -191,14 +197,15 @@ tran 20p {times['stop']:.9g} 0 {MAX_STEP[tone]}
 let u_out = v(xdut.ref_out) - v(xdut.env_out)
 let u_in = v(xdut.ref_in) - v(xdut.env_in)
 let tone_in = v(xdut.in_p) - v(xdut.in_n)
-wrdata {name}.txt u_out u_in v(cmp) tone_in
+wrdata {name}.txt u_out u_in v(cmp) tone_in v(kamp)
 .endc"""
     text = source_lines(setting, codes, tone, times, reach_db, slope) + control
     bench.ngspice(name, bench.deck(f"Rudlo detection error at the {tone} tone", text, setting), setting)
-    data = read_wrdata(os.path.join(setting["dir"], name + ".txt"), ["time", "u_out", "u_in", "v(cmp)", "tone_in"])
+    columns = ["time", "u_out", "u_in", "v(cmp)", "tone_in", "v(kamp)"]
+    data = read_wrdata(os.path.join(setting["dir"], name + ".txt"), columns)
     # wrdata prints 10 digits, so the closing step can repeat the last time; keep the first
     kept = np.concatenate(([True], np.diff(data["time"]) != 0))
-    time, u_out, u_in, cmp, tone_in = (data[key][kept] for key in ("time", "u_out", "u_in", "v(cmp)", "tone_in"))
+    time, u_out, u_in, cmp, tone_in, scale = (data[key][kept] for key in columns)
 
     window = window_of(frequency)
     nominal, last = times["nominal_end"], times["releases"][-1]
@@ -206,13 +213,15 @@ wrdata {name}.txt u_out u_in v(cmp) tone_in
     # Both levels drift together, so A's level at the tester's amplitude late in the run is
     # B's level there plus the difference sampled early.
     centre = window_mean(time, u_in, last - window, last) + difference
-    levels = [window_mean(time, u_out, times["low_end"] - window, times["low_end"]), centre,
-              window_mean(time, u_out, times["high_end"] - window, times["high_end"])]
+    ends = (times["low_end"], times["high_end"])
+    points_db = [20 * math.log10(window_mean(time, scale, end - window, end)) for end in ends]
+    levels = [window_mean(time, u_out, end - window, end) for end in ends]
     near = (time >= nominal - window) & (time <= nominal)
     settled = (time >= nominal - 100e-9) & (time <= nominal)
     made = decisions(time, u_out - u_in, cmp, vdd, times["releases"], times["ends"], window)
-    return {"levels": levels, "difference": difference, "decisions": made,
-            "slope": (levels[2] - levels[0]) / (2 * STEP_DB),
+    return {"points_db": [points_db[0], 0.0, points_db[1]], "levels": [levels[0], centre, levels[1]],
+            "difference": difference, "decisions": made,
+            "slope": (levels[1] - levels[0]) / (points_db[1] - points_db[0]),
             "ripple": float(np.ptp(u_out[near] - u_in[near])),
             "tone_in": tone_amplitude(time[settled], tone_in[settled], frequency)}
 
@@ -247,7 +256,7 @@ def error_at(setting, codes, gains, tone, slope):
 
     # A reaches the flip where its level, less its level at the tester's amplitude, equals
     # the trip less the difference there
-    curve = level_curve([-STEP_DB, 0.0, STEP_DB], np.array(result["levels"]) - result["levels"][1])
+    curve = level_curve(result["points_db"], np.array(result["levels"]) - result["levels"][1])
     below, above = (shift_db(curve, trip - result["difference"]) for trip in bracket)
     trip = (bracket[0] + bracket[1]) / 2
     return {"e": ladder_db + shift_db(curve, trip - result["difference"]) - tap_db,

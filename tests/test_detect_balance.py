@@ -159,16 +159,34 @@ def test_schedule_keeps_the_decision_timing():
     assert times["starts"][0] == pytest.approx(times["nominal_end"])
     assert times["high_end"] - times["ends"][-1] == pytest.approx(detect.STEP_HOLD)
     assert times["stop"] > times["low_end"]
-    scale = times["scale"]
-    assert [time for time, _ in scale] == sorted(time for time, _ in scale)
-    # the tester's amplitude through every decision, then 0.3 dB up and down
-    assert scale[2] == (times["ends"][-1], 1)
-    assert scale[4] == (times["high_end"], pytest.approx(10 ** (0.3 / 20)))
-    assert scale[5][1] == pytest.approx(10 ** (-0.3 / 20))
     # no event on the 20 or 40 ps step grid
     events = [times["nominal_end"], times["high_end"], times["low_end"]] + times["releases"] + times["ends"]
     for time in events:
         assert abs(time / 20e-12 - round(time / 20e-12)) > 0.1
+
+
+def evaluate(expression, values):
+    text = expression.replace("min(", "min_(").replace("max(", "max_(")
+    for name, value in values.items():
+        text = text.replace(f"v({name})", repr(value))
+    return eval(text, {"min_": min, "max_": max, "exp": np.exp})
+
+
+@pytest.mark.parametrize("hold, up_db, down_db", [
+    (0.0, 0.3, -0.3),
+    (0.0351, 0.3, -0.6),      # A 0.3 dB above the input: balance lies below
+    (-0.0117, 0.4, -0.3),
+    (1.0, 0.3, -2.3),         # clamped
+])
+def test_slope_steps_straddle_the_predicted_balance(hold, up_db, down_db):
+    lines = detect.tone_sources(0.07, 264e6, detect.schedule(), 0.117)
+    kamp = next(line for line in lines if line.startswith("Bkamp")).split("v=", 1)[1]
+    values = {"base": 1.0, "hold": hold}
+    assert evaluate(kamp, dict(values, up=0.0, down=0.0)) == pytest.approx(1.0)
+    assert 20 * np.log10(evaluate(kamp, dict(values, up=1.0, down=0.0))) == pytest.approx(up_db)
+    assert 20 * np.log10(evaluate(kamp, dict(values, up=0.0, down=1.0))) == pytest.approx(down_db)
+    tone = next(line for line in lines if line.startswith("Btonep"))
+    assert "0.035*v(kamp)*sin(2*pi*264000000.0*time)" in tone
 
 
 def test_reset_wave_releases_once_a_cycle():
@@ -204,3 +222,38 @@ def test_approximation_levels():
     assert level() == pytest.approx(-0.0015)
     inject = next(line for line in lines if line.startswith("Binject"))
     assert inject.startswith(f"Binject 0 {detect.INJECT_NODE} ")
+
+
+# ATTEMPTS
+
+def fake_runs(monkeypatch, brackets):
+    """detect.run replaced by results whose decisions bracket the flip only where brackets says."""
+    calls = []
+
+    def run(setting, codes, tone, reach_db, slope, attempt):
+        calls.append(reach_db)
+        both = brackets[len(calls) - 1]
+        made = [(0.002, 1), (-0.001, 0)] if both else [(0.002, 1), (0.001, 1)]
+        return {"points_db": [-0.3, 0.0, 0.3], "levels": [0.0, 0.0351, 0.0702], "difference": 0.0,
+                "decisions": made, "slope": 0.117, "ripple": 0.001, "tone_in": 0.0496}
+
+    monkeypatch.setattr(detect, "run", run)
+    return calls
+
+
+def test_attempts_widen_until_bracketed(monkeypatch):
+    calls = fake_runs(monkeypatch, [False, True])
+    gains = {"passband": (0.1, 0.0)}
+    result, slope = detect.error_at({}, {}, gains, "passband", 0.117)
+    assert calls == detect.REACH_DB[:2]
+    # flip at +0.5 mV of a 117 mV/dB level, on a ladder gain of 0.1 dB
+    assert result["e"] == pytest.approx(0.1 + 0.0005 / 0.117, abs=1e-6)
+    assert result["resolution_db"] == pytest.approx(0.003 / 0.117, rel=1e-6)
+    assert result["attempts"] == 2 and result["reach_db"] == detect.REACH_DB[1]
+
+
+def test_attempts_end_in_failure(monkeypatch):
+    calls = fake_runs(monkeypatch, [False] * 5)
+    with pytest.raises(detect.bench.BenchError):
+        detect.error_at({}, {}, {"passband": (0.1, 0.0)}, "passband", 0.117)
+    assert calls == detect.REACH_DB
