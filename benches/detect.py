@@ -37,7 +37,7 @@ STOP_PAST = 15e-12
 INJECT_NODE = "xdut.xdeto.rest"
 INJECT_OHM = 69e3
 # Half-range of the successive approximation about the predicted balance, in dB of A's level.
-# An attempt whose decisions all agree is repeated with the next, wider range.
+# An attempt whose decisions all agree is repeated with the next, wider range beyond the last.
 REACH_DB = [0.12, 0.5, 2.0]
 # The range is set in mV from the slope of the last attempt, or from this one at first.
 SLOPE_GUESS = 0.117    # V/dB at tt
@@ -110,13 +110,13 @@ def reset_wave(times, vdd):
     return f"pwl({' '.join(points)})"
 
 
-def approximation(times, reach_db, slope, vdd):
+def approximation(times, reach_db, slope, vdd, centre_db=0.0):
     """Bench-side successive approximation of detector A's level.
 
     A hold samples the input difference at the tester's amplitude before the first decision.
     The decision of cycle k is held as +1 (cmp 0, go higher) or -1 (cmp 1, go lower), and the
     level of cycle k + 1 moves by reach_db / 2^k from the last, at slope V/dB. A sample that has
-    not been taken holds 0, so the first cycle sits at the predicted balance.
+    not been taken holds 0, so the first cycle sits centre_db from the predicted balance.
     """
     nominal = times["nominal_end"]
     lines = ["* SUCCESSIVE APPROXIMATION (test instrument)",
@@ -131,20 +131,28 @@ def approximation(times, reach_db, slope, vdd):
                   f"Bhold_bit{index} 0 bit{index} i=v(track_bit{index})*(1-2*v(cmp)/{vdd}-v(bit{index}))/{BIT_OHM:g}",
                   f"Cbit{index} bit{index} 0 {BIT_FARAD:g}", f"Rbit{index} bit{index} 0 1e12"]
         terms.append(f"v(bit{index})/{2 ** index}")
-    lines += [f"Blevel level 0 v={reach_db * slope:.6g}*({'+'.join(terms) or '0'})",
+    lines += [f"Blevel level 0 v={slope:.6g}*({centre_db:.6g}+{reach_db:g}*({'+'.join(terms) or '0'}))",
               f"Vgate gate 0 {pulses([(times['starts'][0], times['ends'][-1])])}",
               f"Binject 0 {INJECT_NODE} i=v(gate)*(v(level)-v(hold))/{INJECT_OHM:g}"]
     return lines
 
 
-def source_lines(setting, codes, tone, times, reach_db, slope):
+def targets_db(decided, reach_db, centre_db=0.0):
+    """Levels that the approximation set, in dB from the predicted balance, for these decisions."""
+    levels = [centre_db]
+    for index, decision in enumerate(decided[:-1], start=1):
+        levels.append(levels[-1] + (1 - 2 * decision) * reach_db / 2 ** index)
+    return levels
+
+
+def source_lines(setting, codes, tone, times, reach_db, slope, centre_db=0.0):
     frequency, amplitude, gain_phase, _ = TONES[tone]
     vdd = setting["vdd"]
     body = bench.source_lines(vdd, codes["code"] if tone == "cutoff" else 0, gcode=codes["gcode"], test=1,
                               gain_phase=gain_phase, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"],
                               tone=tone_sources(amplitude, frequency, times, slope))
     body = body.replace("Vreset cmp_reset 0 0", f"Vreset cmp_reset 0 {reset_wave(times, vdd)}")
-    return body + "\n" + "\n".join(approximation(times, reach_db, slope, vdd))
+    return body + "\n" + "\n".join(approximation(times, reach_db, slope, vdd, centre_db))
 
 
 def ladder_gains(setting, codes):
@@ -175,7 +183,7 @@ def ladder_gains(setting, codes):
     return gains
 
 
-def run(setting, codes, tone, reach_db, slope, attempt):
+def run(setting, codes, tone, reach_db, slope, attempt, centre_db=0.0):
     """One transient at one tone.
 
     The tone settles at the tester's amplitude with the comparator in reset, DECISIONS reset
@@ -199,7 +207,7 @@ let u_in = v(xdut.ref_in) - v(xdut.env_in)
 let tone_in = v(xdut.in_p) - v(xdut.in_n)
 wrdata {name}.txt u_out u_in v(cmp) tone_in v(kamp)
 .endc"""
-    text = source_lines(setting, codes, tone, times, reach_db, slope) + control
+    text = source_lines(setting, codes, tone, times, reach_db, slope, centre_db) + control
     bench.ngspice(name, bench.deck(f"Rudlo detection error at the {tone} tone", text, setting), setting)
     columns = ["time", "u_out", "u_in", "v(cmp)", "tone_in", "v(kamp)"]
     data = read_wrdata(os.path.join(setting["dir"], name + ".txt"), columns)
@@ -233,18 +241,23 @@ def error_at(setting, codes, gains, tone, slope):
     """
     _, _, _, tap_db = TONES[tone]
     ladder_db, _ = gains[tone]
-    reach, found = 0, None
+    reach, centre, found = 0, 0.0, None
     for attempt in range(ATTEMPTS):
-        result = run(setting, codes, tone, REACH_DB[reach], slope, attempt)
+        result = run(setting, codes, tone, REACH_DB[reach], slope, attempt, centre)
         guess, slope = slope, result["slope"]
         if slope <= 0:
             raise bench.BenchError(f"detect: A's level does not rise with the tone at {tone}")
         try:
             bracket = flip_bracket(result["decisions"])
         except ValueError:
+            # the next range starts at the last one's far end, on the side of the flip
+            decided = [decision for _, decision in result["decisions"]]
+            levels = targets_db(decided, REACH_DB[reach], centre)
             reach += 1
             if reach == len(REACH_DB):
                 break
+            wide = 7 / 8 * REACH_DB[reach]
+            centre = min(levels) - wide if decided[0] else max(levels) + wide
             continue
         found = result, bracket, REACH_DB[reach], attempt + 1
         if (bracket[1] - bracket[0]) / slope <= RESOLUTION_DB or guess / slope < 1.3:

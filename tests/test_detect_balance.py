@@ -230,10 +230,10 @@ def fake_runs(monkeypatch, brackets):
     """detect.run replaced by results whose decisions bracket the flip only where brackets says."""
     calls = []
 
-    def run(setting, codes, tone, reach_db, slope, attempt):
-        calls.append(reach_db)
+    def run(setting, codes, tone, reach_db, slope, attempt, centre_db=0.0):
+        calls.append((reach_db, centre_db))
         both = brackets[len(calls) - 1]
-        made = [(0.002, 1), (-0.001, 0)] if both else [(0.002, 1), (0.001, 1)]
+        made = [(0.002, 1), (-0.001, 0)] if both else [(0.004, 1), (0.003, 1), (0.002, 1), (0.001, 1)]
         return {"points_db": [-0.3, 0.0, 0.3], "levels": [0.0, 0.0351, 0.0702], "difference": 0.0,
                 "decisions": made, "slope": 0.117, "ripple": 0.001, "tone_in": 0.0496}
 
@@ -245,7 +245,9 @@ def test_attempts_widen_until_bracketed(monkeypatch):
     calls = fake_runs(monkeypatch, [False, True])
     gains = {"passband": (0.1, 0.0)}
     result, slope = detect.error_at({}, {}, gains, "passband", 0.117)
-    assert calls == detect.REACH_DB[:2]
+    # every decision 1, so the second range lies below the first's lowest level
+    lowest = 0.0 - 0.06 - 0.03 - 0.015
+    assert calls == [(detect.REACH_DB[0], 0.0), (detect.REACH_DB[1], pytest.approx(lowest - 7 / 8 * detect.REACH_DB[1]))]
     # flip at +0.5 mV of a 117 mV/dB level, on a ladder gain of 0.1 dB
     assert result["e"] == pytest.approx(0.1 + 0.0005 / 0.117, abs=1e-6)
     assert result["resolution_db"] == pytest.approx(0.003 / 0.117, rel=1e-6)
@@ -256,4 +258,9 @@ def test_attempts_end_in_failure(monkeypatch):
     calls = fake_runs(monkeypatch, [False] * 5)
     with pytest.raises(detect.bench.BenchError):
         detect.error_at({}, {}, {"passband": (0.1, 0.0)}, "passband", 0.117)
-    assert calls == detect.REACH_DB
+    assert [reach for reach, _ in calls] == detect.REACH_DB
+
+
+def test_targets_follow_the_decisions():
+    assert detect.targets_db([1, 0, 0, 1], 0.12) == pytest.approx([0.0, -0.06, -0.03, -0.015])
+    assert detect.targets_db([0, 0, 0, 0], 0.5, centre_db=0.2) == pytest.approx([0.2, 0.45, 0.575, 0.6375])
