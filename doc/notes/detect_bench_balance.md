@@ -1,93 +1,145 @@
-# Detect bench: balance read at a steady tone
+# Detect bench: e from reset decisions
 
-The detect bench measures the detection error e of the whole circuit at both tones of the
-search in one run: the passband tone (100 MHz, 49.6 mV, gain_phase 1, cutoff code 0) through the
-0 dB tap, and 264 MHz (70 mV, gain_phase 0, trimmed cutoff code) through the -3.01 dB tap, both at
-the gain code that bench.trim chooses. e is the ladder gain at which the comparator trips, from
-the ladder input after the mux to the output, less the design tap (0 dB or 20 log 0.70795).
+The detect bench measures the detection error e of the whole circuit as the search uses the
+comparator: the tone is held, only the output detector (A, xdut.xdeto) is moved, and every
+decision starts from a reset at the 4 MHz timing. Both tones are measured in one run at the codes
+of bench.trim: the passband tone (100 MHz, 49.6 mV, gain_phase 1, cutoff code 0) through the 0 dB
+tap, and 264 MHz (70 mV, gain_phase 0, trimmed cutoff code) through the -3.01 dB tap, each through
+the 50 ohm pads and the mux. e is the ladder gain at which the comparator flips, from the ladder
+input after the mux to the output, less the design tap.
 
-## Why not a chirp
-
-The first bench chirped the tone through balance, which needs a ladder gain that moves with
-frequency. At the passband tone the gain is flat, and under mismatch the chirp's span ran out
-for three of eight samples, which then had no figure.
+A tone step cannot find balance, because both detectors hang on the same ladder input and scale
+alike. The continuous trip sweep of the earlier bench is not used either, because the spread of
+its rising and falling trips (about 100 mV) was mostly the comparator's lag.
 
 ## Method
 
-Each tone takes one transient of 1.03 us at its tone, and each reading below comes from it.
+Each tone takes one transient of 1.44 us.
 
-1. The tone rises over 20 ns and settles for 0.3 us with the comparator in reset. The
-   comparator's input difference, (ref_out - env_out) - (ref_in - env_in), is sampled.
-2. The comparator is released, and a current into the output detector's first smoothing node
-   sweeps that difference from about -span to +span around zero and back, as one cosine period. The rising and
-   falling crossings give the trip as their mean and the hysteresis as half their distance. The
-   comparator takes about 40 ns to follow the sweep, and the two delays cancel in the mean.
-3. With the comparator in reset again and no current, the tone steps to reach_db below and
-   above the tester's amplitude (0.6 dB first). Only the output detector's level is read there,
-   which stands for a ladder gain moved by the same dB.
-4. The output level at 0 and +-reach_db is fitted by a quadratic, and balance is where it
-   reaches the input level plus the trip. e is the ladder's AC gain at the tone plus that shift,
-   less the tap.
+1. The tone rises over 20 ns and runs for 0.2 us at the tester's amplitude with the comparator in
+   reset and no current. A hold samples the input difference
+   (ref_out - env_out) - (ref_in - env_in), which predicts A's level at balance.
+2. Four decision cycles follow. At each cycle's start, where the search sets a new trial code, a
+   DC current into A's first smoothing node (xdut.xdeto.rest) sets A's level. cmp_reset is high
+   for 125 ns and low for 125 ns, and cmp is read 1 ns before the cycle ends, where the logic
+   registers it. The first level is the predicted balance, and each later level moves by
+   0.12 dB / 2^k towards the flip (a successive approximation in behavioural sources, which are
+   test instruments). Its range is set in mV from the slope, 117 mV/dB at first and the measured
+   slope after that.
+3. With the comparator in reset again and no current, the tone steps 0.3 dB above and below the
+   tester's amplitude. The step on the side of the predicted balance goes 0.3 dB past it, so the
+   flip is interpolated. A's level at the two steps and at the tester's amplitude, against the
+   dB of each step read from the source, gives a quadratic.
+4. Each decision's level is read from the waveform, as the mean of u_out - u_in over 20 ns of
+   whole ripple periods ending at the release, so an error in the current's scale only moves
+   where the levels fall. The flip lies between the highest level that decided 0 and the lowest
+   that decided 1. e is the ladder's AC gain at the tone (the AC deck as before) plus the dB at
+   which A reaches the middle of that bracket, less the design tap. The bracket's width in dB is
+   printed as the resolution.
 
-When the trip is not seen both ways or the levels do not bracket balance, the run is repeated
-with a wider sweep and wider amplitude steps (1.5 and 4 dB), and the bench fails if the widest
-still misses. u_in must read the same within 0.3 mV in every run of one tone, which also shows
-that the runs drew the same mismatch. The ladder's AC gain comes from a separate AC deck at
-each tone with the same pins.
+When the four decisions agree, the run is repeated with a range of 0.5 dB and then 2 dB that
+starts beyond the last range, on the side of the flip, and the bench fails after the third run.
+A bracket wider than 0.02 dB from a slope guess 30% too high is run again with the measured slope.
 
-The bench prints error_db (the larger |e|, which the detection rows read), tone_difference_db,
-e, trip, hysteresis, slope, ripple, tap and ladder gain at each tone, and the codes.
+The bench prints error_db (the larger |e|), tone_difference_db, and at each tone e, the comparator
+trip at the middle of the bracket, the slope, the resolution, the attempts, the ripple at the
+comparator inputs, the tone amplitude at the ladder input, and the tap and ladder gains, and the
+codes.
 
 ## Problems on the way
 
-- The first sweep went into ref_out, behind R2, and lagged by about 80 ns, so the comparator
-  inputs saw a third of the span and the falling crossing never came. The current now goes into
-  the first smoothing node, the sweep rests at its low end for 80 ns before the reset, and the
-  first span is 100 mV.
-- A pwl corner of the sweep during the release ended the 264 MHz run with "timestep too small"
-  (a step of 5e-23 s) at the corner, twice. A cosine has no corner. Events also sit 13 ps off the
-  40 ps step grid.
-- An ideal switch for the sample left its node without a DC path, and ngspice reported a singular
-  matrix; a behavioural current into a 20 pF hold with 1 Tohm to ground replaced it.
+- With the slope steps before the decisions, A's slope read 108 mV/dB. Both detector levels
+  overshoot by about 5 mV after the tone starts and settle only after some 0.3 us, while their
+  difference has settled to 0.05 mV by 0.2 us. The steps now come after the decisions, and A's
+  level at the tester's amplitude late in the run is taken as B's level at the last decision
+  plus the early difference.
+- Steps of 0.1 us (80 ns after the ramp) read the slope 6 to 8% low. 0.12 us is used. A detector
+  alone stepped by +0.3 and -0.6 dB is within about 0.1 mV of its final level 100 ns after each
+  ramp.
+- At 264 MHz the flip lies 0.35 dB below the tester's amplitude (the ladder is 0.27 dB above the
+  tap at code 14, and its large-signal gain another 0.085 dB above the AC gain), and 0.68 dB below
+  it in the read-back. Steps of a fixed +-0.3 dB would have extrapolated the level curve that far,
+  which is why the steps now straddle the predicted balance.
+- The step ceilings are unchanged (100 ps at 100 MHz, 60 ps at 264 MHz) and every event sits
+  13 ps off the step grid. No pwl corner falls inside a release.
 
-## Figures
+## Figures at tt
 
-signoff sim signoff/rudlo.toml detect --corner tt --samples 0 (schematic, with the extracted
-ladder and the gain regulator of revision 2; gain code 2 and cutoff code 12 from bench.trim),
-8.7 CPU minutes:
+`signoff sim signoff/rudlo.toml detect --corner tt --samples 0` at dd66d41 (schematic blocks,
+extracted ladder), and the benches/detect.py of dc224ea run the same way on a copy of that tree,
+which holds the same circuit. Gain code 17 and cutoff code 14 in both.
 
-| Figure | Passband tone | 264 MHz |
-|---|---|---|
-| e | +0.038 dB | -0.046 dB |
-| comparator trip (input difference) | +2.3 mV | +0.03 mV |
-| apparent hysteresis, half-width, at the sweep | 51 mV | 49 mV |
-| detector slope | 116 mV/dB | 117 mV/dB |
-| ripple at the comparator inputs | 4.2 mV pp | 0.75 mV pp |
-| tap against design, whole circuit | -0.011 dB | +0.015 dB |
-
-error_db is 0.046 dB, which meets the detection row. tone_difference_db is 0.084 dB, which
-misses its 0.05 dB row. Part of it is the taps (0.026 dB of the 0.084 dB). The rest is not
-explained yet. The same detector pair in a scratch deck with ideal sources agrees to 0.003 dB
-between the tones, so the difference comes from the whole circuit (the ladder output against the
-divider tap as sources, or the ripple at 100 MHz, which is 4 mV pp) or from the trip read at a
-sweep whose apparent hysteresis is mostly the comparator's 40 ns delay. A reset-release trip, as
-the search makes it, would remove the delay from the reading.
-
-Under mismatch (signoff sim signoff/rudlo.toml detect --corner tt --samples 8, schematic, two
-samples at a time, about 9 CPU minutes each, each tone measured in its first attempt). The run was
-stopped after sample 5, because of the time it takes; samples 6 to 8 have no figure yet, and
-sample 6 had needed the wider second attempt at the passband tone when it was stopped.
-
-| Sample | e, passband | e, 264 MHz | error_db | tone_difference_db |
+| Figure | Reset decisions, passband | Reset decisions, 264 MHz | Trip sweep, passband | Trip sweep, 264 MHz |
 |---|---|---|---|---|
-| 1 | -0.206 dB | -0.352 dB | 0.352 dB | 0.146 dB |
-| 2 | -0.040 dB | -0.294 dB | 0.294 dB | 0.254 dB |
-| 3 | +0.220 dB | +0.066 dB | 0.220 dB | 0.154 dB |
-| 4 | +0.333 dB | +0.281 dB | 0.333 dB | 0.052 dB |
-| 5 | +0.034 dB | +0.005 dB | 0.034 dB | 0.029 dB |
+| e | +0.021 dB | -0.086 dB | +0.021 dB | -0.084 dB |
+| comparator trip | -0.09 mV | -0.40 mV | -0.24 mV | -0.91 mV |
+| resolution of e | 0.015 dB | 0.013 dB | | |
+| slope of A | 114.7 mV/dB | 114.3 mV/dB | 117.4 mV/dB | 119.6 mV/dB |
+| ripple at the comparator inputs | 4.1 mV pp | 0.9 mV pp | 4.1 mV pp | 0.7 mV pp |
+| tone at the ladder input | 49.5 mV | 66.9 mV | | |
 
-Every sample so far has a figure and meets the 0.5 dB detection row. tone_difference misses its
-0.05 dB row in samples 1 to 4 (up to 0.254 dB) and meets it in sample 5, so the two tones see
-the pair's mismatch differently in the whole circuit. The scratch pair deck with ideal sources
-did not show this (under 0.006 dB between the tones), and that difference between the pair deck
-and the whole circuit is the next thing to find.
+| Figure | Reset decisions | Trip sweep |
+|---|---|---|
+| error_db | 0.086 dB | 0.084 dB |
+| tone_difference_db | 0.107 dB | 0.105 dB |
+| CPU time of one run (/usr/bin/time, this machine) | 7.0 min | 5.9 min |
+
+The two methods agree within 0.002 dB, inside the new bench's resolution. The sweep's mean of its
+rising and falling trips cancels the comparator's lag, and the comparator's static hysteresis is
+symmetric about its offset (below), so a decision released from a balanced load lands at the same
+centre. At tt hysteresis therefore does not move e, and the 49 mV half-width that the sweep read
+was lag. The trips differ by 0.15 and 0.5 mV (0.001 and 0.004 dB), and the slopes by 2 to 4%,
+which the old bench read from 0.6 dB steps and the new one reads across the balance.
+tone_difference_db still misses its 0.05 dB row, by the ladder's own large-signal gain, as the
+tone difference note describes.
+
+The CPU time is 7.0 minutes, against 6 in the architecture's budget table: about 1 minute of
+trim, 2 minutes at the passband tone and 3.8 at 264 MHz. The tone at the ladder input at 264 MHz
+is 66.9 mV for 70 mV from the tester, after the pads and the mux.
+
+## Read-back
+
+`make detect-readback` applies studies/detector_offset_readback.patch to a copy under build/ (A
+reads the ladder output scaled by 1.03514, +0.3 dB, through behavioural sources) and runs the same
+bench at tt, at dd66d41.
+
+| Figure | Passband | 264 MHz |
+|---|---|---|
+| e, product | +0.0214 dB | -0.0856 dB |
+| e, +0.3 dB patch | -0.2894 dB | -0.3878 dB |
+| change | -0.311 dB | -0.302 dB |
+| resolution, product and patch | 0.015 and 0.013 dB | 0.013 and 0.016 dB |
+
+Both changes are within 0.02 dB of -0.30 dB. The 0.011 dB at the passband tone lies inside the
+uncertainty of the two brackets together (+-0.014 dB). The patch's sources also take A's input capacitance off the
+ladder output, which raises the ladder's AC gain in the copy by 0.006 dB at 100 MHz and 0.034 dB
+at 264 MHz. The bench's own AC deck sees that, so it does not enter the change.
+
+## Comparator hysteresis
+
+A scratch deck of the comparator alone at tt (schematic, not committed) drives its four inputs at the detectors' levels (ref 1.3824 V, env 1.3452 V, read
+from one detector at 49.6 mV and 100 MHz) and adds the input difference d as +d/4 and -d/4 on
+each input. The comparator is reset for 0.1 us and then released, and d is ramped from -4 mV to
++4 mV and back with no further reset. The test path bias is that of the analog top.
+
+| Ramp | Rising trip | Falling trip | Half-width |
+|---|---|---|---|
+| 3 mV/us | +2.568 mV | -2.560 mV | 2.564 mV |
+| 1.5 mV/us | +2.201 mV | -2.194 mV | 2.197 mV |
+| 0.75 mV/us | +1.959 mV | -1.955 mV | 1.957 mV |
+| 0.375 mV/us | +1.802 mV | -1.799 mV | 1.801 mV |
+| 0.19 mV/us | +1.700 mV | -1.698 mV | 1.699 mV |
+| 0.094 mV/us | +1.634 mV | -1.633 mV | 1.634 mV |
+
+The first two ramps spanned +-15 mV. The half-width still falls with the ramp rate, as a latch
+near its switching point does, and follows 1.54 mV + 0.50 mV (r / (1 mV/us))^(2/3) within 0.01 mV.
+The static half-width is therefore 1.54 mV (0.013 dB at 115 mV/dB), and the slowest ramp reads it
+0.09 mV high. The centre is within 4 uV of zero (0.8 uV at the slowest ramp). The design comment of the comparator expects
+5.5 mV. The 0.75 mV/us ramp first stopped with "timestep too small" at its pwl corner, which sat
+on the 1 ns step grid, and ran once the corner was moved 13 ps off it.
+
+## Not done
+
+- The bench was run at tt only, with no mismatch samples and no other corner. The retries and the
+  failure after the third run are checked by the unit tests alone.
+- The resolution comes from four decisions. A fifth would halve it and add about 1.2 CPU minutes.
