@@ -20,8 +20,8 @@ Xtail_a1 csa nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 Xtail_b1 csb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOAD
-* The cross-coupled devices are 17 units against 16 in the diodes, which sets the hysteresis
-* half-width near 5.5 mV at either pair at tt, 0.05 dB at the detectors' slope. Long channels keep
+* The cross-coupled devices are 17 units against 16 in the diodes. A slow ramp reads a static
+* hysteresis half-width of 1.5 mV at tt, 0.013 dB at the detectors' slope. Long channels keep
 * drain-voltage effects from eating that ratio.
 Xd_a_1 a a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xd_a_2 a a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
