@@ -53,8 +53,8 @@ The pair on the ref nodes works with little drain headroom at ss_1v71_0c (ref at
 common source at 0.66 V and the load nodes at about 0.72 V in the study), so its gain is low
 there and the latch does most of the work. It still resolves 0.05 dB at that corner.
 
-The detect bench still reads a half-width of 31 to 60 mV between its rising and falling trips
-(hysteresis_passband_mv and hysteresis_cutoff_mv, 49 mV at tt), against the 5.5 mV that the
-load's 17 to 16 ratio is sized for. That bench sweeps the input without a reset, while the search
-resets the comparator before every decision, so the search does not see it, and the bench takes
-the middle of the two trips. Its cause is not found yet.
+The detect bench of that time read a half-width of 31 to 60 mV between the rising and falling
+trips of its swept input (49 mV at tt). That spread was the comparator's lag behind the sweep.
+A slow ramp of the comparator alone reads a static half-width of 1.54 mV at tt, and the detect
+bench now reads e from reset decisions as the search makes them
+(doc/notes/detect_bench_balance.md).

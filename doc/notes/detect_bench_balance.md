@@ -134,8 +134,8 @@ each input. The comparator is reset for 0.1 us and then released, and d is rampe
 The first two ramps spanned +-15 mV. The half-width still falls with the ramp rate, as a latch
 near its switching point does, and follows 1.54 mV + 0.50 mV (r / (1 mV/us))^(2/3) within 0.01 mV.
 The static half-width is therefore 1.54 mV (0.013 dB at 115 mV/dB), and the slowest ramp reads it
-0.09 mV high. The centre is within 4 uV of zero (0.8 uV at the slowest ramp). The design comment of the comparator expects
-5.5 mV. The 0.75 mV/us ramp first stopped with "timestep too small" at its pwl corner, which sat
+0.09 mV high. The centre is within 4 uV of zero (0.8 uV at the slowest ramp). The comparator's comment had
+expected 5.5 mV and now gives this figure. The 0.75 mV/us ramp first stopped with "timestep too small" at its pwl corner, which sat
 on the 1 ns step grid, and ran once the corner was moved 13 ps off it.
 
 ## Not done
