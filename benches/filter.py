@@ -36,10 +36,18 @@ def drawn_cell():
     return "\n".join(lines)
 
 
-def cell_go_gm(setting, gcode):
-    """Net DM output conductance of one unit cell on the rails at a gain code, and its Gm."""
+def cell_go_gm(setting, gcodes):
+    """Net DM output conductance of one unit cell on the rails at each gain code, and its Gm; returns {gcode: (gm, go)}."""
     vdd = setting["vdd"]
-    gain_pins = "\n".join(f"Vg{bit} g{bit} 0 {vdd * value}" for bit, value in enumerate(bench.bits_of(gcode)))
+    gain_pins = "\n".join(f"Vg{bit} g{bit} 0 0" for bit in range(5))
+    control = []
+    for gcode in gcodes:
+        bench.alter_code(control, "g", gcode, vdd)
+        control += ["ac lin 1 1k 1k", "let gm = real(vgp#branch - vgn#branch)",
+                    "* a branch current is positive into the source's + node, so current drawn by the cell is negative",
+                    "let go = real(von#branch - vop#branch)", f"echo cell at gain code {gcode}", "print gm go",
+                    "destroy all"]
+    control = "\n".join(control)
     body = f"""Vdd vdd 0 {vdd}
 Xrail vdda vdda vcm vdd 0 rudlo_rail
 Xgreg vddx vddx vdda vdd g0 g1 g2 g3 g4 vdd 0 rudlo_gain_reg
@@ -71,29 +79,30 @@ Vop op trip dc 0 ac 0.5
 Von on trip dc 0 ac -0.5
 .control
 set num_threads=1
-ac lin 1 1k 1k
-let gm = real(vgp#branch - vgn#branch)
-* a branch current is positive into the source's + node, so current drawn by the cell is negative
-let go = real(von#branch - vop#branch)
-print gm go
+{control}
 .endc"""
-    name = f"cell_gcode{gcode:02d}"
-    log = bench.ngspice(name, bench.deck(f"Rudlo cell Go/Gm at gain code {gcode}", body, setting, parents=()),
-                        setting)
-    values = {}
+    log = bench.ngspice("cell", bench.deck("Rudlo cell Go/Gm at gain codes", body, setting, parents=()), setting)
+    results, gcode, values = {}, None, {}
     for line in log.splitlines():
+        found = re.match(r"^cell at gain code (\d+)\s*$", line)
+        if found:
+            gcode, values = int(found.group(1)), {}
+            continue
         parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("gm", "go"):
+        if gcode is not None and len(parts) == 2 and parts[0].strip() in ("gm", "go"):
             values[parts[0].strip()] = float(parts[1])
-    if set(values) != {"gm", "go"}:
-        raise bench.BenchError("cell Go/Gm: gm or go not printed")
-    return values["gm"], values["go"]
+            if set(values) == {"gm", "go"}:
+                results[gcode] = (values["gm"], values["go"])
+    if set(results) != set(gcodes):
+        raise bench.BenchError(f"cell Go/Gm: printed at gain codes {sorted(results)} of {sorted(set(gcodes))}")
+    return results
 
 
 def measure(setting):
-    trim = bench.trim(setting)
-    gains, gcode, code, cutoffs = trim["gains"], trim["gcode"], trim["code"], trim["cutoffs"]
-    freq, gain = trim["responses"][code]
+    gains, gcode, responses = bench.sweeps(setting)
+    cutoffs = bench.cutoffs_of(responses)
+    code = bench.trimmed_code(cutoffs)
+    freq, gain = responses[code]
 
     bench.figure("f3db_trimmed_mhz", cutoffs[code] / 1e6)
     bench.figure("trim_step_pct", ac.max_trim_step_pct(cutoffs))
@@ -108,8 +117,9 @@ def measure(setting):
     bench.figure("dc_gain_gcode0_db", gains[0])
     bench.figure("dc_gain_gcode31_db", gains[31])
     bench.figure("gain_step_db", max(abs(gains[index + 1] - gains[index]) for index in range(31)))
+    cells = cell_go_gm(setting, (0, 31, gcode))
     for label, at in (("gcode0", 0), ("gcode31", 31), (None, gcode)):
-        gm, go = cell_go_gm(setting, at)
+        gm, go = cells[at]
         suffix = f"_{label}" if label else ""
         bench.figure(f"cell_go_gm{suffix}_pct", 100 * go / gm)
         if label is None:

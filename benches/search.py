@@ -146,12 +146,12 @@ def measure(setting):
     found_gain = code_of(bits, "gresult")
 
     # mission-mode response at the gain code found, half-LSB units on
-    responses = bench.code_sweep(setting, name="found", gcode=found_gain)
-    cutoffs = bench.cutoffs_of(responses)
-    best = bench.trimmed_code(cutoffs)
+    trim = bench.trim(setting, gcode=found_gain, also=(found,), name="found")
+    best = trim["code"]
+    response = trim["responses"][found]
 
-    bench.figure("f3db_found_mhz", cutoffs[found] / 1e6)
-    bench.figure("dc_gain_found_db", ac.dc_gain_db(*responses[found]))
+    bench.figure("f3db_found_mhz", ac.f3db(*response) / 1e6)
+    bench.figure("dc_gain_found_db", ac.dc_gain_db(*response))
     bench.figure("code_error", abs(found - best))
     bench.figure("code_found", found)
     bench.figure("code_best", best)

@@ -13,27 +13,29 @@ STEP = 20e-3
 STOP = 120e-9   # 100 ns after the step, over eight times the slowest settling at any corner (11.7 ns)
 
 
-def step_settle(setting, code, gcode, mode):
-    """Settling to 1 % after a 20 mV step at the receiver input, DM or CM."""
-    swing = STEP / 2 if mode == "dm" else STEP
-    other = f"-{swing}" if mode == "dm" else swing
-    edge = f"0 0 {STEP_AT} 0 {STEP_AT + 100e-12}"
-    body = bench.source_lines(setting["vdd"], code, gcode=gcode, rx=[f"Vrxp sp cm pwl({edge} {swing})",
-                                                        f"Vrxn sn cm pwl({edge} {other})"])
-    probe = "v(out_p) - v(out_n)" if mode == "dm" else "(v(out_p) + v(out_n)) / 2"
-    body += f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 20p {STOP * 1e9:g}n 0 20p
-let vout = {probe}
-wrdata step.txt vout
-.endc"""
-    name = f"{mode}_code{code:02d}"
-    bench.ngspice(name, bench.deck(f"Rudlo {mode.upper()} step at code {code}", body, setting), setting)
-    os.replace(os.path.join(setting["dir"], "step.txt"), os.path.join(setting["dir"], name + ".txt"))
-    data = read_wrdata(os.path.join(setting["dir"], name + ".txt"), ["time", "vout"])
+# A unit step scaled by the receiver's two VCVSs, so that the trim's AC drive and every step share one deck
+STEP_SOURCES = [f"Vstep step 0 dc 0 ac 1 pwl(0 0 {STEP_AT} 0 {STEP_AT + 100e-12} 1)",
+                "Erxp sp cm step 0 0.5", "Erxn sn cm step 0 -0.5"]
+SWINGS = {"dm": (STEP / 2, -STEP / 2), "cm": (STEP, STEP)}
+PROBES = {"dm": "v(out_p) - v(out_n)", "cm": "(v(out_p) + v(out_n)) / 2"}
+CODES = (0, 31)
+
+
+def step_lines(setting):
+    """Control lines of the 20 mV steps at the receiver input, DM and CM, at codes 0 and 31."""
+    control = []
+    for mode, (plus, minus) in SWINGS.items():
+        for code in CODES:
+            bench.alter_code(control, "code", code, setting["vdd"])
+            control += [f"alter erxp gain = {plus}", f"alter erxn gain = {minus}",
+                        f"tran 20p {STOP * 1e9:g}n 0 20p", f"let vout = {PROBES[mode]}",
+                        f"wrdata {mode}_code{code:02d}.txt vout", "destroy all"]
+    return control
+
+
+def step_settle(setting, code, mode):
+    """Settling to 1 % after the step."""
+    data = read_wrdata(os.path.join(setting["dir"], f"{mode}_code{code:02d}.txt"), ["time", "vout"])
     # The ladder rejects CM, so the CM output is held to 1 % of the applied step.
     reference = None if mode == "dm" else STEP
     return settling_time(data["time"], data["vout"], STEP_AT, tol=0.01, reference=reference)
@@ -99,9 +101,9 @@ def gain_reg_phase_margin(setting, load, gcode):
 
 
 def measure(setting):
-    gcode = bench.trimmed_gain_code(bench.gain_sweep(setting))
-    dm = max(step_settle(setting, code, gcode, "dm") for code in (0, 31))
-    cm = max(step_settle(setting, code, gcode, "cm") for code in (0, 31))
+    gcode = bench.trim(setting, cutoff=False, name="steps", rx=STEP_SOURCES, then=step_lines(setting))["gcode"]
+    dm = max(step_settle(setting, code, "dm") for code in CODES)
+    cm = max(step_settle(setting, code, "cm") for code in CODES)
     bench.figure("dm_settle_ns", dm * 1e9)
     bench.figure("cm_settle_ns", cm * 1e9)
     rail = [rail_phase_margin(setting, load, gcode) for load in LOADS]
