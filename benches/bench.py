@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -291,6 +292,13 @@ def trim(setting, gcode=None, cutoff=True, also=(), name="trim", rx=None, then=(
     return result
 
 
+def cpu_minutes():
+    """User and system time of this process and every child it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main(measure):
     """Run a bench body; a failure prints its reason and exits non-zero."""
     try:
@@ -298,3 +306,4 @@ def main(measure):
     except (BenchError, ValueError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    figure("cpu_minutes", cpu_minutes(), digits=3)

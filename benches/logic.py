@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -44,6 +45,9 @@ def main():
         sys.exit(1)
     print(f"failures = {int(summary.group(2))}")
     print(f"reset_unknowns = {int(unknowns.group(1))}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_minutes = {cpu / 60:.3g}")
 
 
 if __name__ == "__main__":
