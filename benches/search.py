@@ -8,7 +8,8 @@ import bench
 from rudlo_meas import ac
 
 CLOCK_HZ = 4e6
-RUN = 6e-6
+# done rises at most 5250 ns after test_en, at 5400 ns, and the pins are read 40 ns later
+RUN = 5.45e-6
 # 120 ps holds the run near 10 CPU minutes and gave the same decisions as 50 ps at tt. Keep it off
 # divisors of the 125 ns clock half-period: at 100 ps a step lands on a clock breakpoint and stops.
 STEP_MAX = 120e-12
