@@ -11,6 +11,7 @@ from rudlo_meas.wrdata import read_wrdata
 STEP_AT = 20e-9
 STEP = 20e-3
 STOP = 120e-9   # 100 ns after the step, over eight times the slowest settling at any corner (11.7 ns)
+CEILING = 40e-12  # both settling times within 0.002 ns of a 20 ps ceiling at tt
 
 
 # A unit step scaled by the receiver's two VCVSs, so that the trim's AC drive and every step share one deck
@@ -28,7 +29,7 @@ def step_lines(setting):
         for code in CODES:
             bench.alter_code(control, "code", code, setting["vdd"])
             control += [f"alter erxp gain = {plus}", f"alter erxn gain = {minus}",
-                        f"tran 20p {STOP * 1e9:g}n 0 20p", f"let vout = {PROBES[mode]}",
+                        f"tran {CEILING} {STOP} 0 {CEILING}", f"let vout = {PROBES[mode]}",
                         f"wrdata {mode}_code{code:02d}.txt vout", "destroy all"]
     return control
 
