@@ -193,7 +193,7 @@ def set_pins(group, code_vector, vdd):
     return lines
 
 
-def bisection(group, name, analysis, below, vdd):
+def bisection(group, name, analysis, below, vdd, probe="v(out_p) - v(out_n)"):
     """Control lines that find the lowest code of a pin group whose figure is at or below its target.
 
     The figure falls as the code rises. After the bisection the codes on both sides of the crossing
@@ -210,7 +210,7 @@ def bisection(group, name, analysis, below, vdd):
               f"if {name}_stage = 2", f"let {name}_code = {name}_low", "end",
               f"if {name}_code >= 0", f"if {name}_code <= 31", f"if {name}_tried[{name}_code] = 0"]
     lines += set_pins(group, f"{name}_code", vdd)
-    lines += [analysis, "let gain_db = db(v(out_p) - v(out_n))", f"wrdata {name}_{{$&{name}_code}}.txt gain_db"]
+    lines += [analysis, f"let gain_db = db({probe})", f"wrdata {name}_{{$&{name}_code}}.txt gain_db"]
     lines += below
     lines += [f"let {name}_below[{name}_code] = below", f"let {name}_dc[{name}_code] = gain_db[0]",
               f"let {name}_tried[{name}_code] = 1", f"echo {name} tried $&{name}_code", "destroy all",
@@ -246,6 +246,17 @@ def read_response(setting, name, code):
     return data["frequency"], data["gain_db"]
 
 
+def gain_code_of(log, setting, name="gains"):
+    """DC gains of the gain codes tried and the code nearest 0 dB, which must be the one the deck picked."""
+    gains = {tried: ac.dc_gain_db(*read_response(setting, name, tried)) for tried in tried_codes(log, name)}
+    gcode = crossing.nearest_code(gains, 0.0)
+    picked = re.search(r"^gain code picked (\d+)\s*$", log, flags=re.MULTILINE)
+    if not picked or int(picked.group(1)) != gcode:
+        raise BenchError(f"the deck picked gain code {picked.group(1) if picked else 'none'}, "
+                         f"the gains tried give {gcode}")
+    return gains, gcode
+
+
 def trim(setting, gcode=None, cutoff=True, also=(), name="trim", rx=None, then=()):
     """Both codes as an ideal tester would choose them, by bisection in one deck: the gain code, then the cutoff code.
 
@@ -274,13 +285,7 @@ def trim(setting, gcode=None, cutoff=True, also=(), name="trim", rx=None, then=(
 
     result = {"gains": {}, "responses": {}, "cutoffs": {}}
     if gcode is None:
-        for tried in tried_codes(log, "gains"):
-            result["gains"][tried] = ac.dc_gain_db(*read_response(setting, "gains", tried))
-        gcode = crossing.nearest_code(result["gains"], 0.0)
-        picked = re.search(r"^gain code picked (\d+)\s*$", log, flags=re.MULTILINE)
-        if not picked or int(picked.group(1)) != gcode:
-            raise BenchError(f"{name}: the deck picked gain code {picked.group(1) if picked else 'none'}, "
-                             f"the gains tried give {gcode}")
+        result["gains"], gcode = gain_code_of(log, setting)
     result["gcode"] = gcode
     if cutoff:
         for tried in tried_codes(log, "codes"):

@@ -7,8 +7,14 @@ from bench import ac
 from bench import read_wrdata
 
 
-def sweep(setting, name, codes, gcodes, start=1e6, stop=2e9, points=100):
-    """Mission-mode AC response at each (code, gain code) pair; returns {(code, gcode): (freq, gain_db)}."""
+PROBE = "v(outp) - v(outn)"
+
+
+def sweep(setting):
+    """Gain code by bisection, then the mission-mode response at each cutoff code, in one deck.
+
+    Returns the DC gains of the gain codes tried, the gain code and responses {code: (freq, gain_db)}.
+    """
     vdd = setting["vdd"]
     # The rail and the gain regulator are the bench's supplies, from their schematics; they are not
     # part of the drawn ladder.
@@ -22,31 +28,28 @@ def sweep(setting, name, codes, gcodes, start=1e6, stop=2e9, points=100):
               "Xdut inp inn outp outn b0 b1 b2 b3 b4 half vdda vddx vdd 0 rudlo_ladder",
               "* next stage", "Cloadp outp 0 200f", "Cloadn outn 0 200f"]
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    pairs = [(code, gcode) for gcode in gcodes for code in codes]
-    for code, gcode in pairs:
+    control += bench.bisection("gcode", "gains", bench.GAIN_AC, bench.GAIN_BELOW, vdd, probe=PROBE)
+    control += bench.pick_gain_code("gains")
+    control += bench.set_pins("gcode", "gcode", vdd)
+    for code in bench.CODES:
         bench.alter_code(control, "code", code, vdd)
-        bench.alter_code(control, "gcode", gcode, vdd)
-        control.append(f"ac dec {points} {start} {stop}")
-        control.append("let gain_db = db(v(outp) - v(outn))")
-        control.append(f"wrdata {name}_{code:02d}_{gcode:02d}.txt gain_db")
-        control.append("destroy all")
+        control += [bench.CUTOFF_AC, f"let gain_db = db({PROBE})", f"wrdata ladder_{code:02d}.txt gain_db",
+                    "destroy all"]
     body = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
     parents = ("ip/rudlo_rail.spice", "ip/rudlo_gain_string.spice", "ip/rudlo_gain_reg.spice")
-    text = bench.deck(f"Rudlo ladder: extracted ladder, {name}", body, setting, parents=parents)
-    bench.ngspice(name, text, setting)
-    result = {}
-    for code, gcode in pairs:
-        data = read_wrdata(os.path.join(setting["dir"], f"{name}_{code:02d}_{gcode:02d}.txt"), ["frequency", "gain_db"])
-        result[(code, gcode)] = (data["frequency"], data["gain_db"])
-    return result
+    text = bench.deck("Rudlo ladder: extracted ladder, gain code by bisection and every cutoff code", body, setting,
+                      parents=parents)
+    log = bench.ngspice("ladder", text, setting)
+    gains, gcode = bench.gain_code_of(log, setting)
+    responses = {}
+    for code in bench.CODES:
+        data = read_wrdata(os.path.join(setting["dir"], f"ladder_{code:02d}.txt"), ["frequency", "gain_db"])
+        responses[code] = (data["frequency"], data["gain_db"])
+    return gains, gcode, responses
 
 
 def measure(setting):
-    dc = sweep(setting, "gains", [0], bench.CODES, stop=2e6, points=10)
-    gains = {gcode: ac.dc_gain_db(*dc[(0, gcode)]) for (_, gcode) in dc}
-    gcode = bench.trimmed_gain_code(gains)
-    swept = sweep(setting, "ladder", bench.CODES, [gcode])
-    responses = {code: swept[(code, gcode)] for code in bench.CODES}
+    _, gcode, responses = sweep(setting)
     cutoffs = bench.cutoffs_of(responses)
     code = bench.trimmed_code(cutoffs)
     freq, gain = responses[code]
