@@ -1,46 +1,84 @@
 # CI time
 
-CI runs `make test` on 8 cores, and the aim is 30 minutes. On a clean clone it took 2736 s at
-commit 4ff8fd3, 2111 s at 98be997 and 2417 s at 1326a00, so the aim is still missed.
+`make test` must stay within 150 CPU minutes. The CI run of 1326a00 took about 300. Every command bench now prints its own CPU time as `cpu_minutes` (user and system time of
+the bench and its children), so a CI run gives the price of each bench at each corner.
 
-## Where the time goes
+## Levers
 
-signoff runs every bench at the four corners, and filter and detect also at 8 mismatch samples,
-one ngspice thread a run. In the CI run of 98be997 the runs took these wall times on the loaded
-machine:
+- **Trim by bisection.** bench.trim bisects for the gain code and then for the cutoff code in one
+  ngspice deck, tries the codes on both sides of each crossing and picks the nearest, a tie going
+  to the lower code as with the full sweeps. It tries 5 to 7 codes of each kind. The deck's test
+  for a cutoff at or below 264 MHz uses the same log-frequency interpolation as ac.f3db. The two
+  sweep decks took 58 to 72 s at tt, and the trim deck takes 9 to 12 s. im3, noise (at 27 and 85 C)
+  and detect use it, the search bench finds code_best with it at the gain code found, and the
+  stability and ladder benches use its gain-code half.
+- **Filter.** The full sweeps of all 32 gain codes and all 32 cutoff codes stay, because trim step
+  and gain step need them. They now run in one deck that picks the gain code itself, and cell Go/Gm
+  at its three gain codes comes from one deck. Together the decks took 79 to 90 s before and 58 to
+  59 s after, but 98 s in the loaded run of pair 2 below.
+- **Stability.** The gain-code bisection and the four steps run in one deck, the steps scaled by two
+  VCVSs from a unit step, so the models load once. Its ceiling went from 20 to 40 ps. The
+  whole-circuit part took 235 to 278 s and now takes 81 to 122 s. At tt dm_settle reads 7.6907 ns
+  against 7.6896 ns at 20 ps and cm_settle 7.0413 against 7.0414 ns. A 60 ps ceiling read
+  7.6926 ns and was not taken.
+- **Search.** The run ends at 5.45 us instead of 6 us, because done rises at most 5250 ns after
+  test_en (at 5400 ns). Up to 5.45 us the waveforms match the 6 us run to 33 uV at the envelope
+  detector, and every figure is unchanged. The transient took 577 s before and 463 s after, which
+  is more than the 9% shorter run explains, so part of it is the machine. The sweep at the gain
+  code found took 24 s and the bisection takes 6 s.
+- **Ladder.** It prints only the gain code trimmed, so it bisects for it in the deck of its cutoff
+  sweep, which still covers all 32 codes.
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| detect | 12 | 7 to 9 |
-| search | 4 | about 10.5 |
-| im3 | 4 | about 6 |
-| stability | 4 | about 5.7 |
-| filter | 12 | 1.7 to 2 |
-| startup, noise, power, logic | 11 | under 1.5 |
+## Cost at tt
 
-The planted circuit fault then extracts the patched ladder and runs the filter bench at the four
-corners, 171 s after the rest. The ladder's own sign-off and the set-up take about 3 minutes.
+CPU minutes from `/usr/bin/time` around `signoff sim signoff/rudlo.toml BENCH --corner tt --samples 0`
+(`signoff/ladder.toml ladder` for the ladder), user plus system time, which includes signoff's own
+extraction of the ladder. Every run uses the extracted ladder and the schematics of the other
+blocks. Before is dc224ea. After is d1e5527, except search, which was run once at
+7815c76 with the same search and bench code. The machine was shared with other runs, so one bench
+varies by up to 30% from run to run. Pair 1 ran each side on its own, and pair 2 ran before and
+after side by side.
 
-In the CI run of 1326a00 the same benches took longer (search 14 to 17 minutes, detect 9 to 16
-minutes a run) on the same machine with nothing else running, so the time also varies by some
-15% from one run to the next.
+| Bench | Before, pair 1 | After, pair 1 | Before, pair 2 | After, pair 2 |
+|---|---|---|---|---|
+| filter | 1.43 | 1.07 | 1.64 | 1.78 |
+| im3 | 2.99 | 1.82 | 5.52 | 2.79 |
+| noise, both temperatures | 2.41 | 0.55 | 3.47 | 0.96 |
+| stability | 4.22 | 2.03 | 4.94 | 2.32 |
+| search | 10.11 | 7.90 | not run | not run |
+| detect | 4.71 | 4.79 | not run | not run |
+| ladder | 0.96 | 0.57 | 1.23 | 0.80 |
+| startup (unchanged) | 0.50 | 0.56 | not run | not run |
+| power (unchanged) | 0.39 | 0.35 | not run | not run |
+| logic (unchanged) | not run | 0.03 | not run | not run |
 
-## What was changed
+detect's transients varied by about 55 s between its runs, which hides the 46 s that its trim
+saves. The detect run of ac49a2b took 4.31 minutes. With CI's counts (filter and detect 12 runs,
+the other benches 4), the pair 1 prices come to about 160 CPU minutes before and 125 after for
+these benches. Only tt was measured, and the CI runs at the other corners were slower, so we do not
+expect the total to fall under 150 from these levers alone. detect and search remain the largest
+shares.
 
-- The stability bench stepped four times for 250 ns at a 10 ps ceiling, about 15 CPU minutes a
-  corner. It now steps at 20 ns and stops 100 ns later, at a 20 ps ceiling. The slowest settling
-  at any corner is 11.7 ns. At tt and ss_1v71_0c the settling times and phase margins read the
-  same to 0.01 ns and 0.01 deg as with a 150 ns window at 20 ps. The 250 ns runs at 10 ps were
-  not repeated on the current circuit for a direct comparison.
-- The detect bench's ceilings went from 80 and 40 ps to 100 and 60 ps. At tt e at the passband
-  tone moved by less than 0.001 dB and e at 264 MHz by 0.006 dB (0.0899 to 0.0839 dB).
-- The IM3 bench's ceiling went from 20 to 50 ps. IM3 at tt and ss_1v71_0c is the same to
-  0.0001 dB.
+## Codes at tt
 
-## What is left
+The bisection picks the same codes as the full sweeps. The filter bench prints the full-sweep
+codes, and every bench that trims prints its own. The CI run will show the same comparison at every
+corner.
 
-The detect bench is the largest share, about 90 CPU minutes of some 240. Its two transients
-cover 1.03 us each, and the study in doc/notes/tone_difference.md shows that its levels
-already settle barely within that time, so they cannot be shortened without a loss of accuracy.
-Every bench also trims by sweeping all 32 gain codes and all 32 cutoff codes, about 1.5 minutes
-a run, which a bisection could cut for the benches that need only the codes.
+| Bench | Method | Gain code | Cutoff code |
+|---|---|---|---|
+| filter | full sweeps | 17 | 14 (263.81 MHz, DC gain 0.0525 dB) |
+| im3, noise at 27 C, detect | bisection | 17 | 14 |
+| noise at 85 C | bisection | 22 | 14 (22 and 14 before as well) |
+| stability | bisection | 17 | not trimmed |
+| search, code_best at gain code 17 | bisection | 17 (found) | 14 |
+| ladder (extracted) | gain by bisection, cutoff by full sweep | 17 | 14 (265.95 MHz) |
+
+Every other figure of these benches is unchanged at tt, except the two settling times above.
+
+## Measured and not taken
+
+- The IM3 transient at a 100 ps ceiling instead of 50 ps gave −47.024 dBc against −47.025 dBc at
+  tt and took 67 s instead of 93 s. benches/im3.py was not changed.
+- `option itl1=20` in the filter's sweep deck saved nothing. 30 of its 32 gain-code operating
+  points still need dynamic gmin stepping, which costs about 1 s each.
