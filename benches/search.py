@@ -8,7 +8,8 @@ import bench
 from rudlo_meas import ac
 
 CLOCK_HZ = 4e6
-RUN = 6e-6
+# done rises at most 5250 ns after test_en, at 5400 ns, and the pins are read 40 ns later
+RUN = 5.45e-6
 # 120 ps holds the run near 10 CPU minutes and gave the same decisions as 50 ps at tt. Keep it off
 # divisors of the 125 ns clock half-period: at 100 ps a step lands on a clock breakpoint and stops.
 STEP_MAX = 120e-12
@@ -146,12 +147,12 @@ def measure(setting):
     found_gain = code_of(bits, "gresult")
 
     # mission-mode response at the gain code found, half-LSB units on
-    responses = bench.code_sweep(setting, name="found", gcode=found_gain)
-    cutoffs = bench.cutoffs_of(responses)
-    best = bench.trimmed_code(cutoffs)
+    trim = bench.trim(setting, gcode=found_gain, also=(found,), name="found")
+    best = trim["code"]
+    response = trim["responses"][found]
 
-    bench.figure("f3db_found_mhz", cutoffs[found] / 1e6)
-    bench.figure("dc_gain_found_db", ac.dc_gain_db(*responses[found]))
+    bench.figure("f3db_found_mhz", ac.f3db(*response) / 1e6)
+    bench.figure("dc_gain_found_db", ac.dc_gain_db(*response))
     bench.figure("code_error", abs(found - best))
     bench.figure("code_found", found)
     bench.figure("code_best", best)
