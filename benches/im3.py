@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(xdut.in_p) v(xdut.in_n)
-tran 50p 600n 300n 50p
+tran 100p 600n 300n 100p
 let vout = v(out_p) - v(out_n)
 let vin = v(xdut.in_p) - v(xdut.in_n)
 wrdata tones.txt vout vin

@@ -26,6 +26,11 @@ the bench and its children), so a CI run gives the price of each bench at each c
   detector, and every figure is unchanged. The transient took 577 s before and 463 s after, which
   is more than the 9% shorter run explains, so part of it is the machine. The sweep at the gain
   code found took 24 s and the bisection takes 6 s.
+- **IM3.** The transient's ceiling went from 50 to 100 ps. At 50 mV a tone and tt IM3 reads
+  -36.118 dBc against -36.119 dBc at 50 ps, and the tone at the ladder input 49.982 against
+  49.985 mV (signoff sim im3 --corner tt at 777ad3d and at the commit that took 100 ps). The
+  bench took 1.5 CPU minutes with the bisected trim. At the old 25 mV level the same change gave
+  -47.024 against -47.025 dBc.
 - **Ladder.** It prints only the gain code trimmed, so it bisects for it in the deck of its cutoff
   sweep, which still covers all 32 codes.
 
@@ -78,7 +83,5 @@ Every other figure of these benches is unchanged at tt, except the two settling 
 
 ## Measured and not taken
 
-- The IM3 transient at a 100 ps ceiling instead of 50 ps gave −47.024 dBc against −47.025 dBc at
-  tt and took 67 s instead of 93 s. benches/im3.py was not changed.
 - `option itl1=20` in the filter's sweep deck saved nothing. 30 of its 32 gain-code operating
   points still need dynamic gmin stepping, which costs about 1 s each.
