@@ -137,6 +137,7 @@ Runs outside CI, whose results are in doc/notes:
 | `make search-mismatch` | the search under 8 mismatch samples at tt |
 | `make search-offset` | the search at tt and ff_1v89_0c with +-0.5 dB between the detectors, on patched copies |
 | `make search-no-tone` | the search at tt with no tester tone, which must end with valid 0 |
+| `make detect-readback` | the detect bench at tt on a patched copy with +0.3 dB between the detectors |
 | `make testpath` | the test-path study deck studies/testpath_tt.sp |
 | `make spread-unregulated` | the untrimmed spread with the rail bypassed, on a patched copy |
 | `make gmid` | the gm/ID tables that every block is sized from |
@@ -148,7 +149,7 @@ Runs outside CI, whose results are in doc/notes:
 | ip/ | one SPICE subcircuit per block, and ip/rudlo.spice, which includes them all for standalone use |
 | rtl/ | the trim search and its d_cosim wrapper |
 | benches/ | the command benches and decks that signoff runs |
-| rudlo_meas/ | measurement code of the benches (f3dB, trim step, IM3, noise, settling, trip point) |
+| rudlo_meas/ | measurement code of the benches (f3dB, trim step, nearest trim code, IM3, tone amplitude, noise, settling, detector balance) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the logic testbench, test inputs and planted faults |
 | tools/ | the gm/ID table generator, the gain string generator and small project scripts |

@@ -85,3 +85,8 @@ Every other figure of these benches is unchanged at tt, except the two settling 
 
 - `option itl1=20` in the filter's sweep deck saved nothing. 30 of its 32 gain-code operating
   points still need dynamic gmin stepping, which costs about 1 s each.
+- The detect bench's ceiling at 264 MHz at 80 and 100 ps instead of 60 ps (signoff sim detect
+  --corner tt on copies of the tree that merged the bisected trim and the reset-decision detect
+  bench). e at 264 MHz read -0.0780 and -0.0682 dB against -0.0856 dB at 60 ps, so 0.008 and
+  0.017 dB moved against a resolution of 0.013 dB, and the runs took 8.6 and 7.2 CPU minutes
+  against 8.4 at 60 ps, with two runs side by side. The 60 ps ceiling stays.
