@@ -1,7 +1,36 @@
 # CI time
 
-`make test` must stay within 150 CPU minutes. The CI run of 1326a00 took about 300. Every command bench now prints its own CPU time as `cpu_minutes` (user and system time of
-the bench and its children), so a CI run gives the price of each bench at each corner.
+`make test` must stay within 150 CPU minutes. The CI run of 1326a00 took about 300, and the
+clean-clone CI run of f864775 took 224, so the budget is still missed. Every command bench prints
+its own CPU time as `cpu_minutes` (user and system time of the bench and its children), so a CI
+run gives the price of each bench at each corner.
+
+## CI run of f864775
+
+Clean clone, empty HOME, 8 cores: `make test` took 1896 s and 223.9 CPU minutes (pytest 0.1,
+signoff/ladder.toml 12.0, signoff/rudlo.toml 211.5). The benches' own `cpu_minutes` add up to
+210 of the 211.5 minutes of rudlo.toml.
+
+| Bench | Runs | CPU minutes, all runs | A run, least to most |
+|---|---|---|---|
+| detect | 12 | 107.7 | 7.1 to 13.4 |
+| search | 4 | 41.8 | 9.5 to 11.2 |
+| filter | 12 | 36.4 | 2.1 to 4.1 |
+| stability | 4 | 7.7 | 1.8 to 2.0 |
+| bank_bits_swapped fault (filter) | 4 | 6.8 | 1.3 to 2.2 |
+| im3 | 4 | 6.7 | 1.6 to 1.8 |
+| startup | 4 | 1.8 | 0.4 to 0.5 |
+| noise | 2 | 0.7 | 0.3 |
+| logic and its fault | 2 | 0.03 | |
+
+signoff runs eight benches at once there, and a bench then costs 1.2 to 3 times what it costs
+alone (filter 1.07 minutes alone at tt, 2.4 in CI). Three detect runs (ff_1v89_0c, tt samples 1
+and 3) needed the second, 0.5 dB range at 264 MHz and took 12 to 13 minutes. Their resolution is
+0.05 to 0.06 dB against 0.013 to 0.021 dB for the others.
+
+The bisected codes equal the filter's full-sweep codes at all four corners and all eight samples
+(filter, im3, detect, stability and search at the corners, filter and detect under mismatch).
+
 
 ## Levers
 
@@ -90,3 +119,25 @@ Every other figure of these benches is unchanged at tt, except the two settling 
   bench). e at 264 MHz read -0.0780 and -0.0682 dB against -0.0856 dB at 60 ps, so 0.008 and
   0.017 dB moved against a resolution of 0.013 dB, and the runs took 8.6 and 7.2 CPU minutes
   against 8.4 at 60 ps, with two runs side by side. The 60 ps ceiling stays.
+
+## Measured and not a lever
+
+- The gain regulator's string and tap tree hold 300 of the whole circuit's 960 MOSFETs, and the
+  plan counted on a smaller selector to take a third off every whole-circuit time step. With the
+  string replaced by a two-resistor stand-in in a scratch copy of the IM3 deck (200 ns of two
+  tones, tt), the run took 31.8 s against 33.2 s, about 7 s of which is loading. A smaller
+  selector therefore saves some 5% of a transient, not a third. The string's switches have
+  static gates, which is the likely reason. The rest of the circuit holds the extracted
+  ladder's 392 MOSFET fingers, 94 in the detectors and 96 in the comparator.
+- `.options bypass=1` in the same deck took 29.8 s against 33.3 s. Its effect on the figures was
+  not checked, and it is not used.
+- `.options itl1=400` in the filter's sweep deck took 85.7 s against 59.5 s. 60 of its 64
+  operating points still fell back to gmin stepping.
+
+## What is left
+
+At the CI run's prices, detect and search alone take 150 CPU minutes. Each detect transient is
+1.44 us a tone (0.2 us of settling, four decisions of 250 ns and two slope steps of 0.12 us), and
+the 60 ps ceiling at 264 MHz is set by accuracy. Reaching 150 needs a shorter detect run (for
+instance both tones in one transient, or a settle that starts from a stored operating point),
+fewer operating points in the filter bench, and a way to keep the second detect range rare.
