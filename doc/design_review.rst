@@ -246,7 +246,9 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - A budget of 150 CPU minutes for ``make test``. The trims bisect, and the detect bench
        simulates less.
      - ``.ci/run`` prints the CPU minutes of ``make test`` and of each configuration, and every
-       command bench prints its own ``cpu_minutes`` (doc/notes/ci_time.md, README).
+       command bench prints its own ``cpu_minutes``. The CI run of f864775 took 223.9 CPU
+       minutes, so the budget is still missed and stands on the pending list
+       (doc/notes/ci_time.md, README).
    * - 24
      - Bisecting the tone amplitude cannot find balance, because the tone scales both detectors.
      - critical
@@ -269,8 +271,11 @@ reading. Where the part that a finding needs is not built yet, the finding is li
    * - 27
      - The CPU total rested on prices about half of today's.
      - serious
-     - Every bench is priced from a measured run at tt, and each prints its own CPU time.
-     - doc/notes/ci_time.md and the CPU minutes that ``.ci/run`` prints.
+     - Every bench is priced from a measured run at tt, and each prints its own CPU time. A
+       stand-in for the gain string shows that a smaller selector saves about 5% of a
+       whole-circuit time step, not a third.
+     - doc/notes/ci_time.md and the CPU minutes that ``.ci/run`` prints. Detect costs 7 to 13 and
+       search 9.5 to 11 CPU minutes a run in CI, not the 6 and 6.5 of the plan.
    * - 28
      - A gain code fused away from the null drifts far past 0.5% of Go/Gm over temperature.
      - serious

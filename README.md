@@ -29,7 +29,7 @@ then on the cutoff code for fusing.
 ## Results
 
 <!-- results table: written by tools/readme_table.py from signoff's spec/table.md -->
-From `.ci/run` on a clean clone of commit 1326a00, 2026-12-24: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
+From `.ci/run` on a clean clone of commit f864775, 2026-12-24: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,17 +39,17 @@ From `.ci/run` on a clean clone of commit 1326a00, 2026-12-24: `signoff run sign
 | largest cutoff change between adjacent trim codes | at most 3 | 2.6516 | % | ss_1v71_0c | 2.3554 | 2.6516 | met on the schematic |
 | attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.976 | dB | ff_1v89_0c | 17.976 | 21.199 | met on the schematic |
 | DC gain, design value 0 dB | at least -0.5, at most 0.5 | 0.052502 | dB | tt | -0.043958 | 0.052502 | met on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -47.024 | dBc | ss_1v71_0c | -48.699 | -47.024 | met on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -47.024 | dBc | ss_1v71_0c | -48.699 | -47.024 | met on the schematic (stretch) |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -36.118 | dBc | tt | -37.64 | -36.118 | missed on the schematic |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -36.118 | dBc | tt | -37.64 | -36.118 | missed on the schematic (stretch) |
 | output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 210.66 | uV | tt temp=85 | 192.26 | 210.66 | met on the schematic |
 | supply power at 1.8 V and 27 C, test path powered down | at most 36 | 4.6819 | mW | ff_1v89_0c temp=27 vdd=1.8 | 3.3653 | 4.6819 | met on the schematic |
 | -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 259.77 | MHz | tt | 259.77 | 259.77 | met on the schematic |
 | -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | met on the schematic |
 | distance of the searched code from the code that minimises cutoff error | at most 1 | 1 | codes | tt | 0 | 1 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.28604 | dB | ss_1v71_0c | 0.032498 | 0.28604 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.3516 | dB | tt sample 5 | 0.094631 | 0.3516 | met on the schematic |
-| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.146 | ns | ss_1v71_0c | 5.7768 | 11.146 | met on the schematic |
-| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.743 | ns | ss_1v71_0c | 4.9368 | 11.743 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.25084 | dB | ss_1v71_0c | 0.052162 | 0.25084 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.36288 | dB | tt sample 5 | 0.076389 | 0.36288 | met on the schematic |
+| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.147 | ns | ss_1v71_0c | 5.7783 | 11.147 | met on the schematic |
+| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.743 | ns | ss_1v71_0c | 4.9371 | 11.743 | met on the schematic |
 | phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 75.764 | deg | ff_1v89_0c | 75.764 | 80.28 | met on the schematic |
 | rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 454.5 | ns | ss_1v71_0c | 283.5 | 454.5 | met on the schematic |
 | model cutoff against the transistors, worst of trim codes 0, 16 and 31 | at most 5 |  | % |  |  |  | not measured |
@@ -59,11 +59,12 @@ From `.ci/run` on a clean clone of commit 1326a00, 2026-12-24: `signoff run sign
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | valid from the search's own checks, which a part that trims correctly must raise | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
+| smaller of the two IM3 tones at the ladder input, 50 mV peak differential +-2% | at least 49, at most 51 | 49.974 | mV | ss_1v71_0c | 49.974 | 49.986 | met on the schematic |
 | net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.41346 | % | ss_1v71_85c | -0.12331 | 0.41346 | missed on the schematic |
 | DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | 0.052502 | dB | tt | -0.043958 | 0.052502 | met on the schematic |
 | phase margin of the vddx regulator at gain codes 0 and 31, one cell or the ladder as load | at least 45 | 57.459 | deg | ff_1v89_0c | 57.459 | 64.044 | met on the schematic |
-| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.33361 | dB | ss_1v71_0c | 0.001726 | 0.33361 | missed on the schematic |
-| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.20038 | dB | tt sample 2 | 0.056887 | 0.20038 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.30553 | dB | ss_1v71_0c | 0.01113 | 0.30553 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.22325 | dB | tt sample 3 | 0.064631 | 0.22325 | missed on the schematic |
 <!-- end of results table -->
 
 Every row of the table comes from the same run. The ladder rows (cutoff, trim step, attenuation,
@@ -80,36 +81,54 @@ two-phase search ends with valid 1 at every corner. It finds the gain code that 
 takes as ideal at all four corners (17, 25, 17 and 10), the best cutoff code at ss_1v71_85c,
 ss_1v71_0c and ff_1v89_0c and one code above it at tt, and DC gain at the codes found is within
 0.053 dB. At ss_1v71_0c and ff_1v89_0c the cutoff code is 0 and 31 with edge 1, because the
-cutoff range ends there, and the comparator follows the tone in both phases at those corners
-(doc/notes/comparator_slow_fast_corners.md). The detection error is at most 0.29 dB over the
-corners and 0.35 dB under mismatch.
+cutoff range ends there (doc/notes/comparator_slow_fast_corners.md).
 
-Two own rows are missed. The change of the detection error between the two tones reads 0.08 to
-0.33 dB at three corners and 0.06 to 0.20 dB under mismatch, against 0.05 dB, because the
-ladder's gain at the test amplitudes compresses at 100 MHz and expands at 264 MHz
-(doc/notes/tone_difference.md). Cell Go/Gm at the trimmed gain code reads +0.41% at ss_1v71_85c,
-where vcm lies a few mV above the ladder's nodes (doc/notes/cell_go_bench_rails.md). The other
-figures of the gain trim are in doc/notes/gain_trim.md, and the untrimmed spread with the gain
-trim in doc/notes/untrimmed_spread.md (S of 1.83 at code 0 and 2.01 at code 31, so the stretch
-row is missed at ss_1v71_0c and ff_1v89_0c).
+The detect bench reads the detection error e as the search uses the comparator. The tone is held,
+a DC current moves only the output detector's level, and each level gets one decision from reset
+at the 4 MHz timing (doc/notes/detect_bench_balance.md). e is at most 0.25 dB over the corners and
+0.36 dB under mismatch, against 0.5 dB. A patched copy with +0.3 dB between the detectors reads
+back -0.311 and -0.302 dB at the two tones at tt (`make detect-readback`). The comparator's static
+hysteresis is 1.5 mV half-width at tt, 0.013 dB at the detectors' slope.
 
-Outside CI (schematic blocks, extracted ladder), the search trims all 8 mismatch samples at tt
-with valid 1 and within one code of the best, and it takes up an offset of +-0.5 dB between the
-detectors in the gain code at tt and ff_1v89_0c while phase F still ends within one code of the
-best cutoff code
+Four rows are missed, each on signoff/pending with its cause, besides the rows of the model and
+the flow, which are not built yet. The tone difference counts as two rows, at the corners and
+under mismatch.
+
+- IM3 is -36.1 to -37.6 dBc against -40 dBc. The IM3 bench drove half the specified level until
+  commit 777ad3d, and it now prints the tones as the ladder input sees them (49.97 to 49.99 mV),
+  held by our own row tone_in (doc/notes/im3_bench_level.md). The gain trim's cross-coupled pair,
+  1.25 times the diode loads and run below vdda, is the likely cause, and the cell is not changed
+  yet.
+- The change of e between the two tones reads 0.08 to 0.31 dB at three corners and 0.06 to 0.22 dB
+  under mismatch, against 0.05 dB, because the ladder's gain at the test amplitudes compresses at
+  100 MHz and expands at 264 MHz (doc/notes/tone_difference.md).
+- Cell Go/Gm at the trimmed gain code reads +0.41% at ss_1v71_85c, where vcm lies a few mV above
+  the ladder's nodes (doc/notes/cell_go_bench_rails.md).
+
+The other figures of the gain trim are in doc/notes/gain_trim.md, and the untrimmed spread with
+the gain trim in doc/notes/untrimmed_spread.md (S of 1.83 at code 0 and 2.01 at code 31, so the
+stretch row is missed at ss_1v71_0c and ff_1v89_0c).
+
+Outside CI (schematic blocks, extracted ladder, before the detect bench took reset decisions), the
+search trims all 8 mismatch samples at tt with valid 1 and within one code of the best, and it
+takes up an offset of +-0.5 dB between the detectors in the gain code at tt and ff_1v89_0c while
+phase F still ends within one code of the best cutoff code
 (doc/notes/search_mismatch_and_offset.md). At the four crossings of studies/crossings.toml every
-stability, detection error and search row is met (doc/notes/corner_crossings.md).
+stability, detection error and search row was met with the earlier detect bench
+(doc/notes/corner_crossings.md).
 
-In that CI run `make test` took 2417 s (40 min) on 8 cores, over the 30 minutes aimed at. The
-detect bench (twelve runs of 9 to 16 minutes there) and the search (14 to 17 minutes a corner)
-are the longest runs. The CI run of 98be997, whose benches differ only in the IM3 bench's time
-step and the stability bench's step time, took 2111 s (doc/notes/ci_time.md).
+In that CI run `make test` took 1896 s on 8 cores and 223.9 CPU minutes (signoff/rudlo.toml
+211.5, signoff/ladder.toml 12.0, pytest 0.1), which `.ci/run` prints. That is over the budget of
+150 CPU minutes, which keeps a 2-core CI machine well inside two hours. The trims now bisect and
+the benches load the models fewer times, but the detect bench (107.7 CPU minutes over its twelve
+runs) and the search (41.8 over four) are the largest shares (doc/notes/ci_time.md).
 
 ## Getting started
 
 The machine must have ngspice, Icarus Verilog, Magic, Netgen, KLayout and `signoff`, the project's
 sign-off tool. Python packages (numpy, pytest, matplotlib, gdstk) go into a virtual environment
-under build/.
+under build/, and `.ci/run` installs python3-venv, make and GNU time from Debian where they are
+missing.
 
 ```
 make trim    # the whole circuit trims itself at tt: both codes, valid and edge
