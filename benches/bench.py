@@ -36,6 +36,8 @@ def corner():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "name": os.environ["SIGNOFF_CORNER"],
+        # set, and not empty, only in a mismatch sample's run
+        "sample": bool(os.environ.get("SIGNOFF_SEED")),
     }
 
 

@@ -234,14 +234,15 @@ wrdata {name}.txt u_out u_in v(cmp) tone_in v(kamp)
             "tone_in": tone_amplitude(time[settled], tone_in[settled], frequency)}
 
 
-def error_at(setting, codes, gains, tone, slope):
+def error_at(setting, codes, gains, tone, slope, centre=0.0):
     """e at one tone in dB, with what it was read from.
 
     slope (V/dB) sets the range of the first attempt; later attempts take the slope just read.
+    centre (dB from the predicted balance) is where the first attempt's range is centred.
     """
     _, _, _, tap_db = TONES[tone]
     ladder_db, _ = gains[tone]
-    reach, centre, found = 0, 0.0, None
+    reach, found = 0, None
     for attempt in range(ATTEMPTS):
         result = run(setting, codes, tone, REACH_DB[reach], slope, attempt, centre)
         guess, slope = slope, result["slope"]
@@ -282,9 +283,13 @@ def error_at(setting, codes, gains, tone, slope):
 def measure(setting):
     codes = bench.trim(setting)
     gains = ladder_gains(setting, codes)
-    results, slope = {}, SLOPE_GUESS
+    # The comparator's offset is common to both tones, so the range at 264 MHz is centred on the
+    # difference at which the passband decisions flipped. Centred on the predicted balance, the
+    # flip at 264 MHz lay outside the first range in three of the twelve runs of a CI run.
+    results, slope, centre = {}, SLOPE_GUESS, 0.0
     for tone in TONES:
-        results[tone], slope = error_at(setting, codes, gains, tone, slope)
+        results[tone], slope = error_at(setting, codes, gains, tone, slope, centre)
+        centre = 1e-3 * results[tone]["trip_mv"] / slope
 
     passband, cutoff = results["passband"]["e"], results["cutoff"]["e"]
     bench.figure("error_db", max(abs(passband), abs(cutoff)))

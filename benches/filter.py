@@ -98,7 +98,31 @@ set num_threads=1
     return results
 
 
+def measure_sample(setting):
+    """Under a mismatch sample: the trimmed figures and the cutoffs at codes 0 and 31, from the trim by bisection.
+
+    Of the filter's figures only f3db_trimmed_mhz is judged under mismatch, and f3db_code0_mhz gives the
+    untrimmed spread. Trim step, gain step and cell Go/Gm are judged at the corners, where the full sweeps
+    run. The bisection picks the full sweeps' codes at every sample of the CI run of f864775.
+    """
+    codes = bench.trim(setting, also=(0, 31))
+    code = codes["code"]
+    freq, gain = codes["responses"][code]
+    ends = [ac.f3db(*codes["responses"][end]) for end in (0, 31)]
+    bench.figure("f3db_trimmed_mhz", codes["cutoffs"][code] / 1e6)
+    bench.figure("attenuation_528_db", ac.attenuation_db(freq, gain, 528e6))
+    bench.figure("dc_gain_db", ac.dc_gain_db(freq, gain))
+    bench.figure("code_trimmed", code)
+    bench.figure("f3db_code0_mhz", ends[0] / 1e6)
+    bench.figure("f3db_code31_mhz", ends[1] / 1e6)
+    bench.figure("trim_reach", ends[0] / ends[1])
+    bench.figure("gain_code_trimmed", codes["gcode"])
+
+
 def measure(setting):
+    if setting["sample"]:
+        measure_sample(setting)
+        return
     gains, gcode, responses = bench.sweeps(setting)
     cutoffs = bench.cutoffs_of(responses)
     code = bench.trimmed_code(cutoffs)

@@ -110,7 +110,38 @@ corner.
 
 Every other figure of these benches is unchanged at tt, except the two settling times above.
 
+- **Detect at 264 MHz, first range.** The range of the first attempt at 264 MHz is centred on the
+  difference at which the passband decisions flipped, instead of on the predicted balance, because
+  the comparator's offset is common to both tones. In the CI run of f864775 three runs
+  (ff_1v89_0c, tt samples 1 and 3) found no flip within the first range at 264 MHz and ran a second
+  transient of 1.44 us (12 to 13 CPU minutes against 7 to 10 for the others). Nothing else in the
+  measurement changes. At tt, where the passband flip lies 0.089 mV from the predicted balance,
+  `signoff sim signoff/rudlo.toml detect --corner tt` read e -0.0864 dB at 264 MHz and
+  tone_difference 0.1077 dB against -0.0856 and 0.1070 dB before, within its resolution of
+  0.013 dB.
+- **Filter under mismatch.** Under a mismatch sample (signoff sets SIGNOFF_SEED) the filter bench
+  prints the trimmed figures and the cutoffs at codes 0 and 31 from the trim by bisection, and
+  leaves out the full sweeps and cell Go/Gm, whose rows (trim step, gain step, cell_go) are judged
+  at the corners only. The figures it prints are those of the same AC analysis at the same codes.
+  `signoff sim signoff/rudlo.toml filter --corner tt --samples 2` gave 266.84 MHz trimmed at
+  sample 1, as in the CI run of f864775, and took 0.24 to 0.35 CPU minutes a sample against 2.1 to
+  4.1 in that CI run.
+
 ## Measured and not taken
+
+- `.options bypass=1` in the detect and search decks (signoff sim at tt on a scratch copy, four
+  runs side by side). The search read the same figures (code 15 found, 14 best, gain code 17,
+  valid 1, done at 5375.8 ns) in 7.55 against 8.65 CPU minutes. The detect bench did not: the
+  ripple at the detectors' difference read 0.66 mV against 4.13 mV at the passband tone, e there
+  0.103 against 0.021 dB, and tone_difference 0.078 against 0.108 dB. Bypass skips the detectors'
+  rectifying devices between steps, and the search decides with the same detectors, so it is used
+  in neither.
+- The cost of a time step, from `rusage all` after 0.1 us of the detect bench's passband deck at
+  tt run alone: 1013 time points at the 100 ps ceiling, 3.0 Newton iterations a point, 4655
+  equations, 5.65 s of transient of which 3.70 s loading the devices, 1.06 s factoring and
+  0.45 s solving, and 8.2 s of parsing and subcircuit expansion before it. The whole circuit holds
+  911 MOSFETs (392 of them fingers of the extracted ladder), 521 MIM capacitors and 191 poly
+  resistors.
 
 - `option itl1=20` in the filter's sweep deck saved nothing. 30 of its 32 gain-code operating
   points still need dynamic gmin stepping, which costs about 1 s each.
