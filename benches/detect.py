@@ -16,7 +16,9 @@ TONES = {
     "passband": (100e6, 0.0496, 1, 0.0),
     "cutoff": (264e6, 0.070, 0, 20 * math.log10(0.70795)),
 }
-MAX_STEP = {"passband": 100e-12, "cutoff": 60e-12}
+# Time-step ceilings: about 63 steps a tone period at both tones. At tt a ceiling of 160 ps at the
+# passband tone reads e within 0.0002 dB of 100 ps; 80 ps at 264 MHz moved e by 0.008 dB.
+MAX_STEP = {"passband": 160e-12, "cutoff": 60e-12}
 
 # SCHEDULE
 # Events sit 13 ps off the step grid: a breakpoint on the grid can end in a step of 5e-23 s,

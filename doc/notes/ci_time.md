@@ -127,6 +127,12 @@ Every other figure of these benches is unchanged at tt, except the two settling 
   sample 1, as in the CI run of f864775, and took 0.24 to 0.35 CPU minutes a sample against 2.1 to
   4.1 in that CI run.
 
+- **Detect at the passband tone, ceiling.** The ceiling at 100 MHz went from 100 to 160 ps, about
+  63 steps a tone period as at 264 MHz (60 ps). `signoff sim signoff/rudlo.toml detect --corner tt`
+  read e at the passband tone 0.02119 dB against 0.02136 dB, the ripple 4.111 against 4.133 mV, and
+  tone_difference 0.10754 against 0.10773 dB, with 9163 time points in that transient against
+  14536. Its wall time is not a fair price, because that run shared the machine with another.
+
 ## Measured and not taken
 
 - `.options bypass=1` in the detect and search decks (signoff sim at tt on a scratch copy, four
