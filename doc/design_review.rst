@@ -247,7 +247,8 @@ reading. Where the part that a finding needs is not built yet, the finding is li
        simulates less.
      - ``.ci/run`` prints the CPU minutes of ``make test`` and of each configuration, and every
        command bench prints its own ``cpu_minutes``. The CI run of f864775 took 223.9 CPU
-       minutes, so the budget is still missed and stands on the pending list
+       minutes and that of b6cbff5 202.4 (171.6 at 7acea66, with the same work but for a shorter
+       detect transient), so the budget is still missed and stands on the pending list
        (doc/notes/ci_time.md, README).
    * - 24
      - Bisecting the tone amplitude cannot find balance, because the tone scales both detectors.

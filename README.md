@@ -29,7 +29,7 @@ then on the cutoff code for fusing.
 ## Results
 
 <!-- results table: written by tools/readme_table.py from signoff's spec/table.md -->
-From `.ci/run` on a clean clone of commit f864775, 2026-12-24: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
+From `.ci/run` on a clean clone of commit b6cbff5, 2026-12-24: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,8 +46,8 @@ From `.ci/run` on a clean clone of commit f864775, 2026-12-24: `signoff run sign
 | -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 259.77 | MHz | tt | 259.77 | 259.77 | met on the schematic |
 | -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | met on the schematic |
 | distance of the searched code from the code that minimises cutoff error | at most 1 | 1 | codes | tt | 0 | 1 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.25084 | dB | ss_1v71_0c | 0.052162 | 0.25084 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.36288 | dB | tt sample 5 | 0.076389 | 0.36288 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.25099 | dB | ss_1v71_0c | 0.049893 | 0.25099 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.36107 | dB | tt sample 5 | 0.082363 | 0.36107 | met on the schematic |
 | ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.147 | ns | ss_1v71_0c | 5.7783 | 11.147 | met on the schematic |
 | ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.743 | ns | ss_1v71_0c | 4.9371 | 11.743 | met on the schematic |
 | phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 75.764 | deg | ff_1v89_0c | 75.764 | 80.28 | met on the schematic |
@@ -63,8 +63,8 @@ From `.ci/run` on a clean clone of commit f864775, 2026-12-24: `signoff run sign
 | net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.41346 | % | ss_1v71_85c | -0.12331 | 0.41346 | missed on the schematic |
 | DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | 0.052502 | dB | tt | -0.043958 | 0.052502 | met on the schematic |
 | phase margin of the vddx regulator at gain codes 0 and 31, one cell or the ladder as load | at least 45 | 57.459 | deg | ff_1v89_0c | 57.459 | 64.044 | met on the schematic |
-| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.30553 | dB | ss_1v71_0c | 0.01113 | 0.30553 | missed on the schematic |
-| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.22325 | dB | tt sample 3 | 0.064631 | 0.22325 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.30552 | dB | ss_1v71_0c | 0.0089792 | 0.30552 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.19866 | dB | tt sample 3 | 0.062692 | 0.19866 | missed on the schematic |
 <!-- end of results table -->
 
 Every row of the table comes from the same run. The ladder rows (cutoff, trim step, attenuation,
@@ -99,7 +99,7 @@ under mismatch.
   held by our own row tone_in (doc/notes/im3_bench_level.md). The gain trim's cross-coupled pair,
   1.25 times the diode loads and run below vdda, is the likely cause, and the cell is not changed
   yet.
-- The change of e between the two tones reads 0.08 to 0.31 dB at three corners and 0.06 to 0.22 dB
+- The change of e between the two tones reads 0.08 to 0.31 dB at three corners and 0.06 to 0.20 dB
   under mismatch, against 0.05 dB, because the ladder's gain at the test amplitudes compresses at
   100 MHz and expands at 264 MHz (doc/notes/tone_difference.md).
 - Cell Go/Gm at the trimmed gain code reads +0.41% at ss_1v71_85c, where vcm lies a few mV above
@@ -117,11 +117,15 @@ phase F still ends within one code of the best cutoff code
 stability, detection error and search row was met with the earlier detect bench
 (doc/notes/corner_crossings.md).
 
-In that CI run `make test` took 1896 s on 8 cores and 223.9 CPU minutes (signoff/rudlo.toml
-211.5, signoff/ladder.toml 12.0, pytest 0.1), which `.ci/run` prints. That is over the budget of
-150 CPU minutes, which keeps a 2-core CI machine well inside two hours. The trims now bisect and
-the benches load the models fewer times, but the detect bench (107.7 CPU minutes over its twelve
-runs) and the search (41.8 over four) are the largest shares (doc/notes/ci_time.md).
+In that CI run `make test` took 1816 s on 8 cores and 202.4 CPU minutes (signoff/rudlo.toml
+190.2, signoff/ladder.toml 11.7, pytest 0.1), which `.ci/run` prints. That is over the budget of
+150 CPU minutes, which keeps a 2-core CI machine well inside two hours. The CI run of 7acea66, one
+commit earlier with the same work but for a shorter passband transient in the detect bench, took
+171.6: the same unchanged transients ran about 20% longer in the later run, so the machine's
+speed moves the figure by that much from run to run. The trims bisect, the filter bench bisects
+under mismatch, and the detect bench runs fewer time points and rarely a second range, but the
+detect bench (98.8 CPU minutes over its twelve runs) and the search (46.7 over four) remain the
+largest shares (doc/notes/ci_time.md).
 
 ## Getting started
 

@@ -1,9 +1,63 @@
 # CI time
 
-`make test` must stay within 150 CPU minutes. The CI run of 1326a00 took about 300, and the
-clean-clone CI run of f864775 took 224, so the budget is still missed. Every command bench prints
-its own CPU time as `cpu_minutes` (user and system time of the bench and its children), so a CI
-run gives the price of each bench at each corner.
+`make test` must stay within 150 CPU minutes. The CI run of 1326a00 took about 300, the clean-clone
+CI run of f864775 took 224, that of 7acea66 took 172 and that of b6cbff5 took 202, so the budget is
+still missed. Every command bench prints its own CPU time as `cpu_minutes` (user and system time of
+the bench and its children), so a CI run gives the price of each bench at each corner. The price of
+unchanged work moves by 20% or more between CI runs on this machine, so a lever is judged by the
+time points or decks it saves as well as by the CI figure.
+
+## CI run of b6cbff5
+
+Clean clone, empty HOME, 8 cores, with the passband ceiling of the detect bench at 160 ps:
+`make test` took 1816 s and 202.4 CPU minutes (pytest 0.1, signoff/ladder.toml 11.7,
+signoff/rudlo.toml 190.2).
+
+| Bench | Runs | CPU minutes, all runs | A run, least to most | In the CI run of 7acea66 |
+|---|---|---|---|---|
+| detect | 12 | 98.8 | 7.2 to 12.4 | 94.4 |
+| search | 4 | 46.7 | 11.2 to 12.2 | 35.1 |
+| filter | 12 | 14.9 | 0.49 to 3.2 | 8.2 |
+| stability | 4 | 8.9 | 1.9 to 2.6 | 8.0 |
+| im3 | 4 | 8.0 | 1.7 to 2.4 | 5.1 |
+| startup | 4 | 1.9 | 0.45 to 0.52 | 2.0 |
+| noise | 2 | 0.7 | 0.30 to 0.36 | 0.5 |
+
+Only the detect bench's passband transient changed between the two commits. By the times of its
+output files, that transient took 93 to 174 s a run against 131 to 181 s, while the 264 MHz
+transient, which did not change, took 264 to 350 s against 215 to 297 s, and the search, filter
+and IM3 benches 33 to 82% more CPU time. The machine was slower in the later run, and the detect
+bench's passband transient was cheaper in it all the same. e at either tone, error_db and
+tone_difference_db moved by at most 0.00024 dB at every corner and sample against the run of
+7acea66, and every other row of signoff's results table reads the same (worst, least and
+greatest compared).
+
+## CI run of 7acea66
+
+Clean clone, empty HOME, 8 cores, with the first range at 264 MHz centred on the passband flip and
+the filter's trim by bisection under mismatch: `make test` took 1628 s and 171.6 CPU minutes
+(pytest 0.1, signoff/ladder.toml 8.5, signoff/rudlo.toml 162.8).
+
+| Bench | Runs | CPU minutes, all runs | A run, least to most |
+|---|---|---|---|
+| detect | 12 | 94.4 | 6.0 to 11.9 |
+| search | 4 | 35.1 | 8.4 to 9.4 |
+| filter | 12 | 8.2 | corners 1.0 to 1.8, samples 0.26 to 0.38 |
+| bank_bits_swapped fault (filter) | 4 | 8.0 | 1.3 to 2.6 |
+| stability | 4 | 8.0 | 1.7 to 2.1 |
+| im3 | 4 | 5.1 | 1.1 to 1.5 |
+| startup | 4 | 2.0 | 0.4 to 0.6 |
+| noise | 2 | 0.5 | 0.2 to 0.3 |
+
+Every row of signoff's results table reads as in the CI run of f864775 except the three detect
+rows (worst, least and greatest compared). tt samples 1 and 3 now
+bracket the flip at 264 MHz in the first range, with a resolution of 0.014 and 0.017 dB against
+0.05 to 0.06 dB, so tone_difference at sample 3, the worst under mismatch, reads 0.199 dB against
+0.223 dB. ff_1v89_0c still needs the second range at 264 MHz: its difference at the tester's
+amplitude is 116 mV there, and the current that aims at the passband flip leaves 23.6 mV at the
+first decision: the current moves A's level there by about 0.8 of what the 69 kohm of its scale
+assumes (0.9 at tt, where 39 mV became 3.8 mV). The comparator's offset is not the cause. Reading that scale at the corner before the first attempt would save that
+corner's second transient, about 4 CPU minutes.
 
 ## CI run of f864775
 
@@ -173,8 +227,9 @@ Every other figure of these benches is unchanged at tt, except the two settling 
 
 ## What is left
 
-At the CI run's prices, detect and search alone take 150 CPU minutes. Each detect transient is
-1.44 us a tone (0.2 us of settling, four decisions of 250 ns and two slope steps of 0.12 us), and
-the 60 ps ceiling at 264 MHz is set by accuracy. Reaching 150 needs a shorter detect run (for
-instance both tones in one transient, or a settle that starts from a stored operating point),
-fewer operating points in the filter bench, and a way to keep the second detect range rare.
+At the prices of the CI run of b6cbff5, detect and search alone take 145 CPU minutes. The detect
+bench's runs are now one transient a tone, but for ff_1v89_0c at 264 MHz (see the run of 7acea66
+above), and its 264 MHz transient of 1.44 us at the 60 ps ceiling is the larger half. Reaching
+150 needs a shorter detect run (both tones in one transient, or a settle that starts from a
+stored operating point), the current's scale read at the corner so that ff_1v89_0c needs no
+second range, and a cheaper search, whose 5.45 us are the product's own sequence.
