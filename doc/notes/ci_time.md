@@ -1,8 +1,9 @@
 # CI time
 
 `make test` must stay within 150 CPU minutes. The CI run of 1326a00 took about 300, the clean-clone
-CI run of f864775 took 224, that of 7acea66 took 172 and that of b6cbff5 took 202, so the budget is
-still missed. Every command bench prints its own CPU time as `cpu_minutes` (user and system time of
+CI run of f864775 took 224, that of 7acea66 took 172, that of b6cbff5 took 202 and that of
+1faba5a, whose benches are those of b6cbff5, took 222.5 (1968 s wall), so the budget is still
+missed. Every command bench prints its own CPU time as `cpu_minutes` (user and system time of
 the bench and its children), so a CI run gives the price of each bench at each corner. The price of
 unchanged work moves by 20% or more between CI runs on this machine, so a lever is judged by the
 time points or decks it saves as well as by the CI figure.
