@@ -98,6 +98,19 @@ set num_threads=1
     return results
 
 
+def trimmed_figures(cutoffs, responses, code, gcode):
+    """Figures of the trimmed response and of the range's ends; cutoffs and responses are keyed by code."""
+    freq, gain = responses[code]
+    bench.figure("f3db_trimmed_mhz", cutoffs[code] / 1e6)
+    bench.figure("attenuation_528_db", ac.attenuation_db(freq, gain, 528e6))
+    bench.figure("dc_gain_db", ac.dc_gain_db(freq, gain))
+    bench.figure("code_trimmed", code)
+    bench.figure("f3db_code0_mhz", cutoffs[0] / 1e6)
+    bench.figure("f3db_code31_mhz", cutoffs[31] / 1e6)
+    bench.figure("trim_reach", cutoffs[0] / cutoffs[31])
+    bench.figure("gain_code_trimmed", gcode)
+
+
 def measure_sample(setting):
     """Under a mismatch sample: the trimmed figures and the cutoffs at codes 0 and 31, from the trim by bisection.
 
@@ -106,17 +119,9 @@ def measure_sample(setting):
     run. The bisection picks the full sweeps' codes at every sample of the CI run of f864775.
     """
     codes = bench.trim(setting, also=(0, 31))
-    code = codes["code"]
-    freq, gain = codes["responses"][code]
-    ends = [ac.f3db(*codes["responses"][end]) for end in (0, 31)]
-    bench.figure("f3db_trimmed_mhz", codes["cutoffs"][code] / 1e6)
-    bench.figure("attenuation_528_db", ac.attenuation_db(freq, gain, 528e6))
-    bench.figure("dc_gain_db", ac.dc_gain_db(freq, gain))
-    bench.figure("code_trimmed", code)
-    bench.figure("f3db_code0_mhz", ends[0] / 1e6)
-    bench.figure("f3db_code31_mhz", ends[1] / 1e6)
-    bench.figure("trim_reach", ends[0] / ends[1])
-    bench.figure("gain_code_trimmed", codes["gcode"])
+    cutoffs = dict(codes["cutoffs"])
+    cutoffs.update({end: ac.f3db(*codes["responses"][end]) for end in (0, 31)})
+    trimmed_figures(cutoffs, codes["responses"], codes["code"], codes["gcode"])
 
 
 def measure(setting):
@@ -126,18 +131,9 @@ def measure(setting):
     gains, gcode, responses = bench.sweeps(setting)
     cutoffs = bench.cutoffs_of(responses)
     code = bench.trimmed_code(cutoffs)
-    freq, gain = responses[code]
-
-    bench.figure("f3db_trimmed_mhz", cutoffs[code] / 1e6)
+    trimmed_figures(cutoffs, responses, code, gcode)
     bench.figure("trim_step_pct", ac.max_trim_step_pct(cutoffs))
-    bench.figure("attenuation_528_db", ac.attenuation_db(freq, gain, 528e6))
-    bench.figure("dc_gain_db", ac.dc_gain_db(freq, gain))
-    bench.figure("code_trimmed", code)
-    bench.figure("f3db_code0_mhz", cutoffs[0] / 1e6)
-    bench.figure("f3db_code31_mhz", cutoffs[31] / 1e6)
-    bench.figure("trim_reach", cutoffs[0] / cutoffs[31])
 
-    bench.figure("gain_code_trimmed", gcode)
     bench.figure("dc_gain_gcode0_db", gains[0])
     bench.figure("dc_gain_gcode31_db", gains[31])
     bench.figure("gain_step_db", max(abs(gains[index + 1] - gains[index]) for index in range(31)))
