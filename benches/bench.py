@@ -1,5 +1,6 @@
 """Shared plumbing of the command benches: decks, ngspice runs, figures."""
 
+import math
 import os
 import re
 import resource
@@ -41,8 +42,27 @@ def corner():
     }
 
 
-def deck(title, body, setting, parents=PARENTS):
-    includes = [f".include {setting['header']}", f".include {setting['netlist']}"]
+def warped(frequency, step):
+    """The frequency at which the circuit answers as a trapezoidal transient at this fixed step
+    answers a tone at frequency: the bilinear map, tan(pi f h) / (pi h), a little higher."""
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
+
+
+def prewarped(frequency, step):
+    """The source frequency at which a trapezoidal transient at this fixed step answers as the
+    circuit answers at frequency: the inverse of warped."""
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
+def deck(title, body, setting, parents=PARENTS, klu=True):
+    """A deck of the whole circuit (or of parents) at the corner.
+
+    KLU solves the same equations as ngspice's default Sparse 1.3 and took about two thirds of
+    the CPU time in the detect bench's transients (doc/notes/ci_time.md); ngspice's noise
+    analysis does not run with it.
+    """
+    includes = [".options klu"] if klu else []
+    includes += [f".include {setting['header']}", f".include {setting['netlist']}"]
     includes += [f".include {os.path.join(ROOT, parent)}" for parent in parents]
     return "\n".join([title] + includes + [body, ".end", ""])
 

@@ -7,7 +7,7 @@ import os
 import numpy as np
 
 import bench
-from rudlo_meas.balance import decisions, flip_bracket, level_curve, shift_db, window_mean
+from rudlo_meas.balance import decisions, flip_bracket, injection_scale, level_curve, shift_db, window_mean
 from rudlo_meas.spectrum import tone_amplitude
 from rudlo_meas.wrdata import read_wrdata
 
@@ -16,9 +16,12 @@ TONES = {
     "passband": (100e6, 0.0496, 1, 0.0),
     "cutoff": (264e6, 0.070, 0, 20 * math.log10(0.70795)),
 }
-# Time-step ceilings: about 63 steps a tone period at both tones. At tt a ceiling of 160 ps at the
-# passband tone reads e within 0.0002 dB of 100 ps; 80 ps at 264 MHz moved e by 0.008 dB.
-MAX_STEP = {"passband": 160e-12, "cutoff": 60e-12}
+# Time-step ceilings. The transient runs at the ceiling, and trapezoidal integration at a fixed
+# step h answers a tone at f as the circuit answers at tan(pi f h) / (pi h), a little higher
+# (bench.warped), so the ladder's gain at the tone is read from AC at that frequency. So read, e
+# at 264 MHz at tt came within 0.003 dB of a run at 30 ps at a ceiling of 160 ps, about 24 steps
+# a tone period; unread, the 60 ps ceiling used before left 0.011 dB (doc/notes/ci_time.md).
+MAX_STEP = {"passband": 400e-12, "cutoff": 160e-12}
 
 # SCHEDULE
 # Events sit 13 ps off the step grid: a breakpoint on the grid can end in a step of 5e-23 s,
@@ -35,9 +38,11 @@ STOP_PAST = 15e-12
 
 # LEVELS OF DETECTOR A
 # The current goes into the output detector's first smoothing node, whose Rd (69 kohm) sets
-# its scale. The scale need not be exact, because every level is read back from the waveform.
+# its scale at first. Every level is read back from the waveform, and each run's levels against
+# those commanded give the scale that the next run uses (0.8 to 0.9 of Rd's).
 INJECT_NODE = "xdut.xdeto.rest"
 INJECT_OHM = 69e3
+SCALE_RANGE = (0.25, 4.0)   # a scale outside this says that the current does not reach A
 # Half-range of the successive approximation about the predicted balance, in dB of A's level.
 # An attempt whose decisions all agree is repeated with the next, wider range beyond the last.
 REACH_DB = [0.12, 0.5, 2.0]
@@ -112,7 +117,7 @@ def reset_wave(times, vdd):
     return f"pwl({' '.join(points)})"
 
 
-def approximation(times, reach_db, slope, vdd, centre_db=0.0):
+def approximation(times, reach_db, slope, vdd, centre_db=0.0, ohm=INJECT_OHM):
     """Bench-side successive approximation of detector A's level.
 
     A hold samples the input difference at the tester's amplitude before the first decision.
@@ -135,7 +140,7 @@ def approximation(times, reach_db, slope, vdd, centre_db=0.0):
         terms.append(f"v(bit{index})/{2 ** index}")
     lines += [f"Blevel level 0 v={slope:.6g}*({centre_db:.6g}+{reach_db:g}*({'+'.join(terms) or '0'}))",
               f"Vgate gate 0 {pulses([(times['starts'][0], times['ends'][-1])])}",
-              f"Binject 0 {INJECT_NODE} i=v(gate)*(v(level)-v(hold))/{INJECT_OHM:g}"]
+              f"Binject 0 {INJECT_NODE} i=v(gate)*(v(level)-v(hold))/{ohm:.6g}"]
     return lines
 
 
@@ -147,28 +152,30 @@ def targets_db(decided, reach_db, centre_db=0.0):
     return levels
 
 
-def source_lines(setting, codes, tone, times, reach_db, slope, centre_db=0.0):
+def source_lines(setting, codes, tone, times, reach_db, slope, centre_db=0.0, ohm=INJECT_OHM):
     frequency, amplitude, gain_phase, _ = TONES[tone]
     vdd = setting["vdd"]
     body = bench.source_lines(vdd, codes["code"] if tone == "cutoff" else 0, gcode=codes["gcode"], test=1,
                               gain_phase=gain_phase, rx=["Vrxp sp cm 0", "Vrxn sn cm 0"],
                               tone=tone_sources(amplitude, frequency, times, slope))
     body = body.replace("Vreset cmp_reset 0 0", f"Vreset cmp_reset 0 {reset_wave(times, vdd)}")
-    return body + "\n" + "\n".join(approximation(times, reach_db, slope, vdd, centre_db))
+    return body + "\n" + "\n".join(approximation(times, reach_db, slope, vdd, centre_db, ohm))
 
 
 def ladder_gains(setting, codes):
     """Test-mode AC gain of the ladder (input after the mux to the output) and of the divider
-    tap at each tone, in dB, with the pins as the search sets them."""
+    tap at each tone, in dB, with the pins as the search sets them: the ladder's at the tone and
+    at the tone warped by the transient's step, the tap's at the tone."""
     control = ["set num_threads=1"]
     for tone, (frequency, _, gain_phase, _) in TONES.items():
         control += [f"alter vgain_phase dc={setting['vdd'] * gain_phase}"]
         bench.alter_code(control, "code", codes["code"] if tone == "cutoff" else 0, setting["vdd"])
-        control += [f"ac lin 1 {frequency} {frequency}",
-                    "let input = v(xdut.in_p) - v(xdut.in_n)",
-                    "let ladder = db((v(out_p) - v(out_n)) / input)",
-                    "let tap = db((v(xdut.div_p) - v(xdut.div_n)) / input)",
-                    f'echo "{tone} $&ladder $&tap"']
+        gains = ["let input = v(xdut.in_p) - v(xdut.in_n)",
+                 "let ladder = db((v(out_p) - v(out_n)) / input)",
+                 "let tap = db((v(xdut.div_p) - v(xdut.div_n)) / input)"]
+        at = bench.warped(frequency, MAX_STEP[tone])
+        control += [f"ac lin 1 {at:.9g} {at:.9g}"] + gains + ['set warped = "$&ladder"']
+        control += [f"ac lin 1 {frequency} {frequency}"] + gains + [f'echo "{tone} $&ladder $warped $&tap"']
     tone_ac = ["Vtonep tp cm dc 0 ac 0.5", "Vtonen tn cm dc 0 ac -0.5"]
     body = bench.source_lines(setting["vdd"], 0, gcode=codes["gcode"], test=1,
                               rx=["Vrxp sp cm 0", "Vrxn sn cm 0"], tone=tone_ac)
@@ -177,15 +184,15 @@ def ladder_gains(setting, codes):
     gains = {}
     for line in log.splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[0] in TONES:
-            gains[fields[0]] = (float(fields[1]), float(fields[2]))
+        if len(fields) == 4 and fields[0] in TONES:
+            gains[fields[0]] = tuple(float(field) for field in fields[1:])
     missing = [tone for tone in TONES if tone not in gains]
     if missing:
         raise bench.BenchError(f"detect: no AC gain at {', '.join(missing)}")
     return gains
 
 
-def run(setting, codes, tone, reach_db, slope, attempt, centre_db=0.0):
+def run(setting, codes, tone, reach_db, slope, attempt, centre_db=0.0, ohm=INJECT_OHM):
     """One transient at one tone.
 
     The tone settles at the tester's amplitude with the comparator in reset, DECISIONS reset
@@ -209,7 +216,7 @@ let u_in = v(xdut.ref_in) - v(xdut.env_in)
 let tone_in = v(xdut.in_p) - v(xdut.in_n)
 wrdata {name}.txt u_out u_in v(cmp) tone_in v(kamp)
 .endc"""
-    text = source_lines(setting, codes, tone, times, reach_db, slope, centre_db) + control
+    text = source_lines(setting, codes, tone, times, reach_db, slope, centre_db, ohm) + control
     bench.ngspice(name, bench.deck(f"Rudlo detection error at the {tone} tone", text, setting), setting)
     columns = ["time", "u_out", "u_in", "v(cmp)", "tone_in", "v(kamp)"]
     data = read_wrdata(os.path.join(setting["dir"], name + ".txt"), columns)
@@ -236,26 +243,33 @@ wrdata {name}.txt u_out u_in v(cmp) tone_in v(kamp)
             "tone_in": tone_amplitude(time[settled], tone_in[settled], frequency)}
 
 
-def error_at(setting, codes, gains, tone, slope, centre=0.0):
-    """e at one tone in dB, with what it was read from.
+def error_at(setting, codes, gains, tone, slope, centre=0.0, ohm=INJECT_OHM):
+    """e at one tone in dB, with what it was read from, and the slope and injection scale to
+    start the next tone with.
 
     slope (V/dB) sets the range of the first attempt; later attempts take the slope just read.
     centre (dB from the predicted balance) is where the first attempt's range is centred.
+    ohm turns the commanded level into A's current; each run's levels reached against those
+    commanded correct it for the next run.
     """
     _, _, _, tap_db = TONES[tone]
-    ladder_db, _ = gains[tone]
+    ladder_db, warped_db, tap_ac_db = gains[tone]
     reach, found = 0, None
     for attempt in range(ATTEMPTS):
-        result = run(setting, codes, tone, REACH_DB[reach], slope, attempt, centre)
+        result = run(setting, codes, tone, REACH_DB[reach], slope, attempt, centre, ohm)
         guess, slope = slope, result["slope"]
         if slope <= 0:
             raise bench.BenchError(f"detect: A's level does not rise with the tone at {tone}")
+        decided = [decision for _, decision in result["decisions"]]
+        levels = targets_db(decided, REACH_DB[reach], centre)
+        scale = injection_scale(guess * np.array(levels), [level for level, _ in result["decisions"]])
+        if not SCALE_RANGE[0] < scale < SCALE_RANGE[1]:
+            raise bench.BenchError(f"detect: A's level took {scale:.3g} of the commanded steps at {tone}")
+        ohm *= scale
         try:
             bracket = flip_bracket(result["decisions"])
         except ValueError:
             # the next range starts at the last one's far end, on the side of the flip
-            decided = [decision for _, decision in result["decisions"]]
-            levels = targets_db(decided, REACH_DB[reach], centre)
             reach += 1
             if reach == len(REACH_DB):
                 break
@@ -275,11 +289,13 @@ def error_at(setting, codes, gains, tone, slope, centre=0.0):
     curve = level_curve(result["points_db"], np.array(result["levels"]) - result["levels"][1])
     below, above = (shift_db(curve, trip - result["difference"]) for trip in bracket)
     trip = (bracket[0] + bracket[1]) / 2
-    return {"e": ladder_db + shift_db(curve, trip - result["difference"]) - tap_db,
+    # the ladder's gain in the transient is its AC gain at the warped frequency
+    return {"e": warped_db + shift_db(curve, trip - result["difference"]) - tap_db,
             "resolution_db": above - below, "trip_mv": 1e3 * trip, "reach_db": reach_db,
             "attempts": attempts, "slope_mv_db": 1e3 * result["slope"],
             "ripple_mv": 1e3 * result["ripple"], "tone_in_mv": 1e3 * result["tone_in"],
-            "ladder_db": ladder_db, "tap_db": gains[tone][1]}, result["slope"]
+            "ladder_db": ladder_db, "warp_db": warped_db - ladder_db, "tap_db": tap_ac_db,
+            "scale": ohm / INJECT_OHM}, result["slope"], ohm
 
 
 def measure(setting):
@@ -288,9 +304,10 @@ def measure(setting):
     # The comparator's offset is common to both tones, so the range at 264 MHz is centred on the
     # difference at which the passband decisions flipped. Centred on the predicted balance, the
     # flip at 264 MHz lay outside the first range in three of the twelve runs of a CI run.
-    results, slope, centre = {}, SLOPE_GUESS, 0.0
+    # The scale of the injected current, read from the passband decisions, carries over too.
+    results, slope, centre, ohm = {}, SLOPE_GUESS, 0.0, INJECT_OHM
     for tone in TONES:
-        results[tone], slope = error_at(setting, codes, gains, tone, slope, centre)
+        results[tone], slope, ohm = error_at(setting, codes, gains, tone, slope, centre, ohm)
         centre = 1e-3 * results[tone]["trip_mv"] / slope
 
     passband, cutoff = results["passband"]["e"], results["cutoff"]["e"]
@@ -308,6 +325,8 @@ def measure(setting):
         bench.figure(f"tone_in_{tone}_mv", result["tone_in_mv"])
         bench.figure(f"tap_{tone}_db", result["tap_db"])
         bench.figure(f"ladder_{tone}_db", result["ladder_db"])
+        bench.figure(f"warp_{tone}_db", result["warp_db"])
+        bench.figure(f"inject_scale_{tone}", result["scale"])
     bench.figure("code_trimmed", codes["code"])
     bench.figure("gcode_trimmed", codes["gcode"])
 

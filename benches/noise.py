@@ -20,7 +20,7 @@ noise v(out_p, out_n) vrxp dec 50 1e6 300e6
 setplot noise1
 wrdata density.txt onoise_spectrum
 .endc"""
-    bench.ngspice("noise", bench.deck("Rudlo output noise at the trimmed code", body, setting), setting)
+    bench.ngspice("noise", bench.deck("Rudlo output noise at the trimmed code", body, setting, klu=False), setting)
     data = read_wrdata(os.path.join(setting["dir"], "density.txt"), ["frequency", "onoise_spectrum"])
     rms = integrated_rms(data["frequency"], data["onoise_spectrum"], 1e6, 264e6)
     bench.figure("noise_uv", rms * 1e6)

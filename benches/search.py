@@ -10,9 +10,11 @@ from rudlo_meas import ac
 CLOCK_HZ = 4e6
 # done rises at most 5250 ns after test_en, at 5400 ns, and the pins are read 40 ns later
 RUN = 5.45e-6
-# 120 ps holds the run near 10 CPU minutes and gave the same decisions as 50 ps at tt. Keep it off
-# divisors of the 125 ns clock half-period: at 100 ps a step lands on a clock breakpoint and stops.
-STEP_MAX = 120e-12
+# With the tones prewarped (source_hz), 180 ps gave the same codes at tt as 120 ps, which gave
+# the same decisions as 50 ps. Keep it off divisors of the 125 ns clock half-period: at 100 ps a
+# step lands on a clock breakpoint and stops. At 240 ps the logic's co-simulation saw time run
+# backwards after rejected steps, and the run failed.
+STEP_MAX = 180e-12
 EDGE = 1e-9  # tester edges; bridges keep their own 100 ps edges
 TEST_EN_AT = 150e-9
 
@@ -59,6 +61,13 @@ def buffer(name, source, target):
     ])
 
 
+def source_hz(frequency):
+    """The tester's tone as the transient is driven: trapezoidal integration at the fixed step
+    STEP_MAX answers a tone as the circuit answers a little higher (bench.warped), so the source
+    runs prewarped, and the circuit answers as at the tester's frequency."""
+    return bench.prewarped(frequency, STEP_MAX)
+
+
 def tone_lines(tone=True):
     """The tester's pads: the passband tone while tone_sel is 0, the 264 MHz tone while it is 1.
 
@@ -66,8 +75,8 @@ def tone_lines(tone=True):
     """
     passband = PASSBAND_PEAK / 2 if tone else 0
     cutoff = CUTOFF_PEAK / 2 if tone else 0
-    wave = (f"{passband}*(1-v(tone_sel))*sin(2*pi*{PASSBAND_HZ}*time)"
-            f" + {cutoff}*v(tone_sel)*sin(2*pi*{CUTOFF_HZ}*time)")
+    wave = (f"{passband}*(1-v(tone_sel))*sin(2*pi*{source_hz(PASSBAND_HZ):.9g}*time)"
+            f" + {cutoff}*v(tone_sel)*sin(2*pi*{source_hz(CUTOFF_HZ):.9g}*time)")
     return [f"Btonep tp cm v = {wave}", f"Btonen tn cm v = -({wave})"]
 
 
@@ -160,6 +169,8 @@ def measure(setting):
     bench.figure("valid", int(bits["valid_end"]))
     bench.figure("edge", int(bits["code_edge_end"]))
     bench.figure("done_ns", values["done_at"] * 1e9)
+    bench.figure("source_passband_mhz", source_hz(PASSBAND_HZ) / 1e6, digits=7)
+    bench.figure("source_cutoff_mhz", source_hz(CUTOFF_HZ) / 1e6, digits=7)
 
 
 if __name__ == "__main__":

@@ -88,3 +88,18 @@ def shift_db(curve, target):
     if not rising:
         raise ValueError(f"the level curve never rises through {target:.6g}")
     return float(min(rising, key=abs))
+
+
+def injection_scale(commanded, actual):
+    """Least-squares slope of the levels reached against the levels commanded.
+
+    The bench's current sets detector A's level through an assumed resistance; this slope is
+    the share of each commanded step that A's level takes.
+    """
+    commanded = finite_array(commanded, "commanded")
+    actual = finite_array(actual, "actual")
+    if commanded.size != actual.size:
+        raise ValueError(f"commanded has {commanded.size} levels but actual has {actual.size}")
+    if commanded.size < 2 or np.ptp(commanded) == 0:
+        raise ValueError("need at least two different commanded levels")
+    return float(np.polyfit(commanded, actual, 1)[0])

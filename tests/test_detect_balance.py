@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent))
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
-from rudlo_meas.balance import decisions, flip_bracket, level_curve, shift_db, window_mean  # noqa: E402
+from rudlo_meas.balance import decisions, flip_bracket, injection_scale, level_curve, shift_db, window_mean  # noqa: E402
 import detect  # noqa: E402
 
 VDD = 1.8
@@ -226,14 +226,20 @@ def test_approximation_levels():
 
 # ATTEMPTS
 
-def fake_runs(monkeypatch, brackets):
-    """detect.run replaced by results whose decisions bracket the flip only where brackets says."""
+def fake_runs(monkeypatch, flips, scale=0.8):
+    """detect.run replaced by a detector A that takes scale of each commanded step (at the
+    assumed INJECT_OHM) and a comparator that flips at flips[k] volts in the k-th run."""
     calls = []
 
-    def run(setting, codes, tone, reach_db, slope, attempt, centre_db=0.0):
-        calls.append((reach_db, centre_db))
-        both = brackets[len(calls) - 1]
-        made = [(0.002, 1), (-0.001, 0)] if both else [(0.004, 1), (0.003, 1), (0.002, 1), (0.001, 1)]
+    def run(setting, codes, tone, reach_db, slope, attempt, centre_db=0.0, ohm=detect.INJECT_OHM):
+        calls.append((reach_db, centre_db, ohm))
+        flip = flips[len(calls) - 1]
+        made, decided = [], []
+        for _ in range(detect.DECISIONS):
+            commanded = slope * detect.targets_db(decided + [0], reach_db, centre_db)[-1]
+            level = scale * detect.INJECT_OHM / ohm * commanded
+            decided.append(int(level > flip))
+            made.append((level, decided[-1]))
         return {"points_db": [-0.3, 0.0, 0.3], "levels": [0.0, 0.0351, 0.0702], "difference": 0.0,
                 "decisions": made, "slope": 0.117, "ripple": 0.001, "tone_in": 0.0496}
 
@@ -242,23 +248,66 @@ def fake_runs(monkeypatch, brackets):
 
 
 def test_attempts_widen_until_bracketed(monkeypatch):
-    calls = fake_runs(monkeypatch, [False, True])
-    gains = {"passband": (0.1, 0.0)}
-    result, slope = detect.error_at({}, {}, gains, "passband", 0.117)
+    # the flip lies 0.3 dB below the first range, then inside the second
+    calls = fake_runs(monkeypatch, [-0.035, -0.035])
+    gains = {"passband": (0.1, 0.1, 0.0)}
+    result, slope, ohm = detect.error_at({}, {}, gains, "passband", 0.117)
     # every decision 1, so the second range lies below the first's lowest level
     lowest = 0.0 - 0.06 - 0.03 - 0.015
-    assert calls == [(detect.REACH_DB[0], 0.0), (detect.REACH_DB[1], pytest.approx(lowest - 7 / 8 * detect.REACH_DB[1]))]
-    # flip at +0.5 mV of a 117 mV/dB level, on a ladder gain of 0.1 dB
-    assert result["e"] == pytest.approx(0.1 + 0.0005 / 0.117, abs=1e-6)
-    assert result["resolution_db"] == pytest.approx(0.003 / 0.117, rel=1e-6)
+    assert [call[:2] for call in calls] == [(detect.REACH_DB[0], 0.0),
+                                            (detect.REACH_DB[1], pytest.approx(lowest - 7 / 8 * detect.REACH_DB[1]))]
+    # the second run's current is scaled by what the first run's levels showed
+    assert calls[1][2] == pytest.approx(0.8 * detect.INJECT_OHM)
+    assert ohm == pytest.approx(0.8 * detect.INJECT_OHM) and result["scale"] == pytest.approx(0.8)
     assert result["attempts"] == 2 and result["reach_db"] == detect.REACH_DB[1]
+    # the flip at -35 mV of a 117 mV/dB level, within the bracket, on a ladder gain of 0.1 dB
+    assert result["e"] == pytest.approx(0.1 - 0.035 / 0.117, abs=result["resolution_db"])
+
+
+def test_e_reads_the_warped_ladder_gain(monkeypatch):
+    fake_runs(monkeypatch, [0.0])
+    # the ladder at the tone, the ladder at the warped tone, the tap
+    plain, _, _ = detect.error_at({}, {}, {"cutoff": (-2.7, -2.7, -3.0)}, "cutoff", 0.117)
+    fake_runs(monkeypatch, [0.0])
+    warped, _, _ = detect.error_at({}, {}, {"cutoff": (-2.7, -2.8, -3.0)}, "cutoff", 0.117)
+    assert warped["e"] - plain["e"] == pytest.approx(-0.1)
+    assert warped["warp_db"] == pytest.approx(-0.1) and plain["warp_db"] == 0
 
 
 def test_attempts_end_in_failure(monkeypatch):
-    calls = fake_runs(monkeypatch, [False] * 5)
+    calls = fake_runs(monkeypatch, [-10.0] * 5)
     with pytest.raises(detect.bench.BenchError):
-        detect.error_at({}, {}, {"passband": (0.1, 0.0)}, "passband", 0.117)
-    assert [reach for reach, _ in calls] == detect.REACH_DB
+        detect.error_at({}, {}, {"passband": (0.1, 0.1, 0.0)}, "passband", 0.117)
+    assert [call[0] for call in calls] == detect.REACH_DB
+
+
+def test_a_current_that_misses_a_fails(monkeypatch):
+    fake_runs(monkeypatch, [0.0], scale=0.01)
+    with pytest.raises(detect.bench.BenchError, match="commanded"):
+        detect.error_at({}, {}, {"passband": (0.1, 0.1, 0.0)}, "passband", 0.117)
+
+
+def test_injection_scale_is_the_slope():
+    commanded = [0.0, -0.006, -0.003, -0.0015]
+    assert injection_scale(commanded, [0.8 * level + 0.002 for level in commanded]) == pytest.approx(0.8)
+    assert injection_scale(commanded, [-2 * level for level in commanded]) == pytest.approx(-2)
+    with pytest.raises(ValueError):
+        injection_scale([0.001, 0.001], [0.0, 0.001])
+    with pytest.raises(ValueError):
+        injection_scale([0.0, 0.001], [0.0])
+    with pytest.raises(ValueError):
+        injection_scale([0.0, float("nan")], [0.0, 0.001])
+
+
+def test_warping_maps_both_ways():
+    # trapezoidal integration at 60 ps answers 264 MHz as the circuit answers at 264.218 MHz
+    assert detect.bench.warped(264e6, 60e-12) == pytest.approx(264.2181e6, rel=1e-6)
+    assert detect.bench.warped(264e6, 1e-15) == pytest.approx(264e6, rel=1e-9)
+    # the shift grows with the square of the step
+    small, large = (detect.bench.warped(264e6, step) - 264e6 for step in (60e-12, 120e-12))
+    assert large / small == pytest.approx(4, rel=0.01)
+    assert detect.bench.prewarped(detect.bench.warped(264e6, 160e-12), 160e-12) == pytest.approx(264e6, rel=1e-12)
+    assert detect.bench.prewarped(264e6, 160e-12) < 264e6
 
 
 def test_targets_follow_the_decisions():

@@ -8,6 +8,54 @@ the bench and its children), so a CI run gives the price of each bench at each c
 unchanged work moves by 20% or more between CI runs on this machine, so a lever is judged by the
 time points or decks it saves as well as by the CI figure.
 
+## Warped tones, KLU and the injection scale
+
+Three levers, each measured with `signoff sim ... --corner tt` on scratch copies of 262759b with
+the change, five to eight runs side by side on the 8 cores.
+
+- **The step warps the tone.** The transients run at their time-step ceiling (24136 points in
+  1.448 us at 60 ps), and trapezoidal integration at a fixed step h is the bilinear map: the
+  circuit in the transient answers a tone at f as the circuit answers at tan(pi f h) / (pi h).
+  At 264 MHz and 60 ps that is 264.218 MHz, where the trimmed ladder's gain is 0.0114 dB lower;
+  e at 264 MHz rose by 0.0076 dB from 60 to 80 ps and 0.0174 dB from 60 to 100 ps in the runs
+  of the section below, against 0.0084 and 0.0192 dB from the map. The detect bench now reads the
+  ladder's gain from AC at the warped frequency (figure warp_<tone>_db), and the search bench
+  drives its tones prewarped (source_<tone>_mhz), so that the circuit answers as at 100 and
+  264 MHz. The e figures at tt with the ladder read at the warped frequency:
+
+  | Ceiling at 264 MHz | e at 264 MHz, dB | warp, dB | e as read before, dB | CPU s of the run |
+  |---|---|---|---|---|
+  | 30 ps | -0.0965 | -0.0029 | -0.0937 | 754 |
+  | 60 ps | -0.0978 | -0.0114 | -0.0864 | 470 |
+  | 120 ps | -0.0887 | -0.0460 | -0.0427 | 270 |
+  | 160 ps | -0.0940 | -0.0823 | -0.0118 | 212 |
+
+  Every run held the same decisions, and the figures differ by less than the bench's resolution
+  (0.0148 dB, the bracket of the decisions): the 60 ps ceiling used until now left 0.011 dB of
+  its warp in e. The passband ceiling went from 160 to 400 ps with the 264 MHz one at 160 ps:
+  e at the passband tone 0.0200 against 0.0213 dB. The tone at the ladder input reads lower at
+  the larger steps (66.57 against 66.95 mV at 264 MHz), because the input network is warped too;
+  both detectors see the same input, so e does not move with it. The search at 180 ps with
+  prewarped tones found the same codes at tt (15, best 14, gain code 17, valid 1, done at
+  5375.9 ns) as at 120 ps; at 240 ps the logic's co-simulation saw time run backwards after
+  rejected steps and the run failed.
+- **KLU.** This ngspice is built with the KLU solver, and `.options klu` in every deck of the
+  command benches but the noise deck (ngspice's noise analysis refuses it) took the detect
+  run at 120 and 320 ps from 270 to 180 CPU s with the same decisions and transient figures;
+  its AC operating points moved the ladder's gain at 264 MHz by 0.001 dB. At tt the filter,
+  IM3, noise, stability, start-up and ladder benches then printed the same figures as the CI
+  run of 262759b but for the fourth or fifth digit: cutoff trimmed 263.789 against 263.807 MHz,
+  trim step 2.540 against 2.552%, found cutoff 259.748 against 259.766 MHz, IM3, noise,
+  phase margins and settling unchanged.
+- **The injection scale.** Each detect run now fits the levels that detector A reached against
+  the levels commanded, and the next run's current is scaled by that fit (inject_scale_<tone>,
+  0.91 and 0.88 at tt, 0.78 and 0.81 at ff_1v89_0c). At ff_1v89_0c the 264 MHz flip now lies in
+  the first range, so that corner runs one 264 MHz transient, not two.
+
+With the three, at tt the detect bench took 2.64 CPU minutes (about 8.7 before), the search 5.56
+(about 11.7), filter 1.4, IM3 1.64, stability 1.85, start-up 0.64 and noise 0.22 and 0.28, all
+eight run side by side.
+
 ## CI run of b6cbff5
 
 Clean clone, empty HOME, 8 cores, with the passband ceiling of the detect bench at 160 ps:
@@ -210,7 +258,9 @@ Every other figure of these benches is unchanged at tt, except the two settling 
   --corner tt on copies of the tree that merged the bisected trim and the reset-decision detect
   bench). e at 264 MHz read -0.0780 and -0.0682 dB against -0.0856 dB at 60 ps, so 0.008 and
   0.017 dB moved against a resolution of 0.013 dB, and the runs took 8.6 and 7.2 CPU minutes
-  against 8.4 at 60 ps, with two runs side by side. The 60 ps ceiling stays.
+  against 8.4 at 60 ps, with two runs side by side. The 60 ps ceiling stayed then; the shift is
+  the warp of the tone by the step, which the bench now reads (Warped tones, KLU and the
+  injection scale).
 
 ## Measured and not a lever
 

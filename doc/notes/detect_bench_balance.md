@@ -61,7 +61,8 @@ codes.
   it in the read-back. Steps of a fixed +-0.3 dB would have extrapolated the level curve that far,
   which is why the steps now straddle the predicted balance.
 - The step ceilings are unchanged (100 ps at 100 MHz, 60 ps at 264 MHz) and every event sits
-  13 ps off the step grid. No pwl corner falls inside a release.
+  13 ps off the step grid. No pwl corner falls inside a release. (Later 400 and 160 ps, with the
+  ladder's gain read at the frequency that the step warps the tone to: doc/notes/ci_time.md.)
 
 ## Figures at tt
 
