@@ -48,7 +48,7 @@ SCALE_RANGE = (0.25, 4.0)   # a scale outside this says that the current does no
 REACH_DB = [0.12, 0.5, 2.0]
 # The range is set in mV from the slope of the last attempt, or from this one at first.
 SLOPE_GUESS = 0.117    # V/dB at tt
-RESOLUTION_DB = 0.02   # a coarser bracket from a poor guess of the slope is run again
+RESOLUTION_DB = 0.02   # a coarser bracket is run again in the first range
 ATTEMPTS = 3
 HOLD_OHM, HOLD_FARAD = 1e3, 20e-12   # the sample of the input difference averages the ripple
 BIT_OHM, BIT_FARAD = 500, 1e-12      # decision samples settle within their window
@@ -254,7 +254,7 @@ def error_at(setting, codes, gains, tone, slope, centre=0.0, ohm=INJECT_OHM):
     """
     _, _, _, tap_db = TONES[tone]
     ladder_db, warped_db, tap_ac_db = gains[tone]
-    reach, found = 0, None
+    reach, found, narrowing = 0, None, False
     for attempt in range(ATTEMPTS):
         result = run(setting, codes, tone, REACH_DB[reach], slope, attempt, centre, ohm)
         guess, slope = slope, result["slope"]
@@ -262,10 +262,13 @@ def error_at(setting, codes, gains, tone, slope, centre=0.0, ohm=INJECT_OHM):
             raise bench.BenchError(f"detect: A's level does not rise with the tone at {tone}")
         decided = [decision for _, decision in result["decisions"]]
         levels = targets_db(decided, REACH_DB[reach], centre)
-        scale = injection_scale(guess * np.array(levels), [level for level, _ in result["decisions"]])
-        if not SCALE_RANGE[0] < scale < SCALE_RANGE[1]:
-            raise bench.BenchError(f"detect: A's level took {scale:.3g} of the commanded steps at {tone}")
-        ohm *= scale
+        # A run that only narrows a bracket already found steps A by a few mV on the settling
+        # of its first step, which says little of the scale, so the scale stays as it was.
+        if not narrowing:
+            scale = injection_scale(guess * np.array(levels), [level for level, _ in result["decisions"]])
+            if not SCALE_RANGE[0] < scale < SCALE_RANGE[1]:
+                raise bench.BenchError(f"detect: A's level took {scale:.3g} of the commanded steps at {tone}")
+            ohm *= scale
         try:
             bracket = flip_bracket(result["decisions"])
         except ValueError:
@@ -277,8 +280,11 @@ def error_at(setting, codes, gains, tone, slope, centre=0.0, ohm=INJECT_OHM):
             centre = min(levels) - wide if decided[0] else max(levels) + wide
             continue
         found = result, bracket, REACH_DB[reach], attempt + 1
-        if (bracket[1] - bracket[0]) / slope <= RESOLUTION_DB or guess / slope < 1.3:
+        if (bracket[1] - bracket[0]) / slope <= RESOLUTION_DB:
             break
+        # too coarse, from a wider range or a poor guess of the slope: the first range again,
+        # centred on the bracket at the slope and scale just read
+        reach, centre, narrowing = 0, (bracket[0] + bracket[1]) / 2 / slope, True
     if found is None:
         raise bench.BenchError(f"detect: the decisions at {tone} do not bracket the flip within "
                                f"+-{REACH_DB[min(reach, len(REACH_DB) - 1)]:g} dB of the predicted balance")

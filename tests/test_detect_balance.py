@@ -249,19 +249,43 @@ def fake_runs(monkeypatch, flips, scale=0.8):
 
 def test_attempts_widen_until_bracketed(monkeypatch):
     # the flip lies 0.3 dB below the first range, then inside the second
-    calls = fake_runs(monkeypatch, [-0.035, -0.035])
+    calls = fake_runs(monkeypatch, [-0.035, -0.035, -0.035])
     gains = {"passband": (0.1, 0.1, 0.0)}
     result, slope, ohm = detect.error_at({}, {}, gains, "passband", 0.117)
     # every decision 1, so the second range lies below the first's lowest level
     lowest = 0.0 - 0.06 - 0.03 - 0.015
-    assert [call[:2] for call in calls] == [(detect.REACH_DB[0], 0.0),
+    assert [call[:2] for call in calls[:2]] == [(detect.REACH_DB[0], 0.0),
                                             (detect.REACH_DB[1], pytest.approx(lowest - 7 / 8 * detect.REACH_DB[1]))]
     # the second run's current is scaled by what the first run's levels showed
     assert calls[1][2] == pytest.approx(0.8 * detect.INJECT_OHM)
+    # the second range's bracket is too coarse, so the first range runs again, centred on it,
+    # at the scale of the runs before
+    assert calls[2][0] == detect.REACH_DB[0]
+    assert calls[2][1] == pytest.approx(-0.035 / 0.117, abs=detect.REACH_DB[1] / 8)
+    assert calls[2][2] == pytest.approx(0.8 * detect.INJECT_OHM)
     assert ohm == pytest.approx(0.8 * detect.INJECT_OHM) and result["scale"] == pytest.approx(0.8)
-    assert result["attempts"] == 2 and result["reach_db"] == detect.REACH_DB[1]
+    assert result["attempts"] == 3 and result["reach_db"] == detect.REACH_DB[0]
+    assert result["resolution_db"] <= detect.RESOLUTION_DB
     # the flip at -35 mV of a 117 mV/dB level, within the bracket, on a ladder gain of 0.1 dB
     assert result["e"] == pytest.approx(0.1 - 0.035 / 0.117, abs=result["resolution_db"])
+
+
+def test_a_narrowing_run_keeps_the_scale(monkeypatch):
+    # the fake A takes 0.8 of each step in the first two runs and 0.1 in the third, narrowing one
+    calls = fake_runs(monkeypatch, [-0.035, -0.035, -0.035])
+    steps = iter([1.0, 1.0, 0.125])
+    run = detect.run
+
+    def varying(*args, **kwargs):
+        result = run(*args, **kwargs)
+        share = next(steps)
+        result["decisions"] = [(share * level, decision) for level, decision in result["decisions"]]
+        return result
+
+    monkeypatch.setattr(detect, "run", varying)
+    result, _, ohm = detect.error_at({}, {}, {"passband": (0.1, 0.1, 0.0)}, "passband", 0.117)
+    assert len(calls) == 3 and result["attempts"] == 3
+    assert ohm == pytest.approx(0.8 * detect.INJECT_OHM)
 
 
 def test_e_reads_the_warped_ladder_gain(monkeypatch):
