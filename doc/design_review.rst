@@ -243,13 +243,12 @@ reading. Where the part that a finding needs is not built yet, the finding is li
    * - 23
      - CI would not land on a 2-core machine.
      - serious
-     - A budget of 150 CPU minutes for ``make test``. The trims bisect, and the detect bench
-       simulates less.
+     - A budget of 150 CPU minutes for ``make test``. The trims bisect, the detect bench reads
+       reset decisions in one short transient a tone, the transients run at larger steps with the
+       step's warp read back, and every deck but the noise deck uses KLU.
      - ``.ci/run`` prints the CPU minutes of ``make test`` and of each configuration, and every
-       command bench prints its own ``cpu_minutes``. The CI run of f864775 took 223.9 CPU
-       minutes and that of b6cbff5 202.4 (171.6 at 7acea66, with the same work but for a shorter
-       detect transient), so the budget is still missed and stands on the pending list
-       (doc/notes/ci_time.md, README).
+       command bench prints its own ``cpu_minutes``. The clean-clone CI run of 13f1602 took 83.9
+       CPU minutes and 890 s on 8 cores, within the budget (doc/notes/ci_time.md, README).
    * - 24
      - Bisecting the tone amplitude cannot find balance, because the tone scales both detectors.
      - critical
@@ -275,8 +274,9 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - Every bench is priced from a measured run at tt, and each prints its own CPU time. A
        stand-in for the gain string shows that a smaller selector saves about 5% of a
        whole-circuit time step, not a third.
-     - doc/notes/ci_time.md and the CPU minutes that ``.ci/run`` prints. Detect costs 7 to 13 and
-       search 9.5 to 11 CPU minutes a run in CI, not the 6 and 6.5 of the plan.
+     - doc/notes/ci_time.md and the CPU minutes that ``.ci/run`` prints. In the CI run of 13f1602
+       detect costs 1.8 to 5.4 and search 5.5 to 6.5 CPU minutes a run, against the 6 and 6.5 of
+       the plan, without the smaller selector.
    * - 28
      - A gain code fused away from the null drifts far past 0.5% of Go/Gm over temperature.
      - serious

@@ -29,7 +29,7 @@ then on the cutoff code for fusing.
 ## Results
 
 <!-- results table: written by tools/readme_table.py from signoff's spec/table.md -->
-From `.ci/run` on a clean clone of commit b6cbff5, 2026-12-24: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
+From `.ci/run` on a clean clone of commit 13f1602, 2026-12-24: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,16 +38,16 @@ From `.ci/run` on a clean clone of commit b6cbff5, 2026-12-24: `signoff run sign
 | -3 dB frequency after trim, 264 MHz +-5% | at least 250.8, at most 277.2 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | missed on the schematic (stretch) |
 | largest cutoff change between adjacent trim codes | at most 3 | 2.6516 | % | ss_1v71_0c | 2.3554 | 2.6516 | met on the schematic |
 | attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.976 | dB | ff_1v89_0c | 17.976 | 21.199 | met on the schematic |
-| DC gain, design value 0 dB | at least -0.5, at most 0.5 | 0.052502 | dB | tt | -0.043958 | 0.052502 | met on the schematic |
+| DC gain, design value 0 dB | at least -0.5, at most 0.5 | 0.052503 | dB | tt | -0.043958 | 0.052503 | met on the schematic |
 | IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -36.118 | dBc | tt | -37.64 | -36.118 | missed on the schematic |
 | IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -36.118 | dBc | tt | -37.64 | -36.118 | missed on the schematic (stretch) |
 | output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 210.66 | uV | tt temp=85 | 192.26 | 210.66 | met on the schematic |
 | supply power at 1.8 V and 27 C, test path powered down | at most 36 | 4.6819 | mW | ff_1v89_0c temp=27 vdd=1.8 | 3.3653 | 4.6819 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 259.77 | MHz | tt | 259.77 | 259.77 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 259.75 | MHz | tt | 259.75 | 259.75 | met on the schematic |
 | -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | met on the schematic |
 | distance of the searched code from the code that minimises cutoff error | at most 1 | 1 | codes | tt | 0 | 1 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.25099 | dB | ss_1v71_0c | 0.049893 | 0.25099 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.36107 | dB | tt sample 5 | 0.082363 | 0.36107 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.26943 | dB | ss_1v71_0c | 0.040153 | 0.26943 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.37413 | dB | tt sample 5 | 0.097064 | 0.37413 | met on the schematic |
 | ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.147 | ns | ss_1v71_0c | 5.7783 | 11.147 | met on the schematic |
 | ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.743 | ns | ss_1v71_0c | 4.9371 | 11.743 | met on the schematic |
 | phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 75.764 | deg | ff_1v89_0c | 75.764 | 80.28 | met on the schematic |
@@ -61,10 +61,10 @@ From `.ci/run` on a clean clone of commit b6cbff5, 2026-12-24: `signoff run sign
 | valid from the search's own checks, which a part that trims correctly must raise | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
 | smaller of the two IM3 tones at the ladder input, 50 mV peak differential +-2% | at least 49, at most 51 | 49.974 | mV | ss_1v71_0c | 49.974 | 49.986 | met on the schematic |
 | net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.41346 | % | ss_1v71_85c | -0.12331 | 0.41346 | missed on the schematic |
-| DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | 0.052502 | dB | tt | -0.043958 | 0.052502 | met on the schematic |
+| DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | 0.052503 | dB | tt | -0.043958 | 0.052503 | met on the schematic |
 | phase margin of the vddx regulator at gain codes 0 and 31, one cell or the ladder as load | at least 45 | 57.459 | deg | ff_1v89_0c | 57.459 | 64.044 | met on the schematic |
-| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.30552 | dB | ss_1v71_0c | 0.0089792 | 0.30552 | missed on the schematic |
-| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.19866 | dB | tt sample 3 | 0.062692 | 0.19866 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.32302 | dB | ss_1v71_0c | 0.0072404 | 0.32302 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.20814 | dB | tt sample 2 | 0.074812 | 0.20814 | missed on the schematic |
 <!-- end of results table -->
 
 Every row of the table comes from the same run. The ladder rows (cutoff, trim step, attenuation,
@@ -85,8 +85,8 @@ cutoff range ends there (doc/notes/comparator_slow_fast_corners.md).
 
 The detect bench reads the detection error e as the search uses the comparator. The tone is held,
 a DC current moves only the output detector's level, and each level gets one decision from reset
-at the 4 MHz timing (doc/notes/detect_bench_balance.md). e is at most 0.25 dB over the corners and
-0.36 dB under mismatch, against 0.5 dB. A patched copy with +0.3 dB between the detectors reads
+at the 4 MHz timing (doc/notes/detect_bench_balance.md). e is at most 0.27 dB over the corners and
+0.37 dB under mismatch, against 0.5 dB. A patched copy with +0.3 dB between the detectors reads
 back -0.311 and -0.302 dB at the two tones at tt (`make detect-readback`). The comparator's static
 hysteresis is 1.5 mV half-width at tt, 0.013 dB at the detectors' slope.
 
@@ -99,7 +99,7 @@ under mismatch.
   held by our own row tone_in (doc/notes/im3_bench_level.md). The gain trim's cross-coupled pair,
   1.25 times the diode loads and run below vdda, is the likely cause, and the cell is not changed
   yet.
-- The change of e between the two tones reads 0.08 to 0.31 dB at three corners and 0.06 to 0.20 dB
+- The change of e between the two tones reads 0.10 to 0.32 dB at three corners and 0.07 to 0.21 dB
   under mismatch, against 0.05 dB, because the ladder's gain at the test amplitudes compresses at
   100 MHz and expands at 264 MHz (doc/notes/tone_difference.md).
 - Cell Go/Gm at the trimmed gain code reads +0.41% at ss_1v71_85c, where vcm lies a few mV above
@@ -117,15 +117,12 @@ phase F still ends within one code of the best cutoff code
 stability, detection error and search row was met with the earlier detect bench
 (doc/notes/corner_crossings.md).
 
-In that CI run `make test` took 1816 s on 8 cores and 202.4 CPU minutes (signoff/rudlo.toml
-190.2, signoff/ladder.toml 11.7, pytest 0.1), which `.ci/run` prints. That is over the budget of
-150 CPU minutes, which keeps a 2-core CI machine well inside two hours. The CI run of 7acea66, one
-commit earlier with the same work but for a shorter passband transient in the detect bench, took
-171.6: the same unchanged transients ran about 20% longer in the later run, so the machine's
-speed moves the figure by that much from run to run. The trims bisect, the filter bench bisects
-under mismatch, and the detect bench runs fewer time points and rarely a second range, but the
-detect bench (98.8 CPU minutes over its twelve runs) and the search (46.7 over four) remain the
-largest shares (doc/notes/ci_time.md).
+In that CI run `make test` took 890 s on 8 cores and 83.9 CPU minutes (signoff/rudlo.toml 78.6,
+signoff/ladder.toml 5.0, pytest 0.0), which `.ci/run` prints. The budget is 150 CPU minutes,
+which keeps a 2-core CI machine well inside two hours. The trims bisect, the detect bench reads one
+short transient a tone, and the transients run at larger steps with the step's warp read back, so
+detect (31.4 CPU minutes over its twelve runs) and the search (23.8 over four) now take 55 of the
+84 (doc/notes/ci_time.md).
 
 ## Getting started
 

@@ -1,12 +1,36 @@
 # CI time
 
-`make test` must stay within 150 CPU minutes. The CI run of 1326a00 took about 300, the clean-clone
-CI run of f864775 took 224, that of 7acea66 took 172, that of b6cbff5 took 202 and that of
-1faba5a, whose benches are those of b6cbff5, took 222.5 (1968 s wall), so the budget is still
-missed. Every command bench prints its own CPU time as `cpu_minutes` (user and system time of
+`make test` must stay within 150 CPU minutes. The clean-clone CI run of 13f1602 took 83.9 CPU
+minutes (890 s wall on 8 cores) and that of 09622a6 took 91.9 (834 s), so the budget is met.
+Earlier runs took about 300 (1326a00), 224 (f864775), 172 (7acea66), 202 (b6cbff5) and 222.5
+(1faba5a). Every command bench prints its own CPU time as `cpu_minutes` (user and system time of
 the bench and its children), so a CI run gives the price of each bench at each corner. The price of
 unchanged work moves by 20% or more between CI runs on this machine, so a lever is judged by the
 time points or decks it saves as well as by the CI figure.
+
+## CI run of 13f1602
+
+Clean clone, empty HOME, 8 cores, with other simulations running beside it for part of the run:
+`make test` took 890 s and 83.9 CPU minutes (pytest 0.0, signoff/ladder.toml 5.0,
+signoff/rudlo.toml 78.6).
+
+| Bench | Runs | CPU minutes, all runs | A run, least to most | In the CI run of b6cbff5 |
+|---|---|---|---|---|
+| detect | 12 | 31.4 | 1.78 to 5.37 | 98.8 |
+| search | 4 | 23.8 | 5.54 to 6.48 | 46.7 |
+| filter | 12 | 7.6 | 0.23 to 1.49 | 14.9 |
+| im3 | 4 | 4.8 | 1.12 to 1.24 | 8.0 |
+| stability | 4 | 4.6 | 0.94 to 1.29 | 8.9 |
+| startup | 4 | 1.1 | 0.20 to 0.32 | 1.9 |
+| noise | 2 | 0.5 | 0.24 to 0.26 | 0.7 |
+
+The detect runs at ss_1v71_0c (three 264 MHz transients) and ss_1v71_85c (two at each tone) are
+the dearest, because a bracket coarser than 0.02 dB is now narrowed by one more run
+(doc/notes/detect_bench_balance.md). Every other run brackets the flip in its first transient.
+The levers that brought the total from 202 to under 100 are those of the next section, on top of
+the bisecting trims and the detect bench's reset decisions. The gain regulator's smaller selector
+is not built. A stand-in for it saves about 5% of a whole-circuit time step (section Measured and
+not a lever), so the budget does not need it.
 
 ## Warped tones, KLU and the injection scale
 
@@ -278,9 +302,6 @@ Every other figure of these benches is unchanged at tt, except the two settling 
 
 ## What is left
 
-At the prices of the CI run of b6cbff5, detect and search alone take 145 CPU minutes. The detect
-bench's runs are now one transient a tone, but for ff_1v89_0c at 264 MHz (see the run of 7acea66
-above), and its 264 MHz transient of 1.44 us at the 60 ps ceiling is the larger half. Reaching
-150 needs a shorter detect run (both tones in one transient, or a settle that starts from a
-stored operating point), the current's scale read at the corner so that ff_1v89_0c needs no
-second range, and a cheaper search, whose 5.45 us are the product's own sequence.
+Nothing is needed for the budget. The CI run of 13f1602 leaves about 66 CPU minutes, so a 2-core
+machine runs `make test` in about 45 minutes. New benches (the model, the flow) and more runs are
+priced from their own `cpu_minutes` against that margin.

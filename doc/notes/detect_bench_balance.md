@@ -39,7 +39,13 @@ Each tone takes one transient of 1.44 us.
 
 When the four decisions agree, the run is repeated with a range of 0.5 dB and then 2 dB that
 starts beyond the last range, on the side of the flip, and the bench fails after the third run.
-A bracket wider than 0.02 dB from a slope guess 30% too high is run again with the measured slope.
+A bracket wider than 0.02 dB, from a wider range or a poor slope guess, is narrowed by one more
+run in the first range, centred on it at the slope just read. That run keeps the current's scale
+of the runs before, because its levels, a few mV apart on the settling of the first step, fit
+scales as far apart as 0.28 and 2.1 at ss_1v71_0c. In the CI run of 09622a6 the 264 MHz flip at
+ss_1v71_0c was bracketed only in the 0.5 dB range, to 0.074 dB, and e read -0.317 dB. With the
+narrowing run (CI run of 13f1602) it reads -0.269 dB at 0.006 dB in three runs, and ss_1v71_85c
+takes two runs at each tone.
 
 The bench prints error_db (the larger |e|), tone_difference_db, and at each tone e, the comparator
 trip at the middle of the bracket, the slope, the resolution, the attempts, the ripple at the
