@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback testpath clean
 
 all: test
 
@@ -53,6 +53,10 @@ sim: $(VENV)/ready $(LAYOUT_GDS)
 
 gmid: $(VENV)/ready
 	$(VENV)/bin/python tools/gmid.py --out $(BUILD)/gmid
+
+# The trim logic through the stock OpenROAD flow on sky130_fd_sc_hd, in build/flow.
+flow:
+	flow/run.sh
 
 # Divider taps, mux and detector preamp at tt, schematic, outside signoff.
 testpath:
