@@ -90,9 +90,9 @@ at the 4 MHz timing (doc/notes/detect_bench_balance.md). e is at most 0.25 dB ov
 back -0.311 and -0.302 dB at the two tones at tt (`make detect-readback`). The comparator's static
 hysteresis is 1.5 mV half-width at tt, 0.013 dB at the detectors' slope.
 
-Four rows are missed, each on signoff/pending with its cause, besides the rows of the model and
-the flow, which are not built yet. The tone difference counts as two rows, at the corners and
-under mismatch.
+Four rows are missed, each on signoff/pending with its cause, besides the row of the model,
+which is not built yet. The tone difference counts as two rows, at the corners and under
+mismatch.
 
 - IM3 is -36.1 to -37.6 dBc against -40 dBc. The IM3 bench drove half the specified level until
   commit 777ad3d, and it now prints the tones as the ladder input sees them (49.97 to 49.99 mV),
@@ -104,6 +104,12 @@ under mismatch.
   100 MHz and expands at 264 MHz (doc/notes/tone_difference.md).
 - Cell Go/Gm at the trimmed gain code reads +0.41% at ss_1v71_85c, where vcm lies a few mV above
   the ladder's nodes (doc/notes/cell_go_bench_rails.md).
+
+The trim logic goes through the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, also
+`make flow`). Routed and extracted, it has no DRC or antenna violation, and with a 5% derate its
+worst setup slack is 71.14 ns at the slow corner and its worst hold slack 0.207 ns at the fast
+one (`signoff sim signoff/rudlo.toml flow` on commit fc90553, doc/notes/trim_logic_flow.md). The
+table above comes from an earlier CI run, in which the flow rows were not measured yet.
 
 The other figures of the gain trim are in doc/notes/gain_trim.md, and the untrimmed spread with
 the gain trim in doc/notes/untrimmed_spread.md (S of 1.83 at code 0 and 2.01 at code 31, so the
@@ -129,10 +135,11 @@ largest shares (doc/notes/ci_time.md).
 
 ## Getting started
 
-The machine must have ngspice, Icarus Verilog, Magic, Netgen, KLayout and `signoff`, the project's
-sign-off tool. Python packages (numpy, pytest, matplotlib, gdstk) go into a virtual environment
-under build/, and `.ci/run` installs python3-venv, make and GNU time from Debian where they are
-missing.
+The machine must have ngspice, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts (under $FLOW_HOME, with sky130A under $PDK_ROOT) and `signoff`, the
+project's sign-off tool. Python packages (numpy, pytest, matplotlib, gdstk) go into a virtual
+environment under build/, and `.ci/run` installs python3-venv, make and GNU time from Debian where
+they are missing.
 
 ```
 make trim    # the whole circuit trims itself at tt: both codes, valid and edge
@@ -171,6 +178,7 @@ Runs outside CI, whose results are in doc/notes:
 |---|---|
 | ip/ | one SPICE subcircuit per block, and ip/rudlo.spice, which includes them all for standalone use |
 | rtl/ | the trim search and its d_cosim wrapper |
+| flow/ | the trim search's OpenROAD flow script, configuration and constraints |
 | benches/ | the command benches and decks that signoff runs |
 | rudlo_meas/ | measurement code of the benches (f3dB, trim step, nearest trim code, IM3, tone amplitude, noise, settling, detector balance) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -185,4 +193,5 @@ Runs outside CI, whose results are in doc/notes:
   (tools/gmid.py), and every block is sized from them.
 - doc/design_review.rst lists each review finding with its fix and the bench or row that shows it.
 - doc/notes/ holds a short note on each design failure met, with its cause and fix.
-- doc/logic.md describes the search sequence and its ports.
+- doc/logic.md describes the search sequence and its ports, and doc/notes/trim_logic_flow.md
+  its run through the OpenROAD flow.
