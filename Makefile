@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback im3-split testpath clean
 
 all: test
 
@@ -105,6 +105,40 @@ spread-unregulated: $(VENV)/ready
 	cd $(UNREGULATED) && for corner in $(SPREAD_CORNERS); do \
 	  signoff sim signoff/rudlo.toml filter --corner $$corner --samples 0; \
 	done
+
+# IM3 by source at two corners, each study on a patched copy (studies/im3_*.patch): the ladder with
+# an ideal input transconductor, the input cell alone into held outputs, and vddx tied to vdda.
+# The studies patch the ladder's schematic, so they and the baseline they are read against simulate
+# it (--schematic), and each study holds the codes that the unpatched schematic trimmed to. The
+# extracted baseline ties the split to the signed-off netlist. make -j2 runs the corners side by side.
+IM3_SPLIT := $(BUILD)/im3-split
+IM3_SPLIT_CORNERS := tt ss_1v71_0c
+IM3_STUDIES := ideal_input input_cell vddx_vdda
+
+im3-split: $(addprefix im3-split-,$(IM3_SPLIT_CORNERS))
+
+im3-split-%: $(VENV)/ready $(LAYOUT_GDS)
+	rm -rf $(IM3_SPLIT)/$* && mkdir -p $(IM3_SPLIT)/$*
+	status=0; out=$(abspath $(IM3_SPLIT)/$*); \
+	for study in baseline $(IM3_STUDIES); do \
+	  copy=$$out/$$study; mkdir -p $$copy/build/layout; \
+	  tar -c --exclude=./build . | tar -x -C $$copy; \
+	  cp $(LAYOUT_GDS) $$copy/build/layout/; \
+	done; \
+	(cd $$out/baseline && signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 \
+	  --out $$out/extracted_run > $$out/extracted.txt 2>&1) || status=1; \
+	(cd $$out/baseline && signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 --schematic \
+	  --out $$out/schematic_run > $$out/schematic.txt 2>&1) || status=1; \
+	code=$$(sed -n 's/^im3 .* code_trimmed=\([0-9]*\).*/\1/p' $$out/schematic.txt); \
+	gcode=$$(sed -n 's/^im3 .* gain_code_trimmed=\([0-9]*\).*/\1/p' $$out/schematic.txt); \
+	if [ -z "$$code" ] || [ -z "$$gcode" ]; then cat $$out/schematic.txt; exit 1; fi; \
+	for study in $(IM3_STUDIES); do \
+	  (cd $$out/$$study && patch -p1 --quiet < studies/im3_$$study.patch) || exit 1; \
+	  (cd $$out/$$study && RUDLO_IM3_CODE=$$code RUDLO_IM3_GCODE=$$gcode \
+	    signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 --schematic \
+	    --out $$out/$${study}_run > $$out/$$study.txt 2>&1) || status=1; \
+	done; \
+	grep -H "^im3 " $$out/*.txt; exit $$status
 
 # LAYOUT
 # The drawn ladder; signoff/ladder.toml reads its GDS.
