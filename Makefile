@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback im3-split testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback im3-split cell-swing testpath clean
 
 all: test
 
@@ -107,13 +107,16 @@ spread-unregulated: $(VENV)/ready
 	done
 
 # IM3 by source at two corners, each study on a patched copy (studies/im3_*.patch): the ladder with
-# an ideal input transconductor, the input cell alone into held outputs, and vddx tied to vdda.
-# The studies patch the ladder's schematic, so they and the baseline they are read against simulate
-# it (--schematic), and each study holds the codes that the unpatched schematic trimmed to. The
-# extracted baseline ties the split to the signed-off netlist. make -j2 runs the corners side by side.
+# an ideal input transconductor, the input cell alone into held outputs, vddx tied to vdda, the
+# ideal input with vddx tied to vdda, and the ladder on ripple-free copies of vdda and vddx, both
+# or one at a time. The studies patch the ladder's schematic, so they and the
+# baseline they are read against simulate it (--schematic), and each study holds the codes that the
+# unpatched schematic trimmed to. The extracted baseline ties the split to the signed-off netlist.
+# A run fails only when it prints no IM3, because the im3 rows are missed in every copy.
+# make -j2 runs the corners side by side.
 IM3_SPLIT := $(BUILD)/im3-split
 IM3_SPLIT_CORNERS := tt ss_1v71_0c
-IM3_STUDIES := ideal_input input_cell vddx_vdda
+IM3_STUDIES := ideal_input input_cell vddx_vdda ideal_input_vddx_vdda quiet_rails quiet_vdda quiet_vddx
 
 im3-split: $(addprefix im3-split-,$(IM3_SPLIT_CORNERS))
 
@@ -126,9 +129,9 @@ im3-split-%: $(VENV)/ready $(LAYOUT_GDS)
 	  cp $(LAYOUT_GDS) $$copy/build/layout/; \
 	done; \
 	(cd $$out/baseline && signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 \
-	  --out $$out/extracted_run > $$out/extracted.txt 2>&1) || status=1; \
+	  --out $$out/extracted_run > $$out/extracted.txt 2>&1); \
 	(cd $$out/baseline && signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 --schematic \
-	  --out $$out/schematic_run > $$out/schematic.txt 2>&1) || status=1; \
+	  --out $$out/schematic_run > $$out/schematic.txt 2>&1); \
 	code=$$(sed -n 's/^im3 .* code_trimmed=\([0-9]*\).*/\1/p' $$out/schematic.txt); \
 	gcode=$$(sed -n 's/^im3 .* gain_code_trimmed=\([0-9]*\).*/\1/p' $$out/schematic.txt); \
 	if [ -z "$$code" ] || [ -z "$$gcode" ]; then cat $$out/schematic.txt; exit 1; fi; \
@@ -136,9 +139,21 @@ im3-split-%: $(VENV)/ready $(LAYOUT_GDS)
 	  (cd $$out/$$study && patch -p1 --quiet < studies/im3_$$study.patch) || exit 1; \
 	  (cd $$out/$$study && RUDLO_IM3_CODE=$$code RUDLO_IM3_GCODE=$$gcode \
 	    signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 --schematic \
-	    --out $$out/$${study}_run > $$out/$$study.txt 2>&1) || status=1; \
+	    --out $$out/$${study}_run > $$out/$$study.txt 2>&1); \
+	done; \
+	for run in extracted schematic $(IM3_STUDIES); do \
+	  grep -q "^im3 .*im3_dbc=" $$out/$$run.txt || { cat $$out/$$run.txt; status=1; }; \
 	done; \
 	grep -H "^im3 " $$out/*.txt; exit $$status
+
+# One cell at the node swings of the search's two phases (studies/cell_swing.toml), one corner a run.
+CELL_SWING := $(BUILD)/cell-swing
+CELL_SWING_CORNERS := tt ss_1v71_0c ff_1v89_0c
+
+cell-swing: $(addprefix cell-swing-,$(CELL_SWING_CORNERS))
+
+cell-swing-%: $(VENV)/ready $(LAYOUT_GDS)
+	signoff sim studies/cell_swing.toml cell_swing --corner $* --samples 0 --out $(CELL_SWING)/$*
 
 # LAYOUT
 # The drawn ladder; signoff/ladder.toml reads its GDS.
