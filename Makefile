@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback im3-split cell-swing testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring testpath clean
 
 all: test
 
@@ -148,12 +148,25 @@ im3-split-%: $(VENV)/ready $(LAYOUT_GDS)
 
 # One cell at the node swings of the search's two phases (studies/cell_swing.toml), one corner a run.
 CELL_SWING := $(BUILD)/cell-swing
-CELL_SWING_CORNERS := tt ss_1v71_0c ff_1v89_0c
+CELL_SWING_CORNERS := tt ss_1v71_85c ss_1v71_0c ff_1v89_0c
 
 cell-swing: $(addprefix cell-swing-,$(CELL_SWING_CORNERS))
 
 cell-swing-%: $(VENV)/ready $(LAYOUT_GDS)
 	signoff sim studies/cell_swing.toml cell_swing --corner $* --samples 0 --out $(CELL_SWING)/$*
+
+# Go/Gm of one cell against vddx - vdda at two cross-coupled ratios, and the first sizing of the
+# ratio and gain step from the gm/ID tables and the cell swing runs.
+CELL_KNOB := $(BUILD)/cell-knob
+
+cell-knob: $(addprefix cell-knob-,$(CELL_SWING_CORNERS))
+
+cell-knob-%: $(VENV)/ready $(LAYOUT_GDS)
+	signoff sim studies/cell_swing.toml cell_knob --corner $* --samples 0 --out $(CELL_KNOB)/$*
+
+knob-centring: gmid cell-swing
+	$(VENV)/bin/python studies/knob_centring.py --gmid $(BUILD)/gmid \
+	  $(foreach corner,$(CELL_SWING_CORNERS),$(corner)=$(CELL_SWING)/$(corner)/spec/cell_swing/$(corner)/command.log)
 
 # LAYOUT
 # The drawn ladder; signoff/ladder.toml reads its GDS.
