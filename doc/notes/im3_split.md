@@ -62,7 +62,7 @@ studies/im3_split_plot.py draws the plot from the two folders.
 
 - Supply ripple is the main source. The ladder's cells draw supply current at the tones' even-order
   products, and the rail and the gain regulator turn it into a few mV on vdda and vddx. Every cell's
-  Gm and Go follow its supplies, so the ripple at 10 MHz mixes with the tones into 20 and 50 MHz.
+  Gm and Go follow its supplies, so the ripple at 10 MHz (and at 60 and 80 MHz) mixes with the tones into 20 and 50 MHz.
   With both pins on quiet copies IM3 improves by 11.3 dB at tt and 8.8 dB at ss_1v71_0c, to
   -47.4 and -45.6 dBc, with the knob still at its trimmed 17 to 18 mV below vdda.
 - The two ripples cancel in part. With only one pin quiet, vddx - vdda swings by the whole ripple,
@@ -72,11 +72,13 @@ studies/im3_split_plot.py draws the plot from the two folders.
   ss_1v71_0c, although the output is then 2.3 and 2.8 dB larger (net Go near -7% of Gm at vddx = vdda).
 - The input cells and the node 1 termination cancel each other's curvature. In band node 1 swings
   about as much as the input, and the termination is the same cell, so its expansion divides out the
-  input cells'. An ideal input transconductor removes that partner and gives no better IM3 at tt and
-  1.2 dB worse at ss_1v71_0c. A cell on ideal rails reaches only -41.5 dBc (tt) and -37.7 dBc
+  input cells'. An ideal input transconductor removes that partner and gains only 0.8 dB at tt and
+  loses 1.2 dB at ss_1v71_0c. A cell on ideal rails reaches only -41.5 dBc (tt) and -37.7 dBc
   (ss_1v71_0c) on its own, while the whole ladder on quiet rails reaches -47.4 and -45.6 dBc. The
   probe's -44.7 and -45.4 dBc in the ladder are not the cell's own figure, because the probe sits on
-  copies of the rippling rails.
+  copies of the rippling rails. With vddx tied to vdda as well, the ideal input again moves IM3 by
+  a few dB either way (-3.1 dB at tt, +1.5 dB at ss_1v71_0c), so the sign of that cancellation
+  changes with the corner.
 - The knob's static offset is not the cause that the plan named. With the ripple removed, the
   trimmed cells 17 to 18 mV below vdda give -47.4 dBc at tt, better than the first cut's -44.9 dBc.
 
