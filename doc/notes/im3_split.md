@@ -77,7 +77,7 @@ studies/im3_split_plot.py draws the plot from the two folders.
   (ss_1v71_0c) on its own, while the whole ladder on quiet rails reaches -47.4 and -45.6 dBc. The
   probe's -44.7 and -45.4 dBc in the ladder are not the cell's own figure, because the probe sits on
   copies of the rippling rails. With vddx tied to vdda as well, the ideal input again moves IM3 by
-  a few dB either way (-3.1 dB at tt, +1.5 dB at ss_1v71_0c), so the sign of that cancellation
+  a few dB either way (3.1 dB worse at tt, 1.5 dB better at ss_1v71_0c), so the sign of that cancellation
   changes with the corner.
 - The knob's static offset is not the cause that the plan named. With the ripple removed, the
   trimmed cells 17 to 18 mV below vdda give -47.4 dBc at tt, better than the first cut's -44.9 dBc.
