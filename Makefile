@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring testpath clean
 
 all: test
 
@@ -109,6 +109,68 @@ spread-unregulated: $(VENV)/ready
 	cd $(UNREGULATED) && for corner in $(SPREAD_CORNERS); do \
 	  signoff sim signoff/rudlo.toml filter --corner $$corner --samples 0; \
 	done
+
+# IM3 by source at two corners, each study on a patched copy (studies/im3_*.patch): the ladder with
+# an ideal input transconductor, the input cell alone into held outputs, vddx tied to vdda, the
+# ideal input with vddx tied to vdda, and the ladder on ripple-free copies of vdda and vddx, both
+# or one at a time. The studies patch the ladder's schematic, so they and the
+# baseline they are read against simulate it (--schematic), and each study holds the codes that the
+# unpatched schematic trimmed to. The extracted baseline ties the split to the signed-off netlist.
+# A run fails only when it prints no IM3, because the im3 rows are missed in every copy.
+# make -j2 runs the corners side by side.
+IM3_SPLIT := $(BUILD)/im3-split
+IM3_SPLIT_CORNERS := tt ss_1v71_0c
+IM3_STUDIES := ideal_input input_cell vddx_vdda ideal_input_vddx_vdda quiet_rails quiet_vdda quiet_vddx
+
+im3-split: $(addprefix im3-split-,$(IM3_SPLIT_CORNERS))
+
+im3-split-%: $(VENV)/ready $(LAYOUT_GDS)
+	rm -rf $(IM3_SPLIT)/$* && mkdir -p $(IM3_SPLIT)/$*
+	status=0; out=$(abspath $(IM3_SPLIT)/$*); \
+	for study in baseline $(IM3_STUDIES); do \
+	  copy=$$out/$$study; mkdir -p $$copy/build/layout; \
+	  tar -c --exclude=./build . | tar -x -C $$copy; \
+	  cp $(LAYOUT_GDS) $$copy/build/layout/; \
+	done; \
+	(cd $$out/baseline && signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 \
+	  --out $$out/extracted_run > $$out/extracted.txt 2>&1); \
+	(cd $$out/baseline && signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 --schematic \
+	  --out $$out/schematic_run > $$out/schematic.txt 2>&1); \
+	code=$$(sed -n 's/^im3 .* code_trimmed=\([0-9]*\).*/\1/p' $$out/schematic.txt); \
+	gcode=$$(sed -n 's/^im3 .* gain_code_trimmed=\([0-9]*\).*/\1/p' $$out/schematic.txt); \
+	if [ -z "$$code" ] || [ -z "$$gcode" ]; then cat $$out/schematic.txt; exit 1; fi; \
+	for study in $(IM3_STUDIES); do \
+	  (cd $$out/$$study && patch -p1 --quiet < studies/im3_$$study.patch) || exit 1; \
+	  (cd $$out/$$study && RUDLO_IM3_CODE=$$code RUDLO_IM3_GCODE=$$gcode \
+	    signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 --schematic \
+	    --out $$out/$${study}_run > $$out/$$study.txt 2>&1); \
+	done; \
+	for run in extracted schematic $(IM3_STUDIES); do \
+	  grep -q "^im3 .*im3_dbc=" $$out/$$run.txt || { cat $$out/$$run.txt; status=1; }; \
+	done; \
+	grep -H "^im3 " $$out/*.txt; exit $$status
+
+# One cell at the node swings of the search's two phases (studies/cell_swing.toml), one corner a run.
+CELL_SWING := $(BUILD)/cell-swing
+CELL_SWING_CORNERS := tt ss_1v71_85c ss_1v71_0c ff_1v89_0c
+
+cell-swing: $(addprefix cell-swing-,$(CELL_SWING_CORNERS))
+
+cell-swing-%: $(VENV)/ready $(LAYOUT_GDS)
+	signoff sim studies/cell_swing.toml cell_swing --corner $* --samples 0 --out $(CELL_SWING)/$*
+
+# Go/Gm of one cell against vddx - vdda at two cross-coupled ratios, and the first sizing of the
+# ratio and gain step from the gm/ID tables and the cell swing runs.
+CELL_KNOB := $(BUILD)/cell-knob
+
+cell-knob: $(addprefix cell-knob-,$(CELL_SWING_CORNERS))
+
+cell-knob-%: $(VENV)/ready $(LAYOUT_GDS)
+	signoff sim studies/cell_swing.toml cell_knob --corner $* --samples 0 --out $(CELL_KNOB)/$*
+
+knob-centring: gmid cell-swing
+	$(VENV)/bin/python studies/knob_centring.py --gmid $(BUILD)/gmid \
+	  $(foreach corner,$(CELL_SWING_CORNERS),$(corner)=$(CELL_SWING)/$(corner)/spec/cell_swing/$(corner)/command.log)
 
 # LAYOUT
 # The drawn ladder; signoff/ladder.toml reads its GDS.
