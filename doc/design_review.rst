@@ -218,8 +218,10 @@ reading. Where the part that a finding needs is not built yet, the finding is li
    * - 19
      - The gain trim costs about 9 dB of IM3.
      - critical
-     - Not built yet. The split of IM3 by source comes first, then the centred gain knob.
-     - row im3 at every corner, pending.
+     - The split of IM3 by source (``make im3-split``, tt and ss_1v71_0c) finds supply ripple at
+       the tones' difference on vdda and vddx as the main source, not the knob's static offset.
+       The rails' fix and the centred gain knob are not built yet.
+     - row im3 at every corner, pending (doc/notes/im3_split.md, doc/notes/knob_centring.md).
    * - 20
      - The untrimmed cutoff spreads 13% under mismatch, and the slow corner cannot trim it.
      - critical
@@ -266,8 +268,11 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - Centring the knob gives back the first cut, which misses -46 dBc, and leaves the tone
        difference as it is.
      - serious
-     - Not built yet. The tone difference is to be split with a one-cell large-signal bench.
-     - rows im3, tone_difference and tone_difference_mismatch, pending.
+     - The one-cell large-signal study (``make cell-swing``) puts the tone difference in the
+       cells' Gm expansion at node 1's swing in phase F, about twice that of phase G. The cell
+       and node 1 are not changed yet.
+     - rows im3, tone_difference and tone_difference_mismatch, pending
+       (doc/notes/tone_difference_cell.md).
    * - 27
      - The CPU total rested on prices about half of today's.
      - serious

@@ -96,9 +96,10 @@ mismatch.
 
 - IM3 is -36.1 to -37.6 dBc against -40 dBc. The IM3 bench drove half the specified level until
   commit 777ad3d, and it now prints the tones as the ladder input sees them (49.97 to 49.99 mV),
-  held by our own row tone_in (doc/notes/im3_bench_level.md). The gain trim's cross-coupled pair,
-  1.25 times the diode loads and run below vdda, is the likely cause, and the cell is not changed
-  yet.
+  held by our own row tone_in (doc/notes/im3_bench_level.md). A split by source on patched copies
+  (`make im3-split`) puts most of it in supply ripple at the tones' difference frequency on vdda
+  and vddx: with the ladder on ripple-free copies of both rails IM3 reads -47.4 dBc at tt and
+  -45.6 dBc at ss_1v71_0c (doc/notes/im3_split.md). The rails are not changed yet.
 - The change of e between the two tones reads 0.10 to 0.32 dB at three corners and 0.07 to 0.21 dB
   under mismatch, against 0.05 dB, because the ladder's gain at the test amplitudes compresses at
   100 MHz and expands at 264 MHz (doc/notes/tone_difference.md).
