@@ -91,3 +91,28 @@ def test_missing_value_fails():
 def test_garbled_value_fails(line):
     with pytest.raises(ValueError):
         extract.printed(line, ("c_in",))
+
+
+# BENCH
+
+def model_bench():
+    import importlib.util
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_reads_the_next_stage_and_the_topology():
+    bench = model_bench()
+    assert bench.next_stage({"vdd": 1.8}) == pytest.approx(200e-15, rel=1e-12)
+    bench.check_topology()
+
+
+def test_block_deck_prints_every_capacitance_once():
+    bench = model_bench()
+    text = bench.block_lines({"vdd": 1.8}, 17)
+    printed = [name for line in text.splitlines() if line.startswith("print") for name in line.split()[1:]]
+    assert sorted(printed) == sorted(bench.CAPACITANCES)

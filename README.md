@@ -90,9 +90,11 @@ at the 4 MHz timing (doc/notes/detect_bench_balance.md). e is at most 0.27 dB ov
 back -0.311 and -0.302 dB at the two tones at tt (`make detect-readback`). The comparator's static
 hysteresis is 1.5 mV half-width at tt, 0.013 dB at the detectors' slope.
 
-Four rows are missed, each on signoff/pending with its cause, besides the row of the model,
-which is not built yet. The tone difference counts as two rows, at the corners and under
-mismatch.
+Four rows are missed, each on signoff/pending with its cause. The tone difference counts as two
+rows, at the corners and under mismatch. The row of the model was not measured in the CI run above.
+In `signoff sim` runs of the model bench at all four corners, with the extracted ladder, the
+ladder model's cutoff lies within 1.1 to 2.3% of the transistors' at codes 0, 16 and 31, against
+5% (doc/notes/model.md).
 
 - IM3 is -36.1 to -37.6 dBc against -40 dBc. The IM3 bench drove half the specified level until
   commit 777ad3d, and it now prints the tones as the ladder input sees them (49.97 to 49.99 mV),
@@ -178,6 +180,7 @@ Runs outside CI, whose results are in doc/notes:
 | rtl/ | the trim search and its d_cosim wrapper |
 | flow/ | the trim search's OpenROAD flow script, configuration and constraints |
 | benches/ | the command benches and decks that signoff runs |
+| rudlo_model/ | the ladder model (node equations, node capacitances, cutoff) and the reading of its parameters from netlists and simulator output |
 | rudlo_meas/ | measurement code of the benches (f3dB, trim step, nearest trim code, IM3, tone amplitude, noise, settling, detector balance) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the logic testbench, test inputs and planted faults |
