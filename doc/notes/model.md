@@ -65,10 +65,22 @@ The row model_agreement (at most 5%) is met at all four corners. The transistors
 at ss_1v71_0c and at code 31 at ff_1v89_0c equals the trimmed cutoff of the CI run of 13f1602
 (245.84 and 278.47 MHz), because those corners trim at the ends of the range.
 
+With the ladder's schematic in place of its extracted netlist (`--schematic` on commit 1e5e044, run folder
+/work/runs/h_model/runs/model_tt_schematic) the error at tt is 3.37%, the model 0.6% low at
+code 0 and 2.4% and 3.4% high at codes 16 and 31. The bench still builds its cells with the
+layout's fingers there, so that run is a check of the bench and not a figure of the row.
+
 ## Not in the model yet
 
-- The cells' transadmittance is taken as real. A study deck on the tt run's netlist reads it at
-  264 MHz as 2.016 mS with a phase of -1.4 degrees (Cgd feedforward), against 2.031 mS at 1 kHz.
+Two terms of about 2.5% of Gm each are left out, and their signs are opposite. Both were read by
+study decks on the block deck of the tt run above (folder /work/runs/h_model/runs/study_gm).
+
+- The cells' transadmittance is taken as real. At 264 MHz it reads 2.016 mS with a phase of
+  -1.4 degrees (Cgd feedforward), against 2.031 mS at 1 kHz. A lagging integrator raises the
+  ladder's Q.
+- The trim bank's switches are taken as lossless. At code 31 and 264 MHz a bank reads 50.8 uS
+  a side in parallel with its 664 fF. As a series resistance that is 42 ohm, or 28 ps with the
+  bank's capacitance, the Ron C that the bank's switches are sized for.
 - Each cell pin's Cgd is counted as a capacitance to ground, not as a coupling to the node on the
   cell's other side.
 - The input network (receiver source, mux and the input cells' gates) is left out, so the model
