@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring supply-ripple supply-ripple-scaled gain-reg-fast-loop testpath clean
 
 all: test
 
@@ -171,6 +171,57 @@ cell-knob-%: $(VENV)/ready $(LAYOUT_GDS)
 knob-centring: gmid cell-swing
 	$(VENV)/bin/python studies/knob_centring.py --gmid $(BUILD)/gmid \
 	  $(foreach corner,$(CELL_SWING_CORNERS),$(corner)=$(CELL_SWING)/$(corner)/spec/cell_swing/$(corner)/command.log)
+
+# Output impedance of vdda and vddx, the ladder's supply current and the ripple in the IM3 transient
+# (studies/supply_ripple.toml), one corner a run.
+SUPPLY_RIPPLE := $(BUILD)/supply-ripple
+SUPPLY_RIPPLE_CORNERS := tt ss_1v71_0c
+
+supply-ripple: $(addprefix supply-ripple-,$(SUPPLY_RIPPLE_CORNERS))
+
+supply-ripple-%: $(VENV)/ready $(LAYOUT_GDS)
+	signoff sim studies/supply_ripple.toml supply_ripple --corner $* --samples 0 --out $(SUPPLY_RIPPLE)/$*
+
+# IM3 with the ladder on copies of vdda and vddx whose ripple is scaled (studies/supply_ripple_scaled.patch),
+# at the codes that the unpatched circuit trimmed to, on the extracted ladder. Scale pairs are
+# vdda,knob. A run fails only when it prints no IM3.
+RIPPLE_SCALED := $(BUILD)/supply-ripple-scaled
+RIPPLE_SCALES := 0,0 1,0 0,1 1,1
+
+supply-ripple-scaled: $(addprefix supply-ripple-scaled-,$(SUPPLY_RIPPLE_CORNERS))
+
+supply-ripple-scaled-%: $(VENV)/ready $(LAYOUT_GDS)
+	rm -rf $(RIPPLE_SCALED)/$* && mkdir -p $(RIPPLE_SCALED)/$*/copy/build/layout
+	out=$(abspath $(RIPPLE_SCALED)/$*); \
+	tar -c --exclude=./build . | tar -x -C $$out/copy; cp $(LAYOUT_GDS) $$out/copy/build/layout/; \
+	signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 --out $$out/baseline_run > $$out/baseline.txt 2>&1; \
+	code=$$(sed -n 's/^im3 .* code_trimmed=\([0-9]*\).*/\1/p' $$out/baseline.txt); \
+	gcode=$$(sed -n 's/^im3 .* gain_code_trimmed=\([0-9]*\).*/\1/p' $$out/baseline.txt); \
+	if [ -z "$$code" ] || [ -z "$$gcode" ]; then cat $$out/baseline.txt; exit 1; fi; \
+	(cd $$out/copy && patch -p1 --quiet < studies/supply_ripple_scaled.patch) || exit 1; \
+	status=0; for scales in $(RIPPLE_SCALES); do \
+	  run=scaled_$$(echo $$scales | tr , _); \
+	  (cd $$out/copy && RUDLO_IM3_CODE=$$code RUDLO_IM3_GCODE=$$gcode \
+	    RUDLO_RIPPLE_VDDA=$${scales%,*} RUDLO_RIPPLE_KNOB=$${scales#*,} \
+	    signoff sim signoff/rudlo.toml im3 --corner $* --samples 0 --out $$out/$${run}_run > $$out/$$run.txt 2>&1); \
+	  grep -q "^im3 .*im3_dbc=" $$out/$$run.txt || { cat $$out/$$run.txt; status=1; }; \
+	done; \
+	grep -H "^im3 " $$out/*.txt; exit $$status
+
+# The gain regulator with a faster loop (studies/gain_reg_fast_loop.patch) on a copy: the supply
+# ripple study, then the stability and start-up benches, one corner a run.
+FAST_LOOP := $(BUILD)/gain-reg-fast-loop
+
+gain-reg-fast-loop: $(addprefix gain-reg-fast-loop-,$(SUPPLY_RIPPLE_CORNERS))
+
+gain-reg-fast-loop-%: $(VENV)/ready $(LAYOUT_GDS)
+	rm -rf $(FAST_LOOP)/$* && mkdir -p $(FAST_LOOP)/$*/copy/build/layout
+	out=$(abspath $(FAST_LOOP)/$*); \
+	tar -c --exclude=./build . | tar -x -C $$out/copy; cp $(LAYOUT_GDS) $$out/copy/build/layout/; \
+	cd $$out/copy && patch -p1 --quiet < studies/gain_reg_fast_loop.patch && \
+	signoff sim studies/supply_ripple.toml supply_ripple --corner $* --samples 0 --out $$out/supply_ripple && \
+	signoff sim signoff/rudlo.toml stability --corner $* --samples 0 --out $$out/stability && \
+	signoff sim signoff/rudlo.toml startup --corner $* --samples 0 --out $$out/startup
 
 # LAYOUT
 # The drawn ladder; signoff/ladder.toml reads its GDS.
