@@ -99,7 +99,9 @@ mismatch.
   held by our own row tone_in (doc/notes/im3_bench_level.md). A split by source on patched copies
   (`make im3-split`) puts most of it in supply ripple at the tones' difference frequency on vdda
   and vddx: with the ladder on ripple-free copies of both rails IM3 reads -47.4 dBc at tt and
-  -45.6 dBc at ss_1v71_0c (doc/notes/im3_split.md). The rails are not changed yet.
+  -45.6 dBc at ss_1v71_0c (doc/notes/im3_split.md). The ripple on vddx - vdda is the main part
+  (`make supply-ripple-scaled`), and a gain regulator with a faster loop reaches -43.3 dBc at tt but
+  only -37.4 dBc at ss_1v71_0c, so it stays a study patch (doc/notes/supply_ripple.md).
 - The change of e between the two tones reads 0.10 to 0.32 dB at three corners and 0.07 to 0.21 dB
   under mismatch, against 0.05 dB, because the ladder's gain at the test amplitudes compresses at
   100 MHz and expands at 264 MHz (doc/notes/tone_difference.md).
