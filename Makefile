@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring supply-ripple supply-ripple-scaled gain-reg-fast-loop testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch filter-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring supply-ripple supply-ripple-scaled gain-reg-fast-loop testpath clean
 
 all: test
 
@@ -77,6 +77,14 @@ crossings: $(VENV)/ready $(LAYOUT_GDS)
 # The whole circuit trims itself under 8 mismatch samples at tt.
 search-mismatch: $(VENV)/ready $(LAYOUT_GDS)
 	signoff sim signoff/rudlo.toml search --corner tt --samples 8 -j 4 --out $(BUILD)/search-mismatch
+
+# The filter under 8 mismatch samples at the slow and fast corners, where the cutoff range ends.
+MISMATCH_CORNERS := ss_1v71_0c ff_1v89_0c
+filter-mismatch: $(VENV)/ready $(LAYOUT_GDS)
+	status=0; for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim signoff/rudlo.toml filter --corner $$corner --samples 8 -j 4 \
+	    --out $(BUILD)/filter-mismatch/$$corner || status=1; \
+	done; exit $$status
 
 # The search with an offset of +0.5 dB and -0.5 dB between the detectors, on patched copies.
 OFFSET_CORNERS := tt,ff_1v89_0c

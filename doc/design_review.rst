@@ -220,7 +220,9 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - critical
      - The split of IM3 by source (``make im3-split``, tt and ss_1v71_0c) finds supply ripple at
        the tones' difference on vdda and vddx as the main source, not the knob's static offset.
-       The rails' fix and the centred gain knob are not built yet.
+       The ripple on vddx - vdda sets it (``make supply-ripple``); a faster gain regulator, a
+       study patch, meets -40 dBc at tt but not at ss_1v71_0c. The fix and the centred gain knob
+       are not built yet.
      - row im3 at every corner, pending (doc/notes/im3_split.md, doc/notes/knob_centring.md).
    * - 20
      - The untrimmed cutoff spreads 13% under mismatch, and the slow corner cannot trim it.
