@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid cosim spread-unregulated search-no-tone crossings search-mismatch search-offset detect-readback threshold-sensitivity testpath clean
 
 all: test
 
@@ -94,6 +94,19 @@ detect-readback: $(VENV)/ready $(LAYOUT_GDS)
 	mkdir -p $$copy/build/layout && cp $(LAYOUT_GDS) $$copy/build/layout/; \
 	(cd $$copy && patch -p1 --quiet < studies/detector_offset_readback.patch) || exit 1; \
 	cd $$copy && signoff sim signoff/rudlo.toml detect --corner tt --samples 0 --out $(abspath $(READBACK_OUT))
+
+# Threshold sensitivity of the code-0 cutoff and the cell Gm at tt, on a patched copy: the rail's devices
+# with the drawn ladder, then the rail's and the cells' devices with the schematic ladder.
+SENSITIVITY := $(BUILD)/threshold
+threshold-sensitivity: $(VENV)/ready $(LAYOUT_GDS)
+	rm -rf $(SENSITIVITY) && mkdir -p $(SENSITIVITY)/copy
+	tar -c --exclude=./build . | tar -x -C $(SENSITIVITY)/copy
+	mkdir -p $(SENSITIVITY)/copy/build/layout && cp $(LAYOUT_GDS) $(SENSITIVITY)/copy/build/layout/
+	cd $(SENSITIVITY)/copy && patch -p1 --quiet < studies/threshold_shift.patch
+	cd $(SENSITIVITY)/copy && signoff sim studies/threshold.toml sensitivity --corner tt --samples 0 \
+	  --out $(abspath $(SENSITIVITY))/rail
+	cd $(SENSITIVITY)/copy && signoff sim studies/threshold.toml sensitivity --corner tt --samples 0 --schematic \
+	  --out $(abspath $(SENSITIVITY))/cells
 
 # The untrimmed spread with the rail bypassed, on a patched copy outside the product.
 UNREGULATED := $(BUILD)/unregulated
