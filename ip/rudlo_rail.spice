@@ -33,7 +33,9 @@ XM2d rb rb vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 ad=148.48 as=148.48 pd=1024
 * While ra is low, su is high and XS3 pulls rb down, which turns the mirror on.
 XS1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; about 1 uA pull-up
 XS2 su ra vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3 rb su ra vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; against about 40 pF of mirror gates on rb
+* XS3 pulls rb to ground, not into ra, because through ra its current was held to what XR1 and
+* XR2 draw below the level where XS2 trips, about 150 uA against some 40 pF of mirror gates.
+XS3 rb su vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 1 mA at ss_1v71_0c, 2.3 mA at ff_1v89_0c
 
 * REPLICA
 * At ss_1v71_0c the replica would need vrep near 1.76 V for gm = k/R. XM3 then leaves saturation and vrep
@@ -42,14 +44,14 @@ XS3 rb su ra vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps
 * The replica is 32 quarter units, each its own instance, so its threshold sigma against the ladder
 * is near 0.7 mV. Each keeps a 5.75 um nfet, because a wider one falls into another model bin
 * with 6 to 9% more current per um, and the corner tracking was set with this one.
-XM3a vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=650 l=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58   ; 8 x 650 = 2.54 times XM2, 15.6 uA a quarter unit at tt
-XM3b vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=650 l=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
-XM3c vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=650 l=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
-XM3d vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=650 l=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
-XM3e vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=650 l=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
-XM3f vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=650 l=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
-XM3g vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=650 l=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
-XM3h vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=650 l=1 ad=188.5 as=188.5 pd=1300.58 ps=1300.58
+XM3a vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58   ; 8 x 614 = 2.40 times XM2, 14.7 uA a quarter unit at tt
+XM3b vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3c vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3d vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3e vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3f vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3g vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3h vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
 XQN1 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
 XQP1 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
@@ -129,7 +131,9 @@ XF1 vdd vrep fr vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58
 XF2 vdd vsense fa vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XF1s fr nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; equal to XB2, 55 uA, so the pair's gate pole stays above 100 MHz
 XF2s fa nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XEA ea fr et vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; 0.2 uA/um, gm/ID 22, sigma 0.42 mV
+* eb sits about 0.5 V above ea, so the pair's drains alone would put vdda 3.7 mV below vrep.
+* XEA is 16% wider than XEB, so vdda sits near 4 mV above vrep, where the cells' Go balance was set.
+XEA ea fr et vss sky130_fd_pr__nfet_01v8 w=37 l=2 ad=10.73 as=10.73 pd=74.58 ps=74.58   ; 0.15 uA/um, gm/ID 22, sigma 0.39 mV
 XEB eb fa et vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XEL1 ea eg vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58   ; 0.3 uA/um, gm/ID 10, sigma 0.62 mV, half the pair's gm
 XEL2 eb eg vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58

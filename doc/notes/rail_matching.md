@@ -40,10 +40,10 @@ they were, and the areas grow.
 | XR1, XR2a to d | 2 x 0.25 | 128 x 1 | 16 times the current at gm/ID 14, sigma 0.30 mV |
 | XRr | w 1, l 14 | w 16, l 14 | R over 16 for 16 times the current, sigma 0.17% |
 | XM1, XM2 | 64 x 0.5 | 4 x 512 x 1 each | same density (weak inversion), sigma 0.13 mV |
-| XM3 | 76 x 0.5 | 8 x 650 x 1 | 1.27 times a sixteenth of the pair current per quarter unit |
+| XM3 | 76 x 0.5 | 8 x 614 x 1 | 1.20 times a sixteenth of the pair current per quarter unit |
 | XQN, XQP | one quarter unit | 32 quarter units | sigma about 0.7 mV against the ladder |
 | XF1, XF2 | 8 x 0.5 | 64 x 2 | followers at 55 uA, sigma 0.30 mV |
-| XEA, XEB | 8 x 0.5 | 32 x 2 | same current and gm, sigma 0.42 mV |
+| XEA, XEB | 8 x 0.5 | 37 and 32 x 2 | same current and gm, sigma 0.39 and 0.42 mV, XEA wider for the offset (rail_amplifier_offset.md) |
 | XEL1, XEL2 | 2 x 0.5 | 22 x 4 | gm half the pair's, sigma 0.62 mV, gates driven by XEH |
 | XF1s, XF2s, XB2 | 1 x 1 | 32 x 4 | sink mismatch reaches vdda only through the followers |
 
@@ -54,7 +54,7 @@ of the rail on the schematic ladder), which the power budget takes. The error am
 a follower on its load gates and a small capacitor to stay stable (rail_helper_ringing.md), and
 the bias and start-up devices grew for start-up time (rail_startup_gate_load.md).
 
-The same study on the resized rail (drawn ladder, tt, gain code 18) gives these shares. The
+The same study on the resized rail before the offset fix (drawn ladder, tt, gain code 18) gives these shares. The
 cells are unchanged, so their 0.96% is carried from the first run.
 
 | Group | Share before | Share after |
@@ -75,27 +75,26 @@ to vdda. XEH reads 0.005% a mV, as it should inside the diode's loop.
 
 | Figure | Before | After | Run |
 |---|---|---|---|
-| f3db_code0_mhz sigma/mean, 8 samples at tt | 13% | 1.28% | signoff sim filter --corner tt --samples 8 |
-| f3db_code0_mhz, 8 samples at tt | 266 to 388 MHz | 334.1 to 347.9 MHz | same |
-| f3db_trimmed_mhz, 8 samples at tt | | 262.2 to 265.7 MHz | same |
-| gain_code_trimmed, 8 samples at tt | 11 to 23 | 9 to 22 | same |
-| f3db_code0_mhz at tt | 347.0 MHz | 344.2 MHz | signoff sim filter --corner tt |
-| f3db_code0_mhz (trimmed at code 0) at ss_1v71_0c | 245.8 MHz | 243.7 MHz | signoff sim filter --corner ss_1v71_0c |
-| rail_phase_margin_deg at tt, ss_1v71_0c | 76.4, 82.5 deg | 50.9, 63.8 deg | signoff sim stability |
-| cm_settle_ns at tt, ss_1v71_0c | 8.1, 11.9 ns | 8.6, 15.7 ns | signoff sim stability |
-| startup settle_ns at tt, ss_1v71_0c | 286.5, 397.5 ns | 396.2, 501.2 ns | signoff sim startup |
-| vdda at ss_1v71_0c, full ladder | 1.6485 V | 1.6480 V | operating point, scratch deck |
+| f3db_code0_mhz sigma/mean, 8 samples at tt | 13% | 1.29% | signoff sim filter --corner tt --samples 8 (filter_mc8_7) |
+| f3db_code0_mhz, 8 samples at tt | 266 to 388 MHz | 338.1 to 351.9 MHz | same |
+| f3db_trimmed_mhz, 8 samples at tt | | 261.9 to 266.0 MHz | same |
+| gain_code_trimmed, 8 samples at tt | 11 to 23 | 9 to 21 | same |
+| f3db_code0_mhz at tt | 347.0 MHz | 348.5 MHz | signoff sim filter --corner tt (filter_tt_7) |
+| f3db_code0_mhz (trimmed at code 0) at ss_1v71_0c | 245.8 MHz | 251.5 MHz | signoff sim filter --corner ss_1v71_0c (filter_ss0_7) |
+| cell_go_gm_pct at tt, ss_1v71_0c | -0.02%, +0.21% | -0.02%, +0.19% | same two runs |
+| rail_phase_margin_deg at tt, ss_1v71_0c | 76.4, 82.5 deg | 50.9, 66.5 deg | signoff sim stability (stab_tt_7, stab_ss0_7) |
+| rail_phase_margin_deg at ss_1v71_85c, ff_1v89_0c | 78.5, 75.8 deg | 53.2, 50.4 deg | signoff sim stability (stab_ss85_7, stab_ff_7) |
+| cm_settle_ns at tt, ss_1v71_0c | 8.1, 11.9 ns | 6.9, 12.3 ns | signoff sim stability (stab_tt_7, stab_ss0_7) |
+| startup settle_ns at tt, ss_1v71_0c | 286.5, 397.5 ns | 144.8, 203.3 ns | signoff sim startup (start_tt_7, start_ss0_7) |
+| vdda at ss_1v71_0c, schematic ladder | 1.6485 V | 1.6514 V | operating point, scratch deck |
 
 All figures are from the schematic rail, regulators and cells with the extracted ladder, except
-the cells' share in the split, which is from the schematic ladder. The row cutoff_spread_mismatch
-(at most 2%) is met. The mismatch runs at ss_1v71_0c and ff_1v89_0c were not run.
+the cells' share in the split, which is from the schematic ladder, and the operating point. Run
+names are the --out folders of signoff sim. The row cutoff_spread_mismatch (at most 2%) is met.
+The mismatch runs at ss_1v71_0c and ff_1v89_0c were not run.
 
-At tt and at ss_1v71_0c the gain trim now lands on gain code 18 instead of 17, and the own row
-cell_go misses at both (+0.33% at tt and +0.65% at ss_1v71_0c, limit 0.3%, against -0.02% and
-+0.21% at code 17 before). The DC gain at code 17
-moved from +0.053 dB to +0.138 dB, about half a gain step. The new amplifier has a systematic
-offset of -3.7 mV (vdda below vrep, from the pair's unequal drain voltages), against +3.8 mV
-before, so vdda stays where it was while the replica runs 6% more current a quarter unit and vcm
-sits 3.1 mV higher (0.7088 V against 0.7057 V at tt). The cells' Go balance follows vcm (see
-cell_go_bench_rails.md). Trimming that offset back to its old sign would return vcm, and is not
-done yet, so the row stays pending with the cell.
+The first resized amplifier had a systematic offset of -3.7 mV (vdda below vrep) against +3.8 mV
+before, and with XM3 at 8 x 650 vcm sat 3.1 mV higher and cell_go missed at tt and ss_1v71_0c.
+XEA is now wider than XEB and XM3 is 8 x 614, which brings the offset to +4.3 mV and vcm back
+to 0.7058 V at tt (rail_amplifier_offset.md). The rail's phase margin fell with the long loads
+and pair (rail_helper_ringing.md), and start-up needed a stronger kick (rail_startup_gate_load.md).

@@ -9,5 +9,25 @@ the pass device off until about 400 ns after the ramp.
 Fix: XB1 and XB2 are four times wider, so nb charges from 55 uA, the sinks keep their currents
 through ratios to the wider XB2, and XS3 is W 32. settle_ns is then 396.2 at tt and 501.2 at
 ss_1v71_0c (signoff sim startup, schematic rail, extracted ladder), so the slow corner still
-misses by 1.2 ns. At ss_1v71_0c the reference itself now settles about 300 ns after the ramp,
-because XS3 only starts to pull once su has risen at the end of the ramp. The row stays pending.
+missed by 1.2 ns.
+
+At ss_1v71_0c the reference itself settled about 325 ns after the ramp, and rb took 200 ns to
+fall from vdd to where the mirror conducts. XS3 ran from rb into ra, so its current was what XR1
+and XR2 draw with their gates at ra. XS1 and XS2 hold ra near 0.62 V while su is up, where XS2
+sinks the 1 uA of XS1, 75 mV below the final 0.695 V. That is about 150 uA against the 40 pF
+on rb, however wide XS3 is.
+
+Fix: XS3 pulls rb to vss, W 4 and L 0.15 for about 1 mA at ss_1v71_0c and 2.3 mA at
+ff_1v89_0c. Once the mirror feeds ra, XS2 pulls su down and XS3 turns off, as before. In a
+scratch copy of the start-up deck at ss_1v71_0c the reference now settles 63 ns after the ramp,
+and vddx is the last node, about 65 ns after vdda.
+
+| Corner | settle_ns first rail | Sized for matching | Now | Run |
+|---|---|---|---|---|
+| tt | 286.5 | 396.2 | 144.8 | start_tt_7 |
+| ss_1v71_0c | 397.5 | 501.2 | 203.3 | start_ss0_7 |
+| ss_1v71_85c | 368.5 | | 204.1 | start_ss85_7 |
+| ff_1v89_0c | 283.5 | | 103.0 | start_ff_7 |
+
+All from signoff sim startup with the schematic rail and the extracted ladder. The resized rail
+before this fix was not run at ss_1v71_85c and ff_1v89_0c.
