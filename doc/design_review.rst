@@ -227,10 +227,12 @@ reading. Where the part that a finding needs is not built yet, the finding is li
    * - 20
      - The untrimmed cutoff spreads 13% under mismatch, and the slow corner cannot trim it.
      - critical
-     - Not built yet. The rail's reference pair, replica and error amplifier are to be sized for
-       matching.
-     - own row on the sigma/mean of ``f3db_code0_mhz`` over 8 samples at tt, pending
-       (cutoff_spread_mismatch).
+     - A threshold study (``make threshold-sensitivity``) put 9% of it in the reference pair and
+       3 to 4% in each of the mirror, replica and error amplifier. Each is now sized for matching
+       at its former current density, and the rail draws about 1.2 mA more.
+     - own row cutoff_spread_mismatch, the sigma/mean of ``f3db_code0_mhz`` over 8 samples at tt
+       (1.29% against 2%), and ``make filter-mismatch`` at ss_1v71_0c and ff_1v89_0c
+       (doc/notes/rail_matching.md, doc/notes/filter_mismatch_corners.md).
    * - 21
      - The detection error leaves out hysteresis.
      - serious
