@@ -35,7 +35,7 @@ TIMED = /usr/bin/time -a -o $(abspath $(CPU_LOG)) -f "$(1) %e %U %S"
 
 test: pytest signoff
 
-pytest: $(VENV)/ready
+pytest: $(VENV)/ready $(VENV)/gdstk
 	@mkdir -p $(BUILD)
 	$(call TIMED,pytest) $(VENV)/bin/python -m pytest -q tests
 
