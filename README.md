@@ -76,49 +76,55 @@ missed row is on signoff/pending with its cause.
 
 ![Layout of the ladder](doc/layout.png)
 
-The gain trim holds DC gain within 0.053 dB of 0 dB at every corner. The whole circuit's own
+The gain trim holds DC gain within 0.05 dB of 0 dB at every corner. The whole circuit's own
 two-phase search ends with valid 1 at every corner. It finds the gain code that the filter bench
-takes as ideal at all four corners (17, 25, 17 and 10), the best cutoff code at ss_1v71_85c,
-ss_1v71_0c and ff_1v89_0c and one code above it at tt, and DC gain at the codes found is within
-0.053 dB. At ss_1v71_0c and ff_1v89_0c the cutoff code is 0 and 31 with edge 1, because the
-cutoff range ends there (doc/notes/comparator_slow_fast_corners.md).
+takes as ideal at tt, ss_1v71_0c and ff_1v89_0c (17, 17 and 10) and one code above it at
+ss_1v71_85c (25 against 24), the best cutoff code at ss_1v71_0c and ff_1v89_0c and one code above
+it at tt and ss_1v71_85c, and DC gain at the codes found is within 0.065 dB. At ss_1v71_0c and
+ff_1v89_0c the cutoff code is 0 and 31 with edge 1, because the cutoff range ends there
+(doc/notes/comparator_slow_fast_corners.md).
+
+The rail's reference, mirror, replica and error amplifier are sized for matching
+(doc/notes/rail_matching.md). The untrimmed cutoff at code 0 spreads 1.29% sigma over mean under 8
+mismatch samples at tt, against 2% and 13% before, and under 8 samples at ss_1v71_0c and
+ff_1v89_0c every sample trims within 264 MHz +-10% (`make filter-mismatch`,
+doc/notes/filter_mismatch_corners.md). The rail draws about 1.2 mA more for it.
 
 The detect bench reads the detection error e as the search uses the comparator. The tone is held,
 a DC current moves only the output detector's level, and each level gets one decision from reset
-at the 4 MHz timing (doc/notes/detect_bench_balance.md). e is at most 0.27 dB over the corners and
-0.37 dB under mismatch, against 0.5 dB. A patched copy with +0.3 dB between the detectors reads
+at the 4 MHz timing (doc/notes/detect_bench_balance.md). e is at most 0.25 dB over the corners and
+0.45 dB under mismatch, against 0.5 dB. A patched copy with +0.3 dB between the detectors reads
 back -0.311 and -0.302 dB at the two tones at tt (`make detect-readback`). The comparator's static
 hysteresis is 1.5 mV half-width at tt, 0.013 dB at the detectors' slope.
 
-Four rows are missed, each on signoff/pending with its cause. The tone difference counts as two
-rows, at the corners and under mismatch. The row of the model was not measured in the CI run above.
-In `signoff sim` runs of the model bench at all four corners, with the extracted ladder, the
-ladder model's cutoff lies within 1.1 to 2.3% of the transistors' at codes 0, 16 and 31, against
-5% (doc/notes/model.md).
+The model bench compares the Python ladder model's cutoff with the transistors' at codes 0, 16
+and 31 at every corner: within 1.0 to 2.3%, against 5% (doc/notes/model.md). The trim logic goes
+through the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, also `make flow`). Routed and
+extracted, it has no DRC or antenna violation, and with a 5% derate its worst setup slack is
+71.14 ns at the slow corner and its worst hold slack 0.207 ns at the fast one
+(doc/notes/trim_logic_flow.md).
 
-- IM3 is -36.1 to -37.6 dBc against -40 dBc. The IM3 bench drove half the specified level until
-  commit 777ad3d, and it now prints the tones as the ladder input sees them (49.97 to 49.99 mV),
-  held by our own row tone_in (doc/notes/im3_bench_level.md). A split by source on patched copies
-  (`make im3-split`) puts most of it in supply ripple at the tones' difference frequency on vdda
-  and vddx: with the ladder on ripple-free copies of both rails IM3 reads -47.4 dBc at tt and
-  -45.6 dBc at ss_1v71_0c (doc/notes/im3_split.md). The ripple on vddx - vdda is the main part
-  (`make supply-ripple-scaled`), and a gain regulator with a faster loop reaches -43.3 dBc at tt but
-  only -37.4 dBc at ss_1v71_0c, so it stays a study patch (doc/notes/supply_ripple.md).
-- The change of e between the two tones reads 0.10 to 0.32 dB at three corners and 0.07 to 0.21 dB
-  under mismatch, against 0.05 dB, because the ladder's gain at the test amplitudes compresses at
-  100 MHz and expands at 264 MHz (doc/notes/tone_difference.md).
-- Cell Go/Gm at the trimmed gain code reads +0.41% at ss_1v71_85c, where vcm lies a few mV above
-  the ladder's nodes (doc/notes/cell_go_bench_rails.md).
+Three rows are missed, each on signoff/pending with its cause. The tone difference counts as two
+rows, at the corners and under mismatch.
 
-The trim logic goes through the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, also
-`make flow`). Routed and extracted, it has no DRC or antenna violation, and with a 5% derate its
-worst setup slack is 71.14 ns at the slow corner and its worst hold slack 0.207 ns at the fast
-one (`signoff sim signoff/rudlo.toml flow` on commit fc90553, doc/notes/trim_logic_flow.md). The
-table above comes from an earlier CI run, in which the flow rows were not measured yet.
+- IM3 is -34.2 to -39.0 dBc at tt and the slow corners against -40 dBc, and -41.7 dBc at
+  ff_1v89_0c. The IM3 bench drove half the specified level until commit 777ad3d, and it now prints
+  the tones as the ladder input sees them (49.97 to 49.99 mV), held by our own row tone_in
+  (doc/notes/im3_bench_level.md). A split by source on patched copies (`make im3-split`) puts most
+  of it in supply ripple at the tones' difference frequency on vdda and vddx: with the ladder on
+  ripple-free copies of both rails IM3 reads -47.4 dBc at tt and -45.6 dBc at ss_1v71_0c
+  (doc/notes/im3_split.md, with the rail before it was sized for matching). The ripple on
+  vddx - vdda is the main part (`make supply-ripple-scaled`), and a gain regulator with a faster
+  loop reaches -43.3 dBc at tt but only -37.4 dBc at ss_1v71_0c, so it stays a study patch
+  (doc/notes/supply_ripple.md).
+- The change of e between the two tones reads 0.12 to 0.30 dB at three corners and 0.12 to 0.16 dB
+  under mismatch, against 0.05 dB. The ladder's gain at the test amplitudes compresses at 100 MHz
+  and expands at 264 MHz (doc/notes/tone_difference.md), because node 1 swings about twice as far
+  at 264 MHz and the cells' Gm expands with swing (doc/notes/tone_difference_cell.md).
 
 The other figures of the gain trim are in doc/notes/gain_trim.md, and the untrimmed spread with
-the gain trim in doc/notes/untrimmed_spread.md (S of 1.83 at code 0 and 2.01 at code 31, so the
-stretch row is missed at ss_1v71_0c and ff_1v89_0c).
+the gain trim in doc/notes/untrimmed_spread.md (S of 1.80 at code 0 and 1.98 at code 31, so the
+stretch row is missed at ff_1v89_0c).
 
 Outside CI (schematic blocks, extracted ladder, before the detect bench took reset decisions), the
 search trims all 8 mismatch samples at tt with valid 1 and within one code of the best, and it
