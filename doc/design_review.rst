@@ -253,8 +253,8 @@ reading. Where the part that a finding needs is not built yet, the finding is li
        reset decisions in one short transient a tone, the transients run at larger steps with the
        step's warp read back, and every deck but the noise deck uses KLU.
      - ``.ci/run`` prints the CPU minutes of ``make test`` and of each configuration, and every
-       command bench prints its own ``cpu_minutes``. The clean-clone CI run of 13f1602 took 83.9
-       CPU minutes and 890 s on 8 cores, within the budget (doc/notes/ci_time.md, README).
+       command bench prints its own ``cpu_minutes``. The clean-clone CI run of a45a651 took 101.9
+       CPU minutes and 988 s on 8 cores, within the budget (doc/notes/ci_time.md, README).
    * - 24
      - Bisecting the tone amplitude cannot find balance, because the tone scales both detectors.
      - critical
@@ -283,8 +283,8 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - Every bench is priced from a measured run at tt, and each prints its own CPU time. A
        stand-in for the gain string shows that a smaller selector saves about 5% of a
        whole-circuit time step, not a third.
-     - doc/notes/ci_time.md and the CPU minutes that ``.ci/run`` prints. In the CI run of 13f1602
-       detect costs 1.8 to 5.4 and search 5.5 to 6.5 CPU minutes a run, against the 6 and 6.5 of
+     - doc/notes/ci_time.md and the CPU minutes that ``.ci/run`` prints. In the CI run of a45a651
+       detect costs 2.5 to 5.4 and search 6.0 to 6.8 CPU minutes a run, against the 6 and 6.5 of
        the plan, without the smaller selector.
    * - 28
      - A gain code fused away from the null drifts far past 0.5% of Go/Gm over temperature.

@@ -29,42 +29,43 @@ then on the cutoff code for fusing.
 ## Results
 
 <!-- results table: written by tools/readme_table.py from signoff's spec/table.md -->
-From `.ci/run` on a clean clone of commit 13f1602, 2026-12-24: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
+From `.ci/run` on a clean clone of commit a45a651, 2026-12-25: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency after trim, 264 MHz +-10% | at least 237.6, at most 290.4 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | met on the schematic |
-| -3 dB frequency after trim under mismatch, 264 MHz +-10% | at least 237.6, at most 290.4 | 266.84 | MHz | tt sample 1 | 261.7 | 266.84 | met on the schematic |
-| -3 dB frequency after trim, 264 MHz +-5% | at least 250.8, at most 277.2 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | missed on the schematic (stretch) |
-| largest cutoff change between adjacent trim codes | at most 3 | 2.6516 | % | ss_1v71_0c | 2.3554 | 2.6516 | met on the schematic |
-| attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.976 | dB | ff_1v89_0c | 17.976 | 21.199 | met on the schematic |
-| DC gain, design value 0 dB | at least -0.5, at most 0.5 | 0.052503 | dB | tt | -0.043958 | 0.052503 | met on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -36.118 | dBc | tt | -37.64 | -36.118 | missed on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -36.118 | dBc | tt | -37.64 | -36.118 | missed on the schematic (stretch) |
-| output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 210.66 | uV | tt temp=85 | 192.26 | 210.66 | met on the schematic |
-| supply power at 1.8 V and 27 C, test path powered down | at most 36 | 4.6819 | mW | ff_1v89_0c temp=27 vdd=1.8 | 3.3653 | 4.6819 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 259.75 | MHz | tt | 259.75 | 259.75 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 245.84 | MHz | ss_1v71_0c | 245.84 | 278.47 | met on the schematic |
+| -3 dB frequency after trim, 264 MHz +-10% | at least 237.6, at most 290.4 | 280.46 | MHz | ff_1v89_0c | 251.47 | 280.46 | met on the schematic |
+| -3 dB frequency after trim under mismatch, 264 MHz +-10% | at least 237.6, at most 290.4 | 261.88 | MHz | tt sample 4 | 261.88 | 266 | met on the schematic |
+| -3 dB frequency after trim, 264 MHz +-5% | at least 250.8, at most 277.2 | 280.46 | MHz | ff_1v89_0c | 251.47 | 280.46 | missed on the schematic (stretch) |
+| largest cutoff change between adjacent trim codes | at most 3 | 2.6517 | % | ss_1v71_0c | 2.3505 | 2.6517 | met on the schematic |
+| attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.788 | dB | ff_1v89_0c | 17.788 | 20.611 | met on the schematic |
+| DC gain, design value 0 dB | at least -0.5, at most 0.5 | 0.049282 | dB | tt | 0.0041181 | 0.049282 | met on the schematic |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -34.236 | dBc | ss_1v71_85c | -41.728 | -34.236 | missed on the schematic |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -34.236 | dBc | ss_1v71_85c | -41.728 | -34.236 | missed on the schematic (stretch) |
+| output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 211.95 | uV | tt temp=85 | 191.99 | 211.95 | met on the schematic |
+| supply power at 1.8 V and 27 C, test path powered down | at most 36 | 7.3357 | mW | ff_1v89_0c temp=27 vdd=1.8 | 5.0856 | 7.3357 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 260.83 | MHz | tt | 260.83 | 260.83 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 280.46 | MHz | ff_1v89_0c | 251.47 | 280.46 | met on the schematic |
 | distance of the searched code from the code that minimises cutoff error | at most 1 | 1 | codes | tt | 0 | 1 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.26943 | dB | ss_1v71_0c | 0.040153 | 0.26943 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.37413 | dB | tt sample 5 | 0.097064 | 0.37413 | met on the schematic |
-| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.147 | ns | ss_1v71_0c | 5.7783 | 11.147 | met on the schematic |
-| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 11.743 | ns | ss_1v71_0c | 4.9371 | 11.743 | met on the schematic |
-| phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 75.764 | deg | ff_1v89_0c | 75.764 | 80.28 | met on the schematic |
-| rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 454.5 | ns | ss_1v71_0c | 283.5 | 454.5 | met on the schematic |
-| model cutoff against the transistors, worst of trim codes 0, 16 and 31 | at most 5 |  | % |  |  |  | not measured |
+| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.24494 | dB | ss_1v71_0c | 0.05312 | 0.24494 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.45145 | dB | tt sample 2 | 0.071456 | 0.45145 | met on the schematic |
+| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 10.762 | ns | ss_1v71_0c | 5.5655 | 10.762 | met on the schematic |
+| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 12.251 | ns | ss_1v71_0c | 4.6564 | 12.251 | met on the schematic |
+| phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 50.353 | deg | ff_1v89_0c | 50.353 | 66.465 | met on the schematic |
+| rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 204.12 | ns | ss_1v71_85c | 103.02 | 204.12 | met on the schematic |
+| model cutoff against the transistors, worst of trim codes 0, 16 and 31 | at most 5 | 2.2839 | % | ff_1v89_0c | 1.0443 | 2.2839 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| routing, DRC and antenna violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing, DRC and antenna violations of the routed trim logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 71.143 | ns | tt | 71.143 | 71.143 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2073 | ns | tt | 0.2073 | 0.2073 | met |
 | valid from the search's own checks, which a part that trims correctly must raise | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| smaller of the two IM3 tones at the ladder input, 50 mV peak differential +-2% | at least 49, at most 51 | 49.974 | mV | ss_1v71_0c | 49.974 | 49.986 | met on the schematic |
-| net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.41346 | % | ss_1v71_85c | -0.12331 | 0.41346 | missed on the schematic |
-| DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | 0.052503 | dB | tt | -0.043958 | 0.052503 | met on the schematic |
-| phase margin of the vddx regulator at gain codes 0 and 31, one cell or the ladder as load | at least 45 | 57.459 | deg | ff_1v89_0c | 57.459 | 64.044 | met on the schematic |
-| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.32302 | dB | ss_1v71_0c | 0.0072404 | 0.32302 | missed on the schematic |
-| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.20814 | dB | tt sample 2 | 0.074812 | 0.20814 | missed on the schematic |
+| smaller of the two IM3 tones at the ladder input, 50 mV peak differential +-2% | at least 49, at most 51 | 49.973 | mV | ss_1v71_0c | 49.973 | 49.985 | met on the schematic |
+| net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.18947 | % | ss_1v71_0c | -0.13079 | 0.18947 | met on the schematic |
+| DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | -0.064844 | dB | ss_1v71_85c | -0.064844 | 0.049282 | met on the schematic |
+| phase margin of the vddx regulator at gain codes 0 and 31, one cell or the ladder as load | at least 45 | 54.024 | deg | ff_1v89_0c | 54.024 | 62.551 | met on the schematic |
+| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.30275 | dB | ss_1v71_0c | 0.022254 | 0.30275 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.15515 | dB | tt sample 4 | 0.12345 | 0.15515 | missed on the schematic |
+| sigma over mean of the untrimmed cutoff at code 0 under mismatch, which the trim range must still take | at most 0.02 | 0.0129 | ratio | tt, sigma/mean of 8 samples | 0.0129 | 0.0129 | met on the schematic |
 <!-- end of results table -->
 
 Every row of the table comes from the same run. The ladder rows (cutoff, trim step, attenuation,
@@ -134,12 +135,12 @@ phase F still ends within one code of the best cutoff code
 stability, detection error and search row was met with the earlier detect bench
 (doc/notes/corner_crossings.md).
 
-In that CI run `make test` took 890 s on 8 cores and 83.9 CPU minutes (signoff/rudlo.toml 78.6,
-signoff/ladder.toml 5.0, pytest 0.0), which `.ci/run` prints. The budget is 150 CPU minutes,
-which keeps a 2-core CI machine well inside two hours. The trims bisect, the detect bench reads one
-short transient a tone, and the transients run at larger steps with the step's warp read back, so
-detect (31.4 CPU minutes over its twelve runs) and the search (23.8 over four) now take 55 of the
-84 (doc/notes/ci_time.md).
+In that CI run `make test` took 988 s on 8 cores and 101.9 CPU minutes (signoff/rudlo.toml 94.2,
+signoff/ladder.toml 7.5, pytest 0.0), which `.ci/run` prints. No other simulation ran beside it.
+The budget is 150 CPU minutes, which keeps a 2-core CI machine well inside two hours. The trims
+bisect, the detect bench reads one short transient a tone, and the transients run at larger steps
+with the step's warp read back, so detect (36.1 CPU minutes over its twelve runs) and the search
+(25.3 over four) take 61 of the 102 (doc/notes/ci_time.md).
 
 ## Getting started
 

@@ -1,12 +1,38 @@
 # CI time
 
-`make test` must stay within 150 CPU minutes. The clean-clone CI run of 13f1602 took 83.9 CPU
-minutes (890 s wall on 8 cores) and that of 09622a6 took 91.9 (834 s), so the budget is met.
-Earlier runs took about 300 (1326a00), 224 (f864775), 172 (7acea66), 202 (b6cbff5) and 222.5
-(1faba5a). Every command bench prints its own CPU time as `cpu_minutes` (user and system time of
-the bench and its children), so a CI run gives the price of each bench at each corner. The price of
-unchanged work moves by 20% or more between CI runs on this machine, so a lever is judged by the
-time points or decks it saves as well as by the CI figure.
+`make test` must stay within 150 CPU minutes. The clean-clone CI run of a45a651, with no other
+simulation beside it, took 101.9 CPU minutes (988 s wall on 8 cores), so the budget is met.
+That of 13f1602 took 83.9 (890 s) and that of 09622a6 took 91.9 (834 s). Earlier runs took
+about 300 (1326a00), 224 (f864775), 172 (7acea66), 202 (b6cbff5) and 222.5 (1faba5a). Every
+command bench prints its own CPU time as `cpu_minutes` (user and system time of the bench and its
+children), so a CI run gives the price of each bench at each corner. The price of unchanged work
+moves by 20% or more between CI runs on this machine, so a lever is judged by the time points or
+decks it saves as well as by the CI figure.
+
+## CI run of a45a651
+
+Clean clone, empty HOME, 8 cores, no other simulation running: `make test` took 988 s and
+101.9 CPU minutes (pytest 0.0, signoff/ladder.toml 7.5, signoff/rudlo.toml 94.2). The circuit is
+that of 2184e25, with the rail sized for matching (doc/notes/rail_matching.md).
+
+| Bench | Runs | CPU minutes, all runs | A run, least to most | In the CI run of 13f1602 |
+|---|---|---|---|---|
+| detect | 12 | 36.1 | 2.52 to 5.38 | 31.4 |
+| search | 4 | 25.3 | 5.97 to 6.76 | 23.8 |
+| filter | 12 | 7.7 | 0.22 to 1.60 | 7.6 |
+| stability | 4 | 7.8 | 1.85 to 2.09 | 4.6 |
+| im3 | 4 | 3.6 | 0.74 to 0.97 | 4.8 |
+| flow | 1 | 2.3 | 2.30 | not measured |
+| startup | 4 | 2.0 | 0.41 to 0.59 | 1.1 |
+| model | 4 | 1.6 | 0.31 to 0.52 | not measured |
+| noise | 2 | 0.5 | 0.22 to 0.30 | 0.5 |
+
+The 18 CPU minutes more than in the run of 13f1602 are the flow and the model, now run in CI
+(3.9), the stability and startup benches on the larger rail (4.1), and the transient benches,
+which simulate the rail's larger devices at every step. The CI run of 2184e25, the same circuit,
+took 152.7 CPU minutes (1391 s) with other simulations on the machine, 1.5 times this run's
+figure, so contention alone can carry a run past the budget. The record figure is
+taken from a quiet run.
 
 ## CI run of 13f1602
 
@@ -302,6 +328,6 @@ Every other figure of these benches is unchanged at tt, except the two settling 
 
 ## What is left
 
-Nothing is needed for the budget. The CI run of 13f1602 leaves about 66 CPU minutes, so a 2-core
-machine runs `make test` in about 45 minutes. New benches (the model, the flow) and more runs are
+Nothing is needed for the budget. The CI run of a45a651 leaves about 48 CPU minutes, so a 2-core
+machine runs `make test` in about 55 minutes. New benches (the model, the flow) and more runs are
 priced from their own `cpu_minutes` against that margin.
