@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch filter-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring supply-ripple supply-ripple-scaled gain-reg-fast-loop threshold-sensitivity testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch filter-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring cell-knob-split gain-law im3-gain-codes supply-ripple supply-ripple-scaled gain-reg-fast-loop threshold-sensitivity testpath clean
 
 all: test
 
@@ -171,6 +171,23 @@ im3-split-%: $(VENV)/ready $(LAYOUT_GDS)
 	done; \
 	grep -H "^im3 " $$out/*.txt; exit $$status
 
+# IM3 at tt at gain codes 16 and 16 +- 4, which spans 3 sigma of the cell's Go/Gm under mismatch
+# (1.4% at about 0.37% a code), each on a copy patched with studies/im3_gain_code.patch.
+IM3_GAIN_CODES := $(BUILD)/im3-gain-codes
+IM3_GAIN_CODE_LIST := 12 16 20
+
+im3-gain-codes: $(addprefix im3-gain-code-,$(IM3_GAIN_CODE_LIST))
+
+im3-gain-code-%: $(VENV)/ready $(LAYOUT_GDS)
+	rm -rf $(IM3_GAIN_CODES)/$* && mkdir -p $(IM3_GAIN_CODES)/$*/copy/build/layout
+	out=$(abspath $(IM3_GAIN_CODES)/$*); \
+	tar -c --exclude=./build . | tar -x -C $$out/copy; \
+	cp $(LAYOUT_GDS) $$out/copy/build/layout/; \
+	(cd $$out/copy && patch -p1 --quiet < studies/im3_gain_code.patch) || exit 1; \
+	(cd $$out/copy && RUDLO_IM3_GCODE=$* signoff sim signoff/rudlo.toml im3 --corner tt --samples 0 \
+	  --out $$out/run > $$out/im3.txt 2>&1); \
+	grep "^im3 .*im3_dbc=" $$out/im3.txt || { cat $$out/im3.txt; exit 1; }
+
 # One cell at the node swings of the search's two phases (studies/cell_swing.toml), one corner a run.
 CELL_SWING := $(BUILD)/cell-swing
 CELL_SWING_CORNERS := tt ss_1v71_85c ss_1v71_0c ff_1v89_0c
@@ -181,7 +198,8 @@ cell-swing-%: $(VENV)/ready $(LAYOUT_GDS)
 	signoff sim studies/cell_swing.toml cell_swing --corner $* --samples 0 --out $(CELL_SWING)/$*
 
 # Go/Gm of one cell against vddx - vdda at two cross-coupled ratios, and the first sizing of the
-# ratio and gain step from the gm/ID tables and the cell swing runs.
+# ratio and gain step from the gm/ID tables and the cell swing runs. Both size the cell before its
+# cross-coupled pfets were split between vdda and vddx, and cell-knob stops on the split cell.
 CELL_KNOB := $(BUILD)/cell-knob
 
 cell-knob: $(addprefix cell-knob-,$(CELL_SWING_CORNERS))
@@ -192,6 +210,19 @@ cell-knob-%: $(VENV)/ready $(LAYOUT_GDS)
 knob-centring: gmid cell-swing
 	$(VENV)/bin/python studies/knob_centring.py --gmid $(BUILD)/gmid \
 	  $(foreach corner,$(CELL_SWING_CORNERS),$(corner)=$(CELL_SWING)/$(corner)/spec/cell_swing/$(corner)/command.log)
+
+# Go/Gm of one schematic cell against vddx - vdda with part of the cross-coupled pfets on vddx, and
+# the gain string's law from it (tools/gain_string.py holds the law that gain-law prints).
+CELL_KNOB_SPLIT := $(BUILD)/cell-knob-split
+
+cell-knob-split: $(addprefix cell-knob-split-,$(CELL_SWING_CORNERS))
+
+cell-knob-split-%: $(VENV)/ready $(LAYOUT_GDS)
+	signoff sim studies/cell_swing.toml cell_knob_split --corner $* --samples 0 --out $(CELL_KNOB_SPLIT)/$*
+
+gain-law: cell-knob-split
+	$(VENV)/bin/python studies/gain_law.py \
+	  $(foreach corner,tt ss_1v71_0c ss_1v71_85c ff_1v89_0c,$(CELL_KNOB_SPLIT)/$(corner)/spec/cell_knob_split/$(corner)/command.log)
 
 # Output impedance of vdda and vddx, the ladder's supply current and the ripple in the IM3 transient
 # (studies/supply_ripple.toml), one corner a run.

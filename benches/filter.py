@@ -7,7 +7,8 @@ import bench
 from bench import ac
 from layout.rudlo_ladder import GM as DRAWN
 
-DEVICE = re.compile(r"^X([NP])([1-6]) (\S+ \S+ \S+ \S+) (\S+) w=(\S+) l=(\S+) ad=(\S+) as=(\S+) pd=(\S+) ps=(\S+)")
+DEVICE = re.compile(r"^X([NP])([1-6])(x?) (\S+ \S+ \S+ \S+) (\S+) w=(\S+) l=(\S+) ad=(\S+) as=(\S+) pd=(\S+) ps=(\S+)")
+SPLIT = {("p", "cross")}  # half the fingers on vdda and half on vddx, each half a device of its own in rudlo_gm
 ROLE = {"1": "input", "2": "input", "3": "cross", "4": "diode", "5": "diode", "6": "cross"}
 
 
@@ -22,17 +23,19 @@ def drawn_cell():
             found = DEVICE.match(line)
             if not found:
                 continue
-            side, index, nodes, model, width, length, *diffusion = found.groups()
+            side, index, part, nodes, model, width, length, *diffusion = found.groups()
             drawn_width, drawn_length, fingers = DRAWN[ROLE[index]][side.lower()]
+            if (side.lower(), ROLE[index]) in SPLIT:
+                drawn_width, fingers = drawn_width / 2, fingers // 2
             if abs(float(width) - drawn_width) > 1e-6 or abs(float(length) - drawn_length) > 1e-6:
                 raise bench.BenchError(f"cell Go/Gm: X{side}{index} is w={width} l={length} in rudlo_gm "
                                        f"but w={drawn_width} l={drawn_length} in the layout")
             ad, area_source, pd, ps = (float(value) / fingers for value in diffusion)
-            lines += [f"X{side}{index}f{finger} {nodes} {model} w={drawn_width / fingers:g} l={length} "
+            lines += [f"X{side}{index}{part}f{finger} {nodes} {model} w={drawn_width / fingers:g} l={length} "
                       f"ad={ad:g} as={area_source:g} pd={pd:g} ps={ps:g}" for finger in range(fingers)]
             devices += 1
-    if devices != 12:
-        raise bench.BenchError(f"cell Go/Gm: {devices} of the 12 devices of rudlo_gm found")
+    if devices != 14:
+        raise bench.BenchError(f"cell Go/Gm: {devices} of the 14 devices of rudlo_gm found")
     return "\n".join(lines)
 
 

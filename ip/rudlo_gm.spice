@@ -18,11 +18,14 @@ XN5 outp outp vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.25 ad=3.33 as=3.33 pd=2
 XP5 outp outp vdda vdda sky130_fd_pr__pfet_01v8 w=23 l=0.18 ad=6.67 as=6.67 pd=46.58 ps=46.58
 
 * CROSS-COUPLED 3, 6
-* 1.25 times the diode loads, so at vddx = vdda the pair's surplus negative conductance leaves the
-* cell's net Go near -7% of Gm at tt, the negative end of the gain trim. The gain regulator lowers
-* vddx below vdda to weaken the pair and add loss, about 0.3% of Gm per mV.
-XN3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.25 ad=4.18 as=4.18 pd=29.38 ps=29.38
-XP3 outn outp vddx vdda sky130_fd_pr__pfet_01v8 w=28.8 l=0.18 ad=8.35 as=8.35 pd=58.18 ps=58.18
-XN6 outp outn vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.25 ad=4.18 as=4.18 pd=29.38 ps=29.38
-XP6 outp outn vddx vdda sky130_fd_pr__pfet_01v8 w=28.8 l=0.18 ad=8.35 as=8.35 pd=58.18 ps=58.18
+* 1.28 times the diode loads, so at vddx = vdda the pair's surplus negative conductance leaves the
+* cell's net Go near -6% of Gm at tt. Half of each pfet runs from vddx, which the gain regulator
+* lowers below vdda to weaken the pair and add loss. Only half, because ripple on vddx - vdda turns
+* into Go at the same rate, and IM3 follows it.
+XN3 outn outp vss vss sky130_fd_pr__nfet_01v8 w=14.72 l=0.25 ad=4.27 as=4.27 pd=30.02 ps=30.02
+XP3 outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=14.72 l=0.18 ad=4.27 as=4.27 pd=30.02 ps=30.02
+XP3x outn outp vddx vdda sky130_fd_pr__pfet_01v8 w=14.72 l=0.18 ad=4.27 as=4.27 pd=30.02 ps=30.02
+XN6 outp outn vss vss sky130_fd_pr__nfet_01v8 w=14.72 l=0.25 ad=4.27 as=4.27 pd=30.02 ps=30.02
+XP6 outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=14.72 l=0.18 ad=4.27 as=4.27 pd=30.02 ps=30.02
+XP6x outp outn vddx vdda sky130_fd_pr__pfet_01v8 w=14.72 l=0.18 ad=4.27 as=4.27 pd=30.02 ps=30.02
 .ends rudlo_gm

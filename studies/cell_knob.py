@@ -19,6 +19,8 @@ CROSS = re.compile(r"^(X[NP][36]f\d+ .* )w=(\S+) l=(\S+) ad=(\S+) as=(\S+) pd=(\
 def scaled_cell(ratio, name):
     """The drawn cell with its cross-coupled fingers scaled from today's 1.25 to ratio."""
     scale = ratio / 1.25
+    if re.search(r"^X[NP][36]x", drawn_cell(), flags=re.MULTILINE):
+        raise bench.BenchError("the drawn cell has cross-coupled pfets on vddx and on vdda; this study scales the cell before that split")
     lines = []
     for line in drawn_cell().splitlines():
         line = line.replace("rudlo_gm_drawn", name)

@@ -84,3 +84,10 @@ supply ripple, not in the knob's static offset.
   forward biased by that much, and the gain regulator must hold vddx above vdda. Neither is
   checked here.
 - Mismatch is taken from tt. The ratio was found from two runs, not from a third run at 1.14.
+
+## Superseded
+
+The product did not take this proposal. Half of each cross-coupled pfet now runs from vdda, the
+ratio is 1.28, and the gain string's taps widen with depth, all below vdda
+(doc/notes/im3_knob_split.md). The targets cell-knob and knob-centring size the cell before that
+change, and cell-knob stops with an error on the split cell.
