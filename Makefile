@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch filter-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring cell-knob-split gain-law im3-gain-codes supply-ripple supply-ripple-scaled gain-reg-fast-loop threshold-sensitivity testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch filter-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring cell-knob-split gain-law im3-gain-codes gain-drift supply-ripple supply-ripple-scaled gain-reg-fast-loop threshold-sensitivity testpath clean
 
 all: test
 
@@ -187,6 +187,14 @@ im3-gain-code-%: $(VENV)/ready $(LAYOUT_GDS)
 	(cd $$out/copy && RUDLO_IM3_GCODE=$* signoff sim signoff/rudlo.toml im3 --corner tt --samples 0 \
 	  --out $$out/run > $$out/im3.txt 2>&1); \
 	grep "^im3 .*im3_dbc=" $$out/im3.txt || { cat $$out/im3.txt; exit 1; }
+
+# DC gain at 0, 27 and 85 C with the gain code that the part trims to at 27 C, at tt, ss and ff at
+# both supplies (studies/gain_drift.toml).
+GAIN_DRIFT_CORNERS := tt_1v71_27c,tt_1v89_27c,ss_1v71_27c,ss_1v89_27c,ff_1v71_27c,ff_1v89_27c
+
+gain-drift: $(VENV)/ready $(LAYOUT_GDS)
+	signoff sim studies/gain_drift.toml gain_drift --corner $(GAIN_DRIFT_CORNERS) --samples 0 -j 2 \
+	  --out $(BUILD)/gain-drift
 
 # One cell at the node swings of the search's two phases (studies/cell_swing.toml), one corner a run.
 CELL_SWING := $(BUILD)/cell-swing

@@ -53,6 +53,9 @@ ATTEMPTS = 3
 HOLD_OHM, HOLD_FARAD = 1e3, 20e-12   # the sample of the input difference averages the ripple
 BIT_OHM, BIT_FARAD = 500, 1e-12      # decision samples settle within their window
 BIT_WINDOW = (3e-9, 1e-9)            # before the cycle's end, where the logic registers cmp
+# A comparator still resolving in that window would give a partial step, so a bit is cmp against
+# vdd/2, as the logic's register and decisions() take it.
+BIT_EDGE = 5e-3
 
 
 def tone_sources(amplitude, frequency, times, slope):
@@ -135,7 +138,7 @@ def approximation(times, reach_db, slope, vdd, centre_db=0.0, ohm=INJECT_OHM):
     before, after = BIT_WINDOW
     for index, end in enumerate(times["ends"][:-1], start=1):
         lines += [f"Vtrack_bit{index} track_bit{index} 0 {pulses([(end - before, end - after)])}",
-                  f"Bhold_bit{index} 0 bit{index} i=v(track_bit{index})*(1-2*v(cmp)/{vdd}-v(bit{index}))/{BIT_OHM:g}",
+                  f"Bhold_bit{index} 0 bit{index} i=v(track_bit{index})*(-tanh((v(cmp)-{vdd / 2:g})/{BIT_EDGE:g})-v(bit{index}))/{BIT_OHM:g}",
                   f"Cbit{index} bit{index} 0 {BIT_FARAD:g}", f"Rbit{index} bit{index} 0 1e12"]
         terms.append(f"v(bit{index})/{2 ** index}")
     lines += [f"Blevel level 0 v={slope:.6g}*({centre_db:.6g}+{reach_db:g}*({'+'.join(terms) or '0'}))",

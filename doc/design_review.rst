@@ -140,9 +140,9 @@ search. Its review found the cases below, and the first runs of the revision add
    * - 11
      - A detection offset of the wrong sign cannot be absorbed.
      - serious
-     - The cross-coupled pair is 1.25 times the diode loads, so gain code 0 gives Go/Gm of -4.6 to
-       -8.6% and code 31 +2.2 to +7.6% over the corners (filter bench). The plan's +6% at code 31
-       is not reached at ss_1v71_85c (doc/notes/gain_trim.md).
+     - The cross-coupled pair is 1.28 times the diode loads, so gain code 0 gives Go/Gm of -4.0 to
+       -7.1% and code 31 +3.8 to +7.5% over the corners (filter bench, CI run of 6826334). Every
+       corner's null lies at least 3.4% of Go/Gm inside both ends (doc/notes/im3_knob_split.md).
      - filter bench ``cell_go_gm_gcode0_pct`` and ``cell_go_gm_gcode31_pct`` at every corner and
        crossing; ``make search-offset``, where +0.5 and -0.5 dB between the detectors end at gain
        codes 21 and 14 at tt and 14 and 6 at ff_1v89_0c, with the best cutoff code
@@ -150,8 +150,8 @@ search. Its review found the cases below, and the first runs of the revision add
    * - 12
      - A negative-gm NMOS pair as the knob runs in weak inversion and compresses.
      - serious
-     - The knob is vddx, the supply of the cells' own cross-coupled pfets, from
-       ip/rudlo_gain_reg.spice, about 1.1 mV a step.
+     - The knob is vddx, the supply of half of the cells' own cross-coupled pfets, from
+       ip/rudlo_gain_reg.spice, on taps that widen with depth from 1.5 to 11 mV a step.
      - im3 bench at the trimmed gain code (row im3 at every corner), search bench at ff_1v89_0c.
    * - 13
      - The offset does not cancel if the detectors' slope differs between the two tones.
@@ -218,12 +218,15 @@ reading. Where the part that a finding needs is not built yet, the finding is li
    * - 19
      - The gain trim costs about 9 dB of IM3.
      - critical
-     - The split of IM3 by source (``make im3-split``, tt and ss_1v71_0c) finds supply ripple at
-       the tones' difference on vdda and vddx as the main source, not the knob's static offset.
-       The ripple on vddx - vdda sets it (``make supply-ripple``); a faster gain regulator, a
-       study patch, meets -40 dBc at tt but not at ss_1v71_0c. The fix and the centred gain knob
-       are not built yet.
-     - row im3 at every corner, pending (doc/notes/im3_split.md, doc/notes/knob_centring.md).
+     - The split of IM3 by source (``make im3-split``) finds supply ripple at the tones'
+       difference as the main source, and the ripple on vddx - vdda sets it (``make
+       supply-ripple``). Half of each cross-coupled pfet now runs from vdda, so the knob turns a
+       millivolt into 0.08 to 0.15% of Go/Gm at the trimmed code instead of 0.30 to 0.41%, and Rz
+       under the gain regulator's Cc moves its crossing up. IM3 is -41.6 to -53.7 dBc over the
+       corners and -40.9 to -43.6 dBc at gain codes 12 to 20 at tt; the stretch row (-46 dBc) is
+       still missed at tt and ss_1v71_85c.
+     - row im3 at every corner, ``make im3-gain-codes`` (doc/notes/im3_knob_split.md,
+       doc/notes/gain_reg_deep_code.md).
    * - 20
      - The untrimmed cutoff spreads 13% under mismatch, and the slow corner cannot trim it.
      - critical
@@ -264,19 +267,22 @@ reading. Where the part that a finding needs is not built yet, the finding is li
    * - 25
      - The gain-trim budgets contradict each other and leave nothing for mismatch.
      - serious
-     - Not built yet. Codes 0 and 31 are to reach each corner's own null by 0.5 dB plus 3 sigma,
-       with a sixth gain bit if five cannot span that at 0.43% a step.
+     - The gain string's taps widen with depth, so that five bits reach every corner's null by
+       2.83% of Go/Gm (0.5 dB plus 3 sigma) at 0.41% a step on one cell (``make gain-law``). Code
+       16 lies between the nulls of ff_1v89_0c and ss_1v71_0c, which trim at codes 12 and 17. In
+       the ladder the largest step is 0.151 to 0.158 dB, just past the 0.15 dB of the plan.
      - filter bench ``cell_go_gm_gcode0_pct``, ``cell_go_gm_gcode31_pct`` and ``gain_step_db`` at
-       every corner, pending (gain_trim_budget).
+       every corner, pending (gain_trim_budget, cell_go).
    * - 26
      - Centring the knob gives back the first cut, which misses -46 dBc, and leaves the tone
        difference as it is.
      - serious
      - The one-cell large-signal study (``make cell-swing``) puts the tone difference in the
-       cells' Gm expansion at node 1's swing in phase F, about twice that of phase G. The cell
-       and node 1 are not changed yet.
-     - rows im3, tone_difference and tone_difference_mismatch, pending
-       (doc/notes/tone_difference_cell.md).
+       cells' Gm expansion at node 1's swing in phase F, about twice that of phase G. The split
+       cell meets im3 and brings the tone difference to 0.013 to 0.236 dB over the corners
+       (0.022 to 0.303 dB before). Node 1 is not changed yet.
+     - rows im3, im3_stretch, tone_difference and tone_difference_mismatch, the last three pending
+       (doc/notes/tone_difference_cell.md, doc/notes/im3_knob_split.md).
    * - 27
      - The CPU total rested on prices about half of today's.
      - serious
@@ -290,5 +296,6 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - A gain code fused away from the null drifts far past 0.5% of Go/Gm over temperature.
      - serious
      - Not built yet. A gain step that is flat over temperature, from a replica of the
-       cross-coupled pfet.
-     - codes fused at 27 C rerun at 0 and 85 C, pending (gain_code_drift).
+       cross-coupled pfet. With today's taps a code fused at 27 C holds DC gain within -0.26 to
+       +0.49 dB at 0 and 85 C, a change of up to 0.44 dB against 0.17 dB of the plan.
+     - ``make gain-drift`` (doc/notes/gain_code_drift.md), pending (gain_code_drift).

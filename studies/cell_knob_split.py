@@ -44,14 +44,16 @@ def cell(name, ratio, share):
 def measure(setting):
     # rail levels with the ladder on the regulators at gain code 16
     level = levels(setting, 16)
-    lines = [f"Vcella cella 0 {level['vdda']:.6f}", f"Vincm incm 0 {level['vcm']:.6f}",
-             "Vip ip incm dc 0 ac 0.5", "Vin in incm dc 0 ac -0.5"]
-    prints = []
+    bench.figure("vdda_v", level["vdda"])
+
+    # one deck a design, because a deck of every design's cells needs about 10 GB
     for index, (ratio, share) in enumerate(DESIGNS):
         name = f"rudlo_gm_s{index}"
-        lines.append(cell(name, ratio, share))
+        lines = [f"Vcella cella 0 {level['vdda']:.6f}", f"Vincm incm 0 {level['vcm']:.6f}",
+                 "Vip ip incm dc 0 ac 0.5", "Vin in incm dc 0 ac -0.5", cell(name, ratio, share)]
+        prints = []
         for offset in OFFSETS_MV:
-            tag = f"{index}_{offset + 200}"
+            tag = f"{offset + 200}"
             lines += [f"Vx{tag} x{tag} 0 {level['vdda'] + offset * 1e-3:.6f}",
                       f"Xself{tag} sn{tag} sp{tag} sp{tag} sn{tag} cella x{tag} 0 {name}",
                       f"Etrip{tag} trip{tag} 0 sp{tag} 0 1",
@@ -61,18 +63,17 @@ def measure(setting):
                       f"Vop{tag} op{tag} trip{tag} dc 0 ac 0.5", f"Von{tag} on{tag} trip{tag} dc 0 ac -0.5"]
             prints += [f"let gm = real(vgp{tag}#branch - vgn{tag}#branch)",
                        f"let go = real(von{tag}#branch - vop{tag}#branch)",
-                       f"echo knob {index} {offset} $&gm $&go"]
-    body = "\n".join(lines) + "\n.control\nset num_threads=1\nac lin 1 1k 1k\n" + "\n".join(prints) + "\n.endc"
-    log = bench.ngspice("knob", bench.deck("Rudlo cell knob: split cross-coupled pfets", body, setting, parents=()), setting)
-    found = re.findall(r"^knob (\S+) (\S+) (\S+) (\S+)\s*$", log, flags=re.MULTILINE)
-    if len(found) != len(DESIGNS) * len(OFFSETS_MV):
-        raise bench.BenchError(f"knob: {len(found)} of {len(DESIGNS) * len(OFFSETS_MV)} points printed")
-    bench.figure("vdda_v", level["vdda"])
-    for index, offset, gm, go in found:
-        ratio, share = DESIGNS[int(index)]
-        label = f"r{ratio:.2f}_f{share:.2f}".replace(".", "p") + f"_{'m' if int(offset) < 0 else 'p'}{abs(int(offset))}mv"
-        bench.figure(f"go_gm_pct_{label}", 100 * float(go) / float(gm))
-        bench.figure(f"gm_ms_{label}", 1e3 * float(gm))
+                       f"echo knob {offset} $&gm $&go"]
+        body = "\n".join(lines) + "\n.control\nset num_threads=1\nac lin 1 1k 1k\n" + "\n".join(prints) + "\n.endc"
+        log = bench.ngspice(f"knob_{index}", bench.deck("Rudlo cell knob: split cross-coupled pfets", body, setting,
+                                                        parents=()), setting)
+        found = re.findall(r"^knob (\S+) (\S+) (\S+)\s*$", log, flags=re.MULTILINE)
+        if len(found) != len(OFFSETS_MV):
+            raise bench.BenchError(f"knob_{index}: {len(found)} of {len(OFFSETS_MV)} points printed")
+        for offset, gm, go in found:
+            label = f"r{ratio:.2f}_f{share:.2f}".replace(".", "p") + f"_{'m' if int(offset) < 0 else 'p'}{abs(int(offset))}mv"
+            bench.figure(f"go_gm_pct_{label}", 100 * float(go) / float(gm))
+            bench.figure(f"gm_ms_{label}", 1e3 * float(gm))
 
 
 if __name__ == "__main__":

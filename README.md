@@ -3,8 +3,8 @@
 Rudlo is a 264 MHz third-order Butterworth Gm-C lowpass for one I or Q baseband channel of an
 MB-OFDM UWB direct-conversion receiver, on SKY130 at 1.71 to 1.89 V. The ladder is built from
 Nauta's six-inverter transconductor on a regulated rail that holds the cell gm to a resistor. A
-second regulator sets the supply of the cells' cross-coupled pfets (vddx) a few mV below the rail
-by a 5-bit gain code, which trims the cells' output conductance and so the DC gain. A 5-bit MIM
+second regulator sets the supply of half of the cells' cross-coupled pfets (vddx) 13 to 137 mV
+below the rail by a 5-bit gain code, which trims the cells' output conductance and so the DC gain. A 5-bit MIM
 code sets the cutoff. One on-chip search finds both codes in one tester insertion: the tester
 drives a 100 MHz passband tone and then a 264 MHz tone, two envelope detectors compare the filter
 output with the input (through a 0 dB tap in the gain phase and a -3.01 dB tap in the cutoff
@@ -15,7 +15,7 @@ then on the cutoff code for fusing.
                  vcm (CM reference for mixer and tester)
                   ^
  vdd --[rail: R-referenced current -> replica inverter -> LDO]-- vdda (ladder cells)
-                                   +--[gain regulator, gcode[4:0], ghalf]-- vddx <= vdda (cross-coupled pfets)
+                                   +--[gain regulator, gcode[4:0], ghalf]-- vddx < vdda (half the cross-coupled pfets)
                                                  |
  rx_p/n --+                                      v                    +-- out_p/n (200 fF/side next stage)
           +-[mux]-- in_p/n -+-[ladder: 8 gm cells + MIM + 4 trim banks]-+
@@ -77,13 +77,15 @@ missed row is on signoff/pending with its cause.
 
 ![Layout of the ladder](doc/layout.png)
 
-The gain trim holds DC gain within 0.05 dB of 0 dB at every corner. The whole circuit's own
-two-phase search ends with valid 1 at every corner. It finds the gain code that the filter bench
-takes as ideal at tt, ss_1v71_0c and ff_1v89_0c (17, 17 and 10) and one code above it at
-ss_1v71_85c (25 against 24), the best cutoff code at ss_1v71_0c and ff_1v89_0c and one code above
-it at tt and ss_1v71_85c, and DC gain at the codes found is within 0.065 dB. At ss_1v71_0c and
-ff_1v89_0c the cutoff code is 0 and 31 with edge 1, because the cutoff range ends there
-(doc/notes/comparator_slow_fast_corners.md).
+The gain trim holds DC gain within 0.073 dB of 0 dB at every corner. Half of each cell's
+cross-coupled pfet runs from vddx and half from vdda, and the gain string's taps widen with depth,
+so that the knob reaches every corner's Go null with margin at about 0.4% of Gm a code and turns
+supply ripple into little Go (doc/notes/im3_knob_split.md). The whole circuit's own two-phase
+search ends with valid 1 at every corner. It finds the gain code that the filter bench takes as
+ideal at tt, ss_1v71_85c and ff_1v89_0c (18, 23 and 12) and one code above it at ss_1v71_0c (18
+against 17), the best cutoff code at ss_1v71_85c, ss_1v71_0c and ff_1v89_0c and one code above it
+at tt. At ss_1v71_0c and ff_1v89_0c the cutoff code is 0 and 31 with edge 1, because the cutoff
+range ends there (doc/notes/comparator_slow_fast_corners.md).
 
 The rail's reference, mirror, replica and error amplifier are sized for matching
 (doc/notes/rail_matching.md). The untrimmed cutoff at code 0 spreads 1.29% sigma over mean under 8
@@ -105,26 +107,29 @@ extracted, it has no DRC or antenna violation, and with a 5% derate its worst se
 71.14 ns at the slow corner and its worst hold slack 0.207 ns at the fast one
 (doc/notes/trim_logic_flow.md).
 
+IM3 is -41.6 to -53.7 dBc over the corners against -40 dBc, with the tones at the ladder input
+measured by the bench and held by our own row tone_in (49.97 to 49.99 mV). At gain codes 12, 16
+and 20 at tt, which span 3 sigma of the cells' Go/Gm under mismatch, it reads -40.9, -41.9 and
+-43.6 dBc (`make im3-gain-codes`). The split by source (`make im3-split`, doc/notes/im3_split.md)
+put most of the earlier -34 to -39 dBc in ripple on vddx - vdda, which the split cell turns into
+about a third as much Go (doc/notes/im3_knob_split.md). The stretch row of -46 dBc is met at
+ss_1v71_0c and ff_1v89_0c only. The IM3 bench drove half the specified level until commit 777ad3d
+(doc/notes/im3_bench_level.md).
+
 Three rows are missed, each on signoff/pending with its cause. The tone difference counts as two
 rows, at the corners and under mismatch.
 
-- IM3 is -34.2 to -39.0 dBc at tt and the slow corners against -40 dBc, and -41.7 dBc at
-  ff_1v89_0c. The IM3 bench drove half the specified level until commit 777ad3d, and it now prints
-  the tones as the ladder input sees them (49.97 to 49.99 mV), held by our own row tone_in
-  (doc/notes/im3_bench_level.md). A split by source on patched copies (`make im3-split`) puts most
-  of it in supply ripple at the tones' difference frequency on vdda and vddx: with the ladder on
-  ripple-free copies of both rails IM3 reads -47.4 dBc at tt and -45.6 dBc at ss_1v71_0c
-  (doc/notes/im3_split.md, with the rail before it was sized for matching). The ripple on
-  vddx - vdda is the main part (`make supply-ripple-scaled`), and a gain regulator with a faster
-  loop reaches -43.3 dBc at tt but only -37.4 dBc at ss_1v71_0c, so it stays a study patch
-  (doc/notes/supply_ripple.md).
-- The change of e between the two tones reads 0.12 to 0.30 dB at three corners and 0.12 to 0.16 dB
-  under mismatch, against 0.05 dB. The ladder's gain at the test amplitudes compresses at 100 MHz
-  and expands at 264 MHz (doc/notes/tone_difference.md), because node 1 swings about twice as far
-  at 264 MHz and the cells' Gm expands with swing (doc/notes/tone_difference_cell.md).
+- The change of e between the two tones reads 0.071 dB at tt and 0.236 dB at ss_1v71_0c, and
+  0.051 to 0.133 dB under mismatch, against 0.05 dB. The ladder's gain at the test amplitudes
+  compresses at 100 MHz and expands at 264 MHz (doc/notes/tone_difference.md), because node 1
+  swings about twice as far at 264 MHz and the cells' Gm expands with swing
+  (doc/notes/tone_difference_cell.md).
+- Cell Go/Gm at the trimmed gain code reads +0.434% at ss_1v71_85c against 0.3%. A gain step is
+  now 0.43% of Go/Gm, and the cell under test takes its inputs at vcm, a few mV above the ladder's
+  nodes (doc/notes/cell_go_split.md).
 
 The other figures of the gain trim are in doc/notes/gain_trim.md, and the untrimmed spread with
-the gain trim in doc/notes/untrimmed_spread.md (S of 1.80 at code 0 and 1.98 at code 31, so the
+the gain trim in doc/notes/untrimmed_spread.md (S of 1.79 at code 0 and 1.97 at code 31, so the
 stretch row is missed at ff_1v89_0c).
 
 Outside CI (schematic blocks, extracted ladder, before the detect bench took reset decisions), the

@@ -150,3 +150,18 @@ on the 1 ns step grid, and ran once the corner was moved 13 ps off it.
 - The bench was run at tt only, with no mismatch samples and no other corner. The retries and the
   failure after the third run are checked by the unit tests alone.
 - The resolution comes from four decisions. A fifth would halve it and add about 1.2 CPU minutes.
+
+## Comparator still resolving in the bit window
+
+In the CI run of 6826334 the detect bench stopped at tt sample 8 with "A's level took 0.103 of the
+commanded steps at cutoff". A probe of that run's deck showed cmp at about 0.78 V in the window
+where the bench's hold samples the first decision, because the input difference (+1.6 mV) lay
+inside the comparator's hysteresis and the latch had not yet resolved. The hold took
+1 - 2 cmp/vdd, about 0.13, as the bit, so the next level moved by an eighth of its step, and the
+scale read back from the levels fell outside its range.
+
+Fix: the hold takes the sign of cmp against vdd/2 through a 5 mV tanh, as the logic's register and
+the bench's own reading of each decision do. The same sample then reads e of 0.225 dB at the
+passband tone and 0.147 dB at 264 MHz, with an injection scale of 0.905 (scratch run det8b, the
+CI run's netlist and seed). The tt run is unchanged: e 0.0674 dB and tone difference 0.0711 dB
+before and after (run folders C/detect_tt and C/detect_tt_fix).

@@ -37,6 +37,8 @@ the lowest case moves between one cell at code 0 (the zero lifts the crossing to
 one cell at code 31. At l=75 the ladder's loop crosses at 26 to 58 MHz at code 0 against 6 to 28
 MHz before, which lowers vddx's impedance at the tones' difference frequency.
 
-ss_1v71_0c keeps only 1.2 deg of margin, with one cell at code 31, where the pair's tail is starved
-(loop gain 24.5 dB at DC). A smaller level shift in front of the pair would restore that gain and
-is the next lever.
+ss_1v71_0c keeps only 1.2 deg of margin, with one cell at code 31 (loop gain 24.5 dB at DC).
+Low-threshold followers in front of the pair (nfet_01v8_lvt, scratch run lvt) gave 45.8 deg and
+24.7 dB there, so the level shift is not what costs the loop gain, and they were not kept. The pass
+device at a few uA is the likely cause. The ladder, the product's own load, keeps 70 to 102 deg at
+code 31 over the four corners with Rz (run folders rz75).

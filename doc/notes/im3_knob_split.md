@@ -36,14 +36,15 @@ every corner allows while it stays 2.83% below its null, then gives each code th
 number of units (vdda/3090, 0.51 mV at tt) that moves Go/Gm by at most 0.41% at every corner.
 tools/gain_string.py holds the resulting law. Among the designs that fit, 1.28 with f = 0.5 keeps
 the lowest slopes at the nulls with code 16 between the nulls of ff_1v89_0c and ss_1v71_0c, and
-f = 0.5 is simply the middle two of four pfet fingers. The law from the run folders fine_C:
+f = 0.5 is simply the middle two of four pfet fingers. `make gain-law` on the product's tree
+(run folder cell-knob-split, one deck a design) prints the same CODE_UNITS as the first runs:
 
 | Corner | Go/Gm at code 0 | At code 31 | Largest step | Null at code |
 |---|---|---|---|---|
 | tt | -5.49% | +5.20% | 0.393% | 16.8 |
-| ss_1v71_0c | -6.47% | +4.26% | 0.400% | 17.9 |
+| ss_1v71_0c | -6.46% | +4.26% | 0.400% | 17.9 |
 | ss_1v71_85c | -6.94% | +3.30% | 0.407% | 22.7 |
-| ff_1v89_0c | -2.83% | +7.96% | 0.399% | 8.9 |
+| ff_1v89_0c | -2.83% | +7.95% | 0.399% | 8.9 |
 
 Code 0 sits 13 mV and code 31 about 132 mV below vdda at tt. Every tap stays below vdda, so the
 regulator and the pfets' wells need no change for a vddx above vdda, as the first proposal in
@@ -62,8 +63,29 @@ a45a651, all with the ladder's schematic:
 
 splitA shows the effect at its largest, but it trims at code 31 at both slow corners, at the end of
 its range. splitB is the product's design before Rz (doc/notes/gain_reg_deep_code.md). With Rz
-the gain regulator crosses higher and the product reads -42.6 dBc at tt and -41.6 dBc at
-ss_1v71_85c with the extracted ladder (run folders C/im3_tt and C/im3_ss_1v71_85c).
+the gain regulator crosses higher. The CI run of 6826334, with the extracted ladder, reads:
+
+| Corner | tt | ss_1v71_85c | ss_1v71_0c | ff_1v89_0c |
+|---|---|---|---|---|
+| IM3 | -42.6 dBc | -41.6 dBc | -46.2 dBc | -53.7 dBc |
+| Gain code trimmed | 18 | 23 | 17 | 12 |
+| Smaller tone at the ladder input | 49.98 mV | 49.98 mV | 49.97 mV | 49.99 mV |
 
 The stretch row (-46 dBc) stays missed. The ripple on vdda alone leaves -45.7 dBc at tt
 (doc/notes/supply_ripple.md), so the rail's impedance at 10 to 80 MHz is the next lever.
+
+## IM3 away from the trimmed gain code
+
+Cell Go/Gm spreads 1.4% (3 sigma) under mismatch at tt, about four gain codes at 0.37% a code.
+`make im3-gain-codes` holds the gain code at 12, 16 and 20 on a patched copy
+(studies/im3_gain_code.patch), trims the cutoff code there and runs the im3 bench at tt with the
+extracted ladder (run folders im3-gain-codes/12, 16 and 20, tree of 6826334):
+
+| Gain code | 12 | 16 | 20 |
+|---|---|---|---|
+| IM3 | -40.9 dBc | -41.9 dBc | -43.6 dBc |
+| Cutoff code trimmed | 15 | 15 | 14 |
+| Smaller tone at the ladder input | 49.98 mV | 49.98 mV | 49.98 mV |
+
+IM3 improves with depth, as the knob's slope falls, and stays within the -40 dBc of the plan's
+budget across the span.
