@@ -35,7 +35,8 @@ def lines():
 
     out += ["", "* STRING",
             f"* {length} units of 238 ohm over a rest of {REST_UNITS} x 112 kohm: a unit is vdda/{length + REST_UNITS * 112000 / 238:.0f},",
-            "* 0.51 mV at tt. Both are res_high_po, so the taps hold their fraction of vdda over corners."]
+            "* 0.51 mV at tt. Both are res_high_po, but of two shapes, so the unit's fraction of vdda moves a",
+            "* little over corners, and the trim takes that up."]
     for index in range(length):
         top = "vdda" if index == 0 else f"u{index}"
         out.append(f"XRu{index + 1} {top} u{index + 1} vss {UNIT}")

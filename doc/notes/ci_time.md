@@ -314,8 +314,10 @@ Every other figure of these benches is unchanged at tt, except the two settling 
 
 ## Measured and not a lever
 
-- The gain regulator's string and tap tree hold 300 of the whole circuit's 960 MOSFETs, and the
-  plan counted on a smaller selector to take a third off every whole-circuit time step. With the
+- The gain regulator's string and tap tree held 150 MOSFETs (126 switches and 24 in the bit
+  drivers) and 69 resistors, and the plan counted on a smaller selector, at about 300 devices, to
+  take a third off every whole-circuit time step. The figure of 300 MOSFETs given here before was
+  wrong. With the
   string replaced by a two-resistor stand-in in a scratch copy of the IM3 deck (200 ns of two
   tones, tt), the run took 31.8 s against 33.2 s, about 7 s of which is loading. A smaller
   selector therefore saves some 5% of a transient, not a third. The string's switches have
