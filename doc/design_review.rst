@@ -256,8 +256,8 @@ reading. Where the part that a finding needs is not built yet, the finding is li
        reset decisions in one short transient a tone, the transients run at larger steps with the
        step's warp read back, and every deck but the noise deck uses KLU.
      - ``.ci/run`` prints the CPU minutes of ``make test`` and of each configuration, and every
-       command bench prints its own ``cpu_minutes``. The clean-clone CI run of a45a651 took 101.9
-       CPU minutes and 988 s on 8 cores, within the budget (doc/notes/ci_time.md, README).
+       command bench prints its own ``cpu_minutes``. The clean-clone CI run of 7cd0c63 took 143.0
+       CPU minutes and 1310 s on 8 cores, within the budget (doc/notes/ci_time.md, README).
    * - 24
      - Bisecting the tone amplitude cannot find balance, because the tone scales both detectors.
      - critical
@@ -287,10 +287,11 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - The CPU total rested on prices about half of today's.
      - serious
      - Every bench is priced from a measured run at tt, and each prints its own CPU time. A
-       stand-in for the gain string shows that a smaller selector saves about 5% of a
-       whole-circuit time step, not a third.
-     - doc/notes/ci_time.md and the CPU minutes that ``.ci/run`` prints. In the CI run of a45a651
-       detect costs 2.5 to 5.4 and search 6.0 to 6.8 CPU minutes a run, against the 6 and 6.5 of
+       stand-in for the gain string saved about 5% of an IM3 transient, while an R-2R selector
+       study read the search bench at 4.8 against 7.0 CPU minutes at tt. The split cell's string
+       law keeps the tap tree (doc/notes/gain_selector.md).
+     - doc/notes/ci_time.md and the CPU minutes that ``.ci/run`` prints. In the CI run of 7cd0c63
+       detect costs 3.5 to 8.5 and search 8.4 to 8.7 CPU minutes a run, against the 6 and 6.5 of
        the plan, without the smaller selector.
    * - 28
      - A gain code fused away from the null drifts far past 0.5% of Go/Gm over temperature.

@@ -4,12 +4,12 @@ Rudlo is a 264 MHz third-order Butterworth Gm-C lowpass for one I or Q baseband 
 MB-OFDM UWB direct-conversion receiver, on SKY130 at 1.71 to 1.89 V. The ladder is built from
 Nauta's six-inverter transconductor on a regulated rail that holds the cell gm to a resistor. A
 second regulator sets the supply of half of the cells' cross-coupled pfets (vddx) 13 to 137 mV
-below the rail by a 5-bit gain code, which trims the cells' output conductance and so the DC gain. A 5-bit MIM
-code sets the cutoff. One on-chip search finds both codes in one tester insertion: the tester
-drives a 100 MHz passband tone and then a 264 MHz tone, two envelope detectors compare the filter
-output with the input (through a 0 dB tap in the gain phase and a -3.01 dB tap in the cutoff
-phase), and a successive-approximation engine in SystemVerilog settles first on the gain code and
-then on the cutoff code for fusing.
+below the rail by a 5-bit gain code, which trims the cells' output conductance and so the DC
+gain. A 5-bit MIM code sets the cutoff. One on-chip search finds both codes in one tester
+insertion: the tester drives a 100 MHz passband tone and then a 264 MHz tone, two envelope
+detectors compare the filter output with the input (through a 0 dB tap in the gain phase and a
+-3.01 dB tap in the cutoff phase), and a successive-approximation engine in SystemVerilog settles
+first on the gain code and then on the cutoff code for fusing.
 
 ```
                  vcm (CM reference for mixer and tester)
@@ -29,43 +29,43 @@ then on the cutoff code for fusing.
 ## Results
 
 <!-- results table: written by tools/readme_table.py from signoff's spec/table.md -->
-From `.ci/run` on a clean clone of commit a45a651, 2026-12-25: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
+From `.ci/run` on a clean clone of commit 7cd0c63, 2026-12-25: `signoff run signoff/rudlo.toml`, with the ladder's extracted netlist (signoff/ladder.toml: SIGNOFF PASS) and the schematic netlist of every other block, four corners and 8 mismatch samples at tt. Worst is the worst value over corners and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency after trim, 264 MHz +-10% | at least 237.6, at most 290.4 | 280.46 | MHz | ff_1v89_0c | 251.47 | 280.46 | met on the schematic |
-| -3 dB frequency after trim under mismatch, 264 MHz +-10% | at least 237.6, at most 290.4 | 261.88 | MHz | tt sample 4 | 261.88 | 266 | met on the schematic |
-| -3 dB frequency after trim, 264 MHz +-5% | at least 250.8, at most 277.2 | 280.46 | MHz | ff_1v89_0c | 251.47 | 280.46 | missed on the schematic (stretch) |
-| largest cutoff change between adjacent trim codes | at most 3 | 2.6517 | % | ss_1v71_0c | 2.3505 | 2.6517 | met on the schematic |
-| attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.788 | dB | ff_1v89_0c | 17.788 | 20.611 | met on the schematic |
-| DC gain, design value 0 dB | at least -0.5, at most 0.5 | 0.049282 | dB | tt | 0.0041181 | 0.049282 | met on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -34.236 | dBc | ss_1v71_85c | -41.728 | -34.236 | missed on the schematic |
-| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -34.236 | dBc | ss_1v71_85c | -41.728 | -34.236 | missed on the schematic (stretch) |
-| output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 211.95 | uV | tt temp=85 | 191.99 | 211.95 | met on the schematic |
-| supply power at 1.8 V and 27 C, test path powered down | at most 36 | 7.3357 | mW | ff_1v89_0c temp=27 vdd=1.8 | 5.0856 | 7.3357 | met on the schematic |
+| -3 dB frequency after trim, 264 MHz +-10% | at least 237.6, at most 290.4 | 279.8 | MHz | ff_1v89_0c | 252.5 | 279.8 | met on the schematic |
+| -3 dB frequency after trim under mismatch, 264 MHz +-10% | at least 237.6, at most 290.4 | 262.09 | MHz | tt sample 8 | 262.09 | 265.49 | met on the schematic |
+| -3 dB frequency after trim, 264 MHz +-5% | at least 250.8, at most 277.2 | 279.8 | MHz | ff_1v89_0c | 252.5 | 279.8 | missed on the schematic (stretch) |
+| largest cutoff change between adjacent trim codes | at most 3 | 2.6468 | % | ss_1v71_0c | 2.3543 | 2.6468 | met on the schematic |
+| attenuation at 528 MHz below DC gain, after trim | at least 14 | 17.776 | dB | ff_1v89_0c | 17.776 | 20.546 | met on the schematic |
+| DC gain, design value 0 dB | at least -0.5, at most 0.5 | -0.072528 | dB | ss_1v71_85c | -0.072528 | 0.050351 | met on the schematic |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -40 | -41.608 | dBc | ss_1v71_85c | -53.712 | -41.608 | met on the schematic |
+| IM3, tones at 30 and 40 MHz of 50 mV peak differential each | at most -46 | -41.608 | dBc | ss_1v71_85c | -53.712 | -41.608 | missed on the schematic (stretch) |
+| output noise from .noise, 1 to 264 MHz, rms differential | at most 400 | 213.04 | uV | tt temp=85 | 191.44 | 213.04 | met on the schematic |
+| supply power at 1.8 V and 27 C, test path powered down | at most 36 | 7.3466 | mW | ff_1v89_0c temp=27 vdd=1.8 | 5.0837 | 7.3466 | met on the schematic |
 | -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 260.83 | MHz | tt | 260.83 | 260.83 | met on the schematic |
-| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 280.46 | MHz | ff_1v89_0c | 251.47 | 280.46 | met on the schematic |
+| -3 dB frequency at the code that the whole circuit's own search found | at least 237.6, at most 290.4 | 279.8 | MHz | ff_1v89_0c | 251.69 | 279.8 | met on the schematic |
 | distance of the searched code from the code that minimises cutoff error | at most 1 | 1 | codes | tt | 0 | 1 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.24494 | dB | ss_1v71_0c | 0.05312 | 0.24494 | met on the schematic |
-| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.45145 | dB | tt sample 2 | 0.071456 | 0.45145 | met on the schematic |
-| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 10.762 | ns | ss_1v71_0c | 5.5655 | 10.762 | met on the schematic |
-| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 12.251 | ns | ss_1v71_0c | 4.6564 | 12.251 | met on the schematic |
-| phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 50.353 | deg | ff_1v89_0c | 50.353 | 66.465 | met on the schematic |
-| rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 204.12 | ns | ss_1v71_85c | 103.02 | 204.12 | met on the schematic |
-| model cutoff against the transistors, worst of trim codes 0, 16 and 31 | at most 5 | 2.2839 | % | ff_1v89_0c | 1.0443 | 2.2839 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together | at most 0.5 | 0.21992 | dB | ss_1v71_0c | 0.042807 | 0.21992 | met on the schematic |
+| detector mismatch, comparator offset, hysteresis and filter compression together, under mismatch | at most 0.5 | 0.25159 | dB | tt sample 7 | 0.052522 | 0.25159 | met on the schematic |
+| ladder differential step, settling to 1%, at trim codes 0 and 31 | at most 20 | 10.514 | ns | ss_1v71_0c | 5.5442 | 10.514 | met on the schematic |
+| ladder common-mode step, settling to 1%, at trim codes 0 and 31 | at most 20 | 10.862 | ns | ss_1v71_85c | 5.2729 | 10.862 | met on the schematic |
+| phase margin of the ladder rail regulator, lightest and heaviest load | at least 45 | 48.092 | deg | ff_1v89_0c | 48.092 | 67.859 | met on the schematic |
+| rail reference, rail and ladder operating point reached after the supply ramp | at most 500 | 295.12 | ns | ss_1v71_85c | 146.02 | 295.12 | met on the schematic |
+| model cutoff against the transistors, worst of trim codes 0, 16 and 31 | at most 5 | 2.6232 | % | ff_1v89_0c | 1.5251 | 2.6232 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routing, DRC and antenna violations of the routed trim logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 71.143 | ns | tt | 71.143 | 71.143 | met |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.2073 | ns | tt | 0.2073 | 0.2073 | met |
 | valid from the search's own checks, which a part that trims correctly must raise | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| smaller of the two IM3 tones at the ladder input, 50 mV peak differential +-2% | at least 49, at most 51 | 49.973 | mV | ss_1v71_0c | 49.973 | 49.985 | met on the schematic |
-| net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.18947 | % | ss_1v71_0c | -0.13079 | 0.18947 | met on the schematic |
-| DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | -0.064844 | dB | ss_1v71_85c | -0.064844 | 0.049282 | met on the schematic |
-| phase margin of the vddx regulator at gain codes 0 and 31, one cell or the ladder as load | at least 45 | 54.024 | deg | ff_1v89_0c | 54.024 | 62.551 | met on the schematic |
-| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.30275 | dB | ss_1v71_0c | 0.022254 | 0.30275 | missed on the schematic |
-| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.15515 | dB | tt sample 4 | 0.12345 | 0.15515 | missed on the schematic |
-| sigma over mean of the untrimmed cutoff at code 0 under mismatch, which the trim range must still take | at most 0.02 | 0.0129 | ratio | tt, sigma/mean of 8 samples | 0.0129 | 0.0129 | met on the schematic |
+| smaller of the two IM3 tones at the ladder input, 50 mV peak differential +-2% | at least 49, at most 51 | 49.972 | mV | ss_1v71_0c | 49.972 | 49.985 | met on the schematic |
+| net output conductance of one cell over its Gm at the trimmed gain code, on rails loaded by the ladder | at least -0.3, at most 0.3 | 0.43359 | % | ss_1v71_85c | 0.010999 | 0.43359 | missed on the schematic |
+| DC gain at the gain and cutoff codes that the whole circuit's own search found | at least -0.5, at most 0.5 | -0.076023 | dB | ss_1v71_0c | -0.076023 | 0.010165 | met on the schematic |
+| phase margin of the vddx regulator at gain codes 0 and 31, one cell or the ladder as load | at least 45 | 46.227 | deg | ss_1v71_0c | 46.227 | 65.961 | met on the schematic |
+| change of the detection error between the passband tone and 264 MHz, which the cutoff search does not cancel | at most 0.05 | 0.23636 | dB | ss_1v71_0c | 0.012704 | 0.23636 | missed on the schematic |
+| change of the detection error between the passband tone and 264 MHz, under mismatch | at most 0.05 | 0.13317 | dB | tt sample 6 | 0.05133 | 0.13317 | missed on the schematic |
+| sigma over mean of the untrimmed cutoff at code 0 under mismatch, which the trim range must still take | at most 0.02 | 0.013886 | ratio | tt, sigma/mean of 8 samples | 0.013886 | 0.013886 | met on the schematic |
 <!-- end of results table -->
 
 Every row of the table comes from the same run. The ladder rows (cutoff, trim step, attenuation,
@@ -95,13 +95,13 @@ doc/notes/filter_mismatch_corners.md). The rail draws about 1.2 mA more for it.
 
 The detect bench reads the detection error e as the search uses the comparator. The tone is held,
 a DC current moves only the output detector's level, and each level gets one decision from reset
-at the 4 MHz timing (doc/notes/detect_bench_balance.md). e is at most 0.25 dB over the corners and
-0.45 dB under mismatch, against 0.5 dB. A patched copy with +0.3 dB between the detectors reads
+at the 4 MHz timing (doc/notes/detect_bench_balance.md). e is at most 0.22 dB over the corners and
+0.25 dB under mismatch, against 0.5 dB. A patched copy with +0.3 dB between the detectors reads
 back -0.311 and -0.302 dB at the two tones at tt (`make detect-readback`). The comparator's static
 hysteresis is 1.5 mV half-width at tt, 0.013 dB at the detectors' slope.
 
 The model bench compares the Python ladder model's cutoff with the transistors' at codes 0, 16
-and 31 at every corner: within 1.0 to 2.3%, against 5% (doc/notes/model.md). The trim logic goes
+and 31 at every corner: within 1.5 to 2.6%, against 5% (doc/notes/model.md). The trim logic goes
 through the stock OpenROAD flow on sky130_fd_sc_hd (flow/run.sh, also `make flow`). Routed and
 extracted, it has no DRC or antenna violation, and with a 5% derate its worst setup slack is
 71.14 ns at the slow corner and its worst hold slack 0.207 ns at the fast one
@@ -120,7 +120,8 @@ Three rows are missed, each on signoff/pending with its cause. The tone differen
 rows, at the corners and under mismatch.
 
 - The change of e between the two tones reads 0.071 dB at tt and 0.236 dB at ss_1v71_0c, and
-  0.051 to 0.133 dB under mismatch, against 0.05 dB. The ladder's gain at the test amplitudes
+  0.051 to 0.133 dB under mismatch, against 0.05 dB (0.120 to 0.303 dB and 0.123 to 0.155 dB with
+  the cell before the split). The ladder's gain at the test amplitudes
   compresses at 100 MHz and expands at 264 MHz (doc/notes/tone_difference.md), because node 1
   swings about twice as far at 264 MHz and the cells' Gm expands with swing
   (doc/notes/tone_difference_cell.md).
@@ -140,12 +141,14 @@ phase F still ends within one code of the best cutoff code
 stability, detection error and search row was met with the earlier detect bench
 (doc/notes/corner_crossings.md).
 
-In that CI run `make test` took 988 s on 8 cores and 101.9 CPU minutes (signoff/rudlo.toml 94.2,
-signoff/ladder.toml 7.5, pytest 0.0), which `.ci/run` prints. No other simulation ran beside it.
-The budget is 150 CPU minutes, which keeps a 2-core CI machine well inside two hours. The trims
-bisect, the detect bench reads one short transient a tone, and the transients run at larger steps
-with the step's warp read back, so detect (36.1 CPU minutes over its twelve runs) and the search
-(25.3 over four) take 61 of the 102 (doc/notes/ci_time.md).
+In that CI run `make test` took 1310 s on 8 cores and 143.0 CPU minutes (signoff/rudlo.toml
+133.0, signoff/ladder.toml 9.7, pytest 0.1), which `.ci/run` prints. No other simulation ran
+beside it. The budget is 150 CPU minutes, which keeps a 2-core CI machine inside two hours. The
+trims bisect, the detect bench reads one short transient a tone, and the transients run at larger
+steps with the step's warp read back. Detect (52.1 CPU minutes over its twelve runs) and the
+search (34.5 over four) take 87 of the 143. Every whole-circuit bench costs 1.4 to 1.9 times as
+much as in the quiet run of a45a651 (101.9 CPU minutes), which had the cell and the gain string
+before the split (doc/notes/ci_time.md).
 
 ## Getting started
 

@@ -1,13 +1,40 @@
 # CI time
 
-`make test` must stay within 150 CPU minutes. The clean-clone CI run of a45a651, with no other
-simulation beside it, took 101.9 CPU minutes (988 s wall on 8 cores), so the budget is met.
-That of 13f1602 took 83.9 (890 s) and that of 09622a6 took 91.9 (834 s). Earlier runs took
-about 300 (1326a00), 224 (f864775), 172 (7acea66), 202 (b6cbff5) and 222.5 (1faba5a). Every
-command bench prints its own CPU time as `cpu_minutes` (user and system time of the bench and its
-children), so a CI run gives the price of each bench at each corner. The price of unchanged work
-moves by 20% or more between CI runs on this machine, so a lever is judged by the time points or
-decks it saves as well as by the CI figure.
+`make test` must stay within 150 CPU minutes. The clean-clone CI run of 7cd0c63, with no other
+simulation beside it, took 143.0 CPU minutes (1310 s wall on 8 cores), so the budget is met with
+7 minutes to spare. That of a45a651 took 101.9 (988 s), that of 13f1602 83.9 (890 s) and that of
+09622a6 91.9 (834 s). Earlier runs took about 300 (1326a00), 224 (f864775), 172 (7acea66), 202
+(b6cbff5) and 222.5 (1faba5a). Every command bench prints its own CPU time as `cpu_minutes` (user
+and system time of the bench and its children), so a CI run gives the price of each bench at each
+corner. The price of unchanged work moves by 20% or more between CI runs on this machine, so a
+lever is judged by the time points or decks it saves as well as by the CI figure.
+
+## CI run of 7cd0c63
+
+Clean clone, empty HOME, 8 cores, no other simulation running: `make test` took 1310 s and
+143.0 CPU minutes (pytest 0.1, signoff/ladder.toml 9.7, signoff/rudlo.toml 133.0). The cell runs
+half of its cross-coupled pfets from vddx, the gain string has 266 units and 6 rest resistors,
+and the gain regulator has Rz (doc/notes/im3_knob_split.md).
+
+| Bench | Runs | CPU minutes, all runs | A run, least to most | In the CI run of a45a651 |
+|---|---|---|---|---|
+| detect | 12 | 52.1 | 3.46 to 8.50 | 36.1 |
+| search | 4 | 34.5 | 8.36 to 8.74 | 25.3 |
+| filter | 12 | 12.6 | 0.31 to 2.43 | 7.7 |
+| stability | 4 | 9.2 | 2.11 to 2.49 | 7.8 |
+| im3 | 4 | 7.0 | 1.68 to 1.80 | 3.6 |
+| startup | 4 | 2.4 | 0.56 to 0.68 | 2.0 |
+| flow | 1 | 2.3 | 2.26 | 2.3 |
+| model | 4 | 1.5 | 0.35 to 0.40 | 1.6 |
+| noise | 2 | 0.9 | 0.40 to 0.46 | 0.5 |
+
+Every bench that simulates the whole circuit costs 1.4 to 1.9 times as much as before, while the
+model and the flow, which do not, cost the same. Three things changed in every whole-circuit
+deck: two more devices in each of the ladder's eight cells, 272 resistors in the gain string
+against 69, and Rz in the gain regulator. Which of them costs the time was not measured. A study
+of an R-2R selector with 12 MOSFETs and 28 resistors in place of the string and tap tree read the
+search bench at tt at 4.8 against 7.0 CPU minutes (doc/notes/gain_selector.md), so the string is
+the first lever to try if the budget is needed.
 
 ## CI run of a45a651
 
@@ -320,7 +347,10 @@ Every other figure of these benches is unchanged at tt, except the two settling 
   wrong. With the
   string replaced by a two-resistor stand-in in a scratch copy of the IM3 deck (200 ns of two
   tones, tt), the run took 31.8 s against 33.2 s, about 7 s of which is loading. A smaller
-  selector therefore saves some 5% of a transient, not a third. The string's switches have
+  selector therefore saves some 5% of a transient, not a third. A later study of an R-2R
+  selector read the whole search bench at tt at 4.8 against 7.0 CPU minutes, far more than this
+  stand-in suggests (doc/notes/gain_selector.md). The two runs differ in deck and load, and the
+  gap was not traced. The string's switches have
   static gates, which is the likely reason. The rest of the circuit holds the extracted
   ladder's 392 MOSFET fingers, 94 in the detectors and 96 in the comparator.
 - `.options bypass=1` in the same deck took 29.8 s against 33.3 s. Its effect on the figures was
@@ -330,6 +360,6 @@ Every other figure of these benches is unchanged at tt, except the two settling 
 
 ## What is left
 
-Nothing is needed for the budget. The CI run of a45a651 leaves about 48 CPU minutes, so a 2-core
-machine runs `make test` in about 55 minutes. New benches (the model, the flow) and more runs are
-priced from their own `cpu_minutes` against that margin.
+The CI run of 7cd0c63 leaves 7 CPU minutes, so a 2-core machine runs `make test` in about 75
+minutes. Any new bench or run needs a lever first, and the gain string's 272 resistors are the
+first candidate (doc/notes/gain_selector.md).
