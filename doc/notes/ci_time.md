@@ -28,6 +28,10 @@ and the gain regulator has Rz (doc/notes/im3_knob_split.md).
 | model | 4 | 1.5 | 0.35 to 0.40 | 1.6 |
 | noise | 2 | 0.9 | 0.40 to 0.46 | 0.5 |
 
+The clean-clone CI run of ec486e5, the same circuit and benches with only documents changed, took
+121.4 CPU minutes and 1121 s, also with no other simulation beside it. Quiet runs of one tree thus
+differ by 15%, and the budget is judged on the dearer figure.
+
 Every bench that simulates the whole circuit costs 1.4 to 1.9 times as much as before, while the
 model and the flow, which do not, cost the same. Three things changed in every whole-circuit
 deck: two more devices in each of the ladder's eight cells, 272 resistors in the gain string
