@@ -7,14 +7,18 @@ import bench
 from bench import ac
 from layout.rudlo_ladder import GM as DRAWN
 
-DEVICE = re.compile(r"^X([NP])([1-6])(x?) (\S+ \S+ \S+ \S+) (\S+) w=(\S+) l=(\S+) ad=(\S+) as=(\S+) pd=(\S+) ps=(\S+)")
-SPLIT = {("p", "cross")}  # half the fingers on vdda and half on vddx, each half a device of its own in rudlo_gm
+DEVICE = re.compile(r"^X([NP])([1-6])(\w*) (\S+ \S+ \S+ \S+) (\S+) w=(\S+) l=(\S+) ad=(\S+) as=(\S+) pd=(\S+) ps=(\S+)")
 ROLE = {"1": "input", "2": "input", "3": "cross", "4": "diode", "5": "diode", "6": "cross"}
 
 
 def drawn_cell():
-    """rudlo_gm as the ladder draws it: each device split into the fingers of the layout's size table."""
-    lines, devices = [], 0
+    """rudlo_gm as the ladder draws it: each device split into fingers of the layout's size table.
+
+    A transistor of the layout may be split between schematic devices (the cross-coupled pfets
+    on vdda and on vddx), so each device takes a whole number of the drawn fingers, and the
+    devices of one transistor must add up to its drawn width.
+    """
+    lines, widths = [], {}
     with open(os.path.join(bench.ROOT, "ip", "rudlo_gm.spice")) as handle:
         for line in handle:
             if line.startswith((".subckt", ".ends")):
@@ -24,18 +28,23 @@ def drawn_cell():
             if not found:
                 continue
             side, index, part, nodes, model, width, length, *diffusion = found.groups()
-            drawn_width, drawn_length, fingers = DRAWN[ROLE[index]][side.lower()]
-            if (side.lower(), ROLE[index]) in SPLIT:
-                drawn_width, fingers = drawn_width / 2, fingers // 2
-            if abs(float(width) - drawn_width) > 1e-6 or abs(float(length) - drawn_length) > 1e-6:
-                raise bench.BenchError(f"cell Go/Gm: X{side}{index} is w={width} l={length} in rudlo_gm "
-                                       f"but w={drawn_width} l={drawn_length} in the layout")
+            drawn_width, drawn_length, drawn_fingers = DRAWN[ROLE[index]][side.lower()]
+            finger_width = drawn_width / drawn_fingers
+            fingers = round(float(width) / finger_width)
+            if (fingers < 1 or abs(fingers * finger_width - float(width)) > 1e-6
+                    or abs(float(length) - drawn_length) > 1e-6):
+                raise bench.BenchError(f"cell Go/Gm: X{side}{index}{part} is w={width} l={length} in rudlo_gm, "
+                                       f"not whole fingers of w={finger_width:g} l={drawn_length} in the layout")
             ad, area_source, pd, ps = (float(value) / fingers for value in diffusion)
-            lines += [f"X{side}{index}{part}f{finger} {nodes} {model} w={drawn_width / fingers:g} l={length} "
+            lines += [f"X{side}{index}{part}f{finger} {nodes} {model} w={finger_width:g} l={length} "
                       f"ad={ad:g} as={area_source:g} pd={pd:g} ps={ps:g}" for finger in range(fingers)]
-            devices += 1
-    if devices != 14:
-        raise bench.BenchError(f"cell Go/Gm: {devices} of the 14 devices of rudlo_gm found")
+            widths[side + index] = widths.get(side + index, 0.0) + float(width)
+    for side in "NP":
+        for index in ROLE:
+            drawn_width = DRAWN[ROLE[index]][side.lower()][0]
+            if abs(widths.get(side + index, 0.0) - drawn_width) > 1e-6:
+                raise bench.BenchError(f"cell Go/Gm: X{side}{index} adds up to w={widths.get(side + index, 0.0):g} "
+                                       f"in rudlo_gm but w={drawn_width:g} in the layout")
     return "\n".join(lines)
 
 

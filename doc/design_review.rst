@@ -195,8 +195,8 @@ Findings of the review of revision 3
 
 Revision 3 of the plan came from a review of the drawn ladder at commit dc224ea and from one
 fresh reading of the revised plan. Findings 18 to 23 are from the review, 24 to 28 from the
-reading. Where the part that a finding needs is not built yet, the finding is listed on
-``signoff/pending``.
+reading. Where a finding's row is still missed, the row is listed on ``signoff/pending``, and a
+plan budget that is missed is named in the finding's note.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - Each side carries 25 mV of each tone, 50 mV peak differential, and the bench measures both
        tones at the ladder input after the mux.
      - im3 bench, ``tone_in_mv`` (own row tone_in, 50 mV +-2% at every corner) beside row im3.
-       At 50 mV the row is missed (-36.1 dBc at tt) and stands on the pending list
+       At 50 mV the row read -36.1 dBc at tt, and it is met since the split cell of finding 19
        (doc/notes/im3_bench_level.md).
    * - 19
      - The gain trim costs about 9 dB of IM3.
@@ -247,8 +247,8 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - serious
      - Not built yet. The reach grows towards a 3% step and the range is centred between
        ss_1v71_0c and ff_1v89_0c.
-     - filter bench ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner, pending
-       (trim_range_centring).
+     - filter bench ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner; not centred
+       yet (doc/notes/filter_mismatch_corners.md).
    * - 23
      - CI would not land on a 2-core machine.
      - serious
@@ -272,7 +272,7 @@ reading. Where the part that a finding needs is not built yet, the finding is li
        16 lies between the nulls of ff_1v89_0c and ss_1v71_0c, which trim at codes 12 and 17. In
        the ladder the largest step is 0.151 to 0.158 dB, just past the 0.15 dB of the plan.
      - filter bench ``cell_go_gm_gcode0_pct``, ``cell_go_gm_gcode31_pct`` and ``gain_step_db`` at
-       every corner, pending (gain_trim_budget, cell_go).
+       every corner; the step is just missed (doc/notes/im3_knob_split.md), row cell_go pending.
    * - 26
      - Centring the knob gives back the first cut, which misses -46 dBc, and leaves the tone
        difference as it is.
@@ -281,7 +281,8 @@ reading. Where the part that a finding needs is not built yet, the finding is li
        cells' Gm expansion at node 1's swing in phase F, about twice that of phase G. The split
        cell meets im3 and brings the tone difference to 0.013 to 0.236 dB over the corners
        (0.022 to 0.303 dB before). Node 1 is not changed yet.
-     - rows im3, im3_stretch, tone_difference and tone_difference_mismatch, the last three pending
+     - rows im3, im3_stretch (a stretch row, missed at tt and ss_1v71_85c), tone_difference and
+       tone_difference_mismatch, the last two pending
        (doc/notes/tone_difference_cell.md, doc/notes/im3_knob_split.md).
    * - 27
      - The CPU total rested on prices about half of today's.
@@ -299,4 +300,4 @@ reading. Where the part that a finding needs is not built yet, the finding is li
      - Not built yet. A gain step that is flat over temperature, from a replica of the
        cross-coupled pfet. With today's taps a code fused at 27 C holds DC gain within -0.26 to
        +0.49 dB at 0 and 85 C, a change of up to 0.44 dB against 0.17 dB of the plan.
-     - ``make gain-drift`` (doc/notes/gain_code_drift.md), pending (gain_code_drift).
+     - ``make gain-drift`` (doc/notes/gain_code_drift.md); the plan's 0.17 dB is missed.

@@ -1,6 +1,6 @@
 * Gain regulator: vddx for the cross-coupled pfets, a code-set fraction of vdda below vdda
 .subckt rudlo_gain_reg vddx vsense vdda ghalf g0 g1 g2 g3 g4 vdd vss
-* vddx lies 13 to 137 mV below vdda at tt, on taps that widen with depth (tools/gain_string.py), so
+* vddx lies 10 to 132 mV below vdda at tt, on taps that widen with depth (tools/gain_string.py), so
 * that each gain step moves the cells' Go by about 0.4% of Gm at every corner.
 
 * REFERENCE TAP

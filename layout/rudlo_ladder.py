@@ -12,8 +12,11 @@ import gdstk
 GM = {  # inverter: (W, L, fingers) of the nfet and of the pfet
     "input": {"n": (23.0, 0.25, 2), "p": (46.0, 0.18, 4)},
     "diode": {"n": (11.5, 0.25, 1), "p": (23.0, 0.18, 2)},
-    "cross": {"n": (14.72, 0.25, 2), "p": (29.44, 0.18, 4)},  # the middle pfet fingers on vddx
+    "cross": {"n": (14.72, 0.25, 2), "p": (29.44, 0.18, 4)},
 }
+# Source columns of the cross-coupled pfet that go to vddx: column 2 feeds the middle two of its
+# four fingers, half of its width, as ip/rudlo_gm.spice splits it. The others go to vdda.
+VDDX_SOURCES = (2,)
 SWITCH_W = (0.58, 1.16, 2.32, 4.64, 9.28)  # bits 0 to 4
 HALF_SWITCH_W = 0.58
 MIDPOINT_W = 0.42  # off nfet at each half-LSB midpoint
@@ -248,7 +251,7 @@ def gm_cell(name, dummy=False):
                         box(cell, M1, x - 0.13, RAIL - 0.25, x + 0.13, y2)
                     elif side == "n":
                         via1(cell, x, N_DRAIN)
-                    elif source and kind == "cross" and index == 2 and not dummy:
+                    elif source and kind == "cross" and index in VDDX_SOURCES and not dummy:
                         via1(cell, x, VDDX_TRACK)
                     elif source or dummy:
                         box(cell, M1, x - 0.13, y1, x + 0.13, YP1 + 0.3)

@@ -34,6 +34,22 @@ def scaled_cell(ratio, name):
     return "\n".join(lines)
 
 
+def knob_probe(tag, vddx, cell, echo):
+    """Deck lines of one cell type's Gm and Go probes with vddx at this level, and control lines that
+    print them after echo. The deck must hold cella (vdda), incm (vcm) and the AC inputs ip and in."""
+    lines = [f"Vx{tag} x{tag} 0 {vddx:.6f}",
+             f"Xself{tag} sn{tag} sp{tag} sp{tag} sn{tag} cella x{tag} 0 {cell}",
+             f"Etrip{tag} trip{tag} 0 sp{tag} 0 1",
+             f"Xgm{tag} ip in gp{tag} gn{tag} cella x{tag} 0 {cell}",
+             f"Vgp{tag} gp{tag} trip{tag} 0", f"Vgn{tag} gn{tag} trip{tag} 0",
+             f"Xgo{tag} incm incm op{tag} on{tag} cella x{tag} 0 {cell}",
+             f"Vop{tag} op{tag} trip{tag} dc 0 ac 0.5", f"Von{tag} on{tag} trip{tag} dc 0 ac -0.5"]
+    prints = [f"let gm = real(vgp{tag}#branch - vgn{tag}#branch)",
+              f"let go = real(von{tag}#branch - vop{tag}#branch)",
+              f"echo {echo} $&gm $&go"]
+    return lines, prints
+
+
 def measure(setting):
     # rail levels with the ladder on the regulators at gain code 16
     level = levels(setting, 16)
@@ -44,17 +60,10 @@ def measure(setting):
         name = f"rudlo_gm_r{index}"
         lines.append(scaled_cell(ratio, name))
         for offset in OFFSETS_MV:
-            tag = f"{index}_{offset + 100}"
-            lines += [f"Vx{tag} x{tag} 0 {level['vdda'] + offset * 1e-3:.6f}",
-                      f"Xself{tag} sn{tag} sp{tag} sp{tag} sn{tag} cella x{tag} 0 {name}",
-                      f"Etrip{tag} trip{tag} 0 sp{tag} 0 1",
-                      f"Xgm{tag} ip in gp{tag} gn{tag} cella x{tag} 0 {name}",
-                      f"Vgp{tag} gp{tag} trip{tag} 0", f"Vgn{tag} gn{tag} trip{tag} 0",
-                      f"Xgo{tag} incm incm op{tag} on{tag} cella x{tag} 0 {name}",
-                      f"Vop{tag} op{tag} trip{tag} dc 0 ac 0.5", f"Von{tag} on{tag} trip{tag} dc 0 ac -0.5"]
-            prints += [f"let gm = real(vgp{tag}#branch - vgn{tag}#branch)",
-                       f"let go = real(von{tag}#branch - vop{tag}#branch)",
-                       f"echo knob {ratio} {offset} $&gm $&go"]
+            probe, echoes = knob_probe(f"{index}_{offset + 100}", level["vdda"] + offset * 1e-3, name,
+                                       f"knob {ratio} {offset}")
+            lines += probe
+            prints += echoes
     body = "\n".join(lines) + "\n.control\nset num_threads=1\nac lin 1 1k 1k\n" + "\n".join(prints) + "\n.endc"
     log = bench.ngspice("knob", bench.deck("Rudlo cell knob: Go/Gm against vddx", body, setting, parents=()), setting)
     found = re.findall(r"^knob (\S+) (\S+) (\S+) (\S+)\s*$", log, flags=re.MULTILINE)

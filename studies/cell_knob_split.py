@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 import bench  # noqa: E402
+from cell_knob import knob_probe  # noqa: E402
 from cell_swing import levels  # noqa: E402
 
 # cross-coupled over diode loads, and the share of the cross-coupled pfets on vddx
@@ -53,17 +54,9 @@ def measure(setting):
                  "Vip ip incm dc 0 ac 0.5", "Vin in incm dc 0 ac -0.5", cell(name, ratio, share)]
         prints = []
         for offset in OFFSETS_MV:
-            tag = f"{offset + 200}"
-            lines += [f"Vx{tag} x{tag} 0 {level['vdda'] + offset * 1e-3:.6f}",
-                      f"Xself{tag} sn{tag} sp{tag} sp{tag} sn{tag} cella x{tag} 0 {name}",
-                      f"Etrip{tag} trip{tag} 0 sp{tag} 0 1",
-                      f"Xgm{tag} ip in gp{tag} gn{tag} cella x{tag} 0 {name}",
-                      f"Vgp{tag} gp{tag} trip{tag} 0", f"Vgn{tag} gn{tag} trip{tag} 0",
-                      f"Xgo{tag} incm incm op{tag} on{tag} cella x{tag} 0 {name}",
-                      f"Vop{tag} op{tag} trip{tag} dc 0 ac 0.5", f"Von{tag} on{tag} trip{tag} dc 0 ac -0.5"]
-            prints += [f"let gm = real(vgp{tag}#branch - vgn{tag}#branch)",
-                       f"let go = real(von{tag}#branch - vop{tag}#branch)",
-                       f"echo knob {offset} $&gm $&go"]
+            probe, echoes = knob_probe(f"{offset + 200}", level["vdda"] + offset * 1e-3, name, f"knob {offset}")
+            lines += probe
+            prints += echoes
         body = "\n".join(lines) + "\n.control\nset num_threads=1\nac lin 1 1k 1k\n" + "\n".join(prints) + "\n.endc"
         log = bench.ngspice(f"knob_{index}", bench.deck("Rudlo cell knob: split cross-coupled pfets", body, setting,
                                                         parents=()), setting)

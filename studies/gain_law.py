@@ -7,14 +7,21 @@ every corner. The law holds if code 31 ends at least REACH above every corner's 
 """
 
 import argparse
+import os
 import re
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+
+import gain_string  # noqa: E402
 
 CORNERS = ("tt", "ss_1v71_0c", "ss_1v71_85c", "ff_1v89_0c")
 REACH = 2.83  # % of Gm: 0.5 dB of DC gain plus 3 sigma of cell Go/Gm under mismatch
 STEP = 0.41  # % of Gm a code, inside the 0.43% budget
-FRACTION = 1 / 3090  # vdda per unit of the string in tools/gain_string.py
+# vdda per unit of the string that tools/gain_string.py writes with its present law
+FRACTION = 1 / (gain_string.tap_units()[-1] + gain_string.REST_UNITS * gain_string.REST_OHM / gain_string.UNIT_OHM)
 
 
 def curve(log, label):
@@ -74,6 +81,10 @@ def main():
               f"{null_code(values):.1f} |")
     reached = all(table[corner][0] <= -REACH and table[corner][-1] >= REACH for corner in CORNERS)
     print("reach", "met" if reached else "missed", f"(+-{REACH}% of Gm about every null)")
+    if not reached:
+        raise SystemExit("the law does not reach every corner's null")
+    if codes != gain_string.CODE_UNITS:
+        print("tools/gain_string.py holds another law; copy CODE_UNITS above into it")
 
 
 if __name__ == "__main__":

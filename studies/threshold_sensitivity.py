@@ -108,13 +108,14 @@ def group_of(device):
 
 
 def cell_sigma(device, kind, width, length):
-    """A unit cell's device as drawn: fingers of the layout's size table, each with its own draw."""
+    """A unit cell's device as drawn: whole fingers of the layout's size table, each with its own draw."""
     drawn_width, drawn_length, fingers = DRAWN[ROLE[device[1]]][kind]
-    if kind == "p" and ROLE[device[1]] == "cross":  # half the fingers on vdda, half on vddx
-        drawn_width, fingers = drawn_width / 2, fingers // 2
-    if abs(width - drawn_width) > 1e-6 or abs(length - drawn_length) > 1e-6:
-        raise bench.BenchError(f"cell device {device}: w={width} l={length} against w={drawn_width} l={drawn_length} drawn")
-    return threshold_sigma(kind, drawn_width / fingers, drawn_length) / math.sqrt(fingers)
+    finger_width = drawn_width / fingers
+    count = round(width / finger_width)
+    if count < 1 or abs(count * finger_width - width) > 1e-6 or abs(length - drawn_length) > 1e-6:
+        raise bench.BenchError(f"cell device {device}: w={width} l={length}, not whole fingers of "
+                               f"w={finger_width:g} l={drawn_length} drawn")
+    return threshold_sigma(kind, finger_width, drawn_length) / math.sqrt(count)
 
 
 def shift_value(kind, sign):

@@ -2,8 +2,9 @@
 
 import argparse
 
-UNIT = "sky130_fd_pr__res_high_po w=5.73 l=3"  # 238 ohm at tt, the divider's unit
-REST = "sky130_fd_pr__res_high_po w=0.35 l=114"  # 112 kohm at tt
+UNIT = "sky130_fd_pr__res_high_po w=5.73 l=3"  # the divider's unit
+REST = "sky130_fd_pr__res_high_po w=0.35 l=114"
+UNIT_OHM, REST_OHM = 238, 112e3  # at tt
 REST_UNITS = 6
 BITS = ["ghalf", "g0", "g1", "g2", "g3", "g4"]  # tap index = 2 gcode + ghalf
 SWITCH = "sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
@@ -34,8 +35,8 @@ def lines():
            ".subckt rudlo_gain_string vdda tap " + " ".join(BITS) + " vdd vss"]
 
     out += ["", "* STRING",
-            f"* {length} units of 238 ohm over a rest of {REST_UNITS} x 112 kohm: a unit is vdda/{length + REST_UNITS * 112000 / 238:.0f},",
-            "* 0.51 mV at tt. Both are res_high_po, but of two shapes, so the unit's fraction of vdda moves a",
+            f"* {length} units of 238 ohm over a rest of {REST_UNITS} x 112 kohm: a unit is vdda/{length + REST_UNITS * REST_OHM / UNIT_OHM:.0f},",
+            "* 0.50 mV at tt. Both are res_high_po, but of two shapes, so the unit's fraction of vdda moves a",
             "* little over corners, and the trim takes that up."]
     for index in range(length):
         top = "vdda" if index == 0 else f"u{index}"

@@ -3,7 +3,7 @@
 Rudlo is a 264 MHz third-order Butterworth Gm-C lowpass for one I or Q baseband channel of an
 MB-OFDM UWB direct-conversion receiver, on SKY130 at 1.71 to 1.89 V. The ladder is built from
 Nauta's six-inverter transconductor on a regulated rail that holds the cell gm to a resistor. A
-second regulator sets the supply of half of the cells' cross-coupled pfets (vddx) 13 to 137 mV
+second regulator sets the supply of half of the cells' cross-coupled pfets (vddx) 10 to 132 mV
 below the rail by a 5-bit gain code, which trims the cells' output conductance and so the DC
 gain. A 5-bit MIM code sets the cutoff. One on-chip search finds both codes in one tester
 insertion: the tester drives a 100 MHz passband tone and then a 264 MHz tone, two envelope

@@ -41,7 +41,7 @@ extracted ladder):
 The 10.5 um replica meets cell_go at every corner. It also moves vdda and so the cells' gm, and
 the ff_1v89_0c part then trims at code 31 to 289.8 MHz, 0.6 MHz inside the binding 290.4 MHz, so
 any mismatch there would fail cutoff_trimmed. It was not taken. It would need the cutoff range
-centred first (trim_range_centring on signoff/pending), which is the matching work on the rail.
+centred first, which is not done yet.
 
 ## Status
 

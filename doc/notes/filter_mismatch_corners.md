@@ -31,5 +31,4 @@ doc/notes/rail_matching.md and doc/notes/rail_amplifier_offset.md).
 
 Every sample now trims inside +-10%, with 7.9 MHz to spare at ss_1v71_0c and 7.2 MHz at
 ff_1v89_0c. Every sample still trims at the end of the range, so the corners' own spread, not
-mismatch, sets the margin. Centring the range between these two corners (trim_range_centring on
-signoff/pending) is not done yet.
+mismatch, sets the margin. Centring the range between these two corners is not done yet.

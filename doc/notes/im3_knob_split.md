@@ -33,20 +33,22 @@ a step.
 
 The string's taps now widen with depth. studies/gain_law.py (make gain-law) puts code 0 as deep as
 every corner allows while it stays 2.83% below its null, then gives each code the largest whole
-number of units (vdda/3090, 0.51 mV at tt) that moves Go/Gm by at most 0.41% at every corner.
+number of units (vdda/3095, 0.50 mV at tt) that moves Go/Gm by at most 0.41% at every corner.
 tools/gain_string.py holds the resulting law. Among the designs that fit, 1.28 with f = 0.5 keeps
 the lowest slopes at the nulls with code 16 between the nulls of ff_1v89_0c and ss_1v71_0c, and
 f = 0.5 is simply the middle two of four pfet fingers. `make gain-law` on the product's tree
-(run folder cell-knob-split, one deck a design) prints the same CODE_UNITS as the first runs:
+(run folder cell-knob-split, one deck a design, the unit taken from the string itself) prints the
+same CODE_UNITS as the first runs:
 
 | Corner | Go/Gm at code 0 | At code 31 | Largest step | Null at code |
 |---|---|---|---|---|
-| tt | -5.49% | +5.20% | 0.393% | 16.8 |
-| ss_1v71_0c | -6.46% | +4.26% | 0.400% | 17.9 |
-| ss_1v71_85c | -6.94% | +3.30% | 0.407% | 22.7 |
-| ff_1v89_0c | -2.83% | +7.95% | 0.399% | 8.9 |
+| tt | -5.49% | +5.20% | 0.393% | 16.9 |
+| ss_1v71_0c | -6.47% | +4.26% | 0.399% | 17.9 |
+| ss_1v71_85c | -6.94% | +3.29% | 0.407% | 22.8 |
+| ff_1v89_0c | -2.84% | +7.95% | 0.399% | 8.9 |
 
-Code 0 sits 13 mV and code 31 about 132 mV below vdda at tt. Every tap stays below vdda, so the
+Code 0 sits 10 mV and code 31 132 mV below vdda at tt (op of the filter bench's cell deck of the
+CI run of ec486e5, ladder as load, half step on). Every tap stays below vdda, so the
 regulator and the pfets' wells need no change for a vddx above vdda, as the first proposal in
 doc/notes/knob_centring.md would have needed.
 
