@@ -17,28 +17,36 @@ DESIGNS = ((1.25, 1.0), (1.15, 1 / 3), (1.20, 1 / 3), (1.25, 1 / 3), (1.20, 0.4)
 OFFSETS_MV = tuple(range(-160, 41, 5))
 
 
-def nfet(name, drain, gate, width):
-    return (f"{name} {drain} {gate} vss vss sky130_fd_pr__nfet_01v8 w={width:.4g} l=0.25 "
-            f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}")
+DEVICE = re.compile(r"^X([NP])([1-6])\w* (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)")
 
 
-def pfet(name, drain, gate, source, width):
-    return (f"{name} {drain} {gate} {source} vdda sky130_fd_pr__pfet_01v8 w={width:.4g} l=0.18 "
-            f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}")
+def device(name, drain, gate, source, body, model, width, length):
+    diffusion = f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}"
+    return f"{name} {drain} {gate} {source} {body} {model} w={width:.4g} l={length} {diffusion}"
 
 
 def cell(name, ratio, share):
-    """The unit cell of ip/rudlo_gm.spice with its cross-coupled pfets split between vdda and vddx."""
-    lines = [f".subckt {name} inp inn outp outn vdda vddx vss",
-             nfet("XN1", "outn", "inp", 23), pfet("XP1", "outn", "inp", "vdda", 46),
-             nfet("XN2", "outp", "inn", 23), pfet("XP2", "outp", "inn", "vdda", 46),
-             nfet("XN4", "outn", "outn", 11.5), pfet("XP4", "outn", "outn", "vdda", 23),
-             nfet("XN5", "outp", "outp", 11.5), pfet("XP5", "outp", "outp", "vdda", 23),
-             nfet("XN3", "outn", "outp", 11.5 * ratio), nfet("XN6", "outp", "outn", 11.5 * ratio)]
-    for tag, drain, gate in (("3", "outn", "outp"), ("6", "outp", "outn")):
+    """ip/rudlo_gm.spice with its cross-coupled pair at ratio times the diode loads, and share of its
+    pfets' width on vddx. Every other device is taken from the product's cell as it stands."""
+    devices = {}
+    with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "ip", "rudlo_gm.spice")) as handle:
+        for line in handle:
+            found = DEVICE.match(line)
+            if found:
+                side, index, drain, gate, source, body, model, width, length = found.groups()
+                devices.setdefault(side + index, []).append((drain, gate, source, body, model, float(width), length))
+    lines = [f".subckt {name} inp inn outp outn vdda vddx vss"]
+    for key in ("N1", "P1", "N2", "P2", "N4", "P4", "N5", "P5"):
+        (drain, gate, source, body, model, width, length), = devices[key]
+        lines.append(device(f"X{key}", drain, gate, source, body, model, width, length))
+    for cross, diode in (("3", "4"), ("6", "5")):
+        drain, gate, source, body, model, _, length = devices["N" + cross][0]
+        lines.append(device(f"XN{cross}", drain, gate, source, body, model, devices["N" + diode][0][5] * ratio, length))
+        drain, gate, _, body, model, _, length = devices["P" + cross][0]
+        width = devices["P" + diode][0][5] * ratio
         if share < 1:
-            lines.append(pfet(f"XP{tag}", drain, gate, "vdda", 23 * ratio * (1 - share)))
-        lines.append(pfet(f"XP{tag}x", drain, gate, "vddx", 23 * ratio * share))
+            lines.append(device(f"XP{cross}", drain, gate, "vdda", body, model, width * (1 - share), length))
+        lines.append(device(f"XP{cross}x", drain, gate, "vddx", body, model, width * share, length))
     return "\n".join(lines + [f".ends {name}"])
 
 
