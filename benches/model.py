@@ -21,7 +21,6 @@ CAPACITANCES = ("c_in", "c_out", "c_mim", "c_detector", "c_bank_00", "c_bank_31"
 def block_lines(setting, gcode):
     """A deck of the blocks at the trimmed gain code: one cell's input and output, a trim bank, a MIM unit, a detector."""
     vdd = setting["vdd"]
-    unit_w, unit_l = extract.fixed_mim_size(schematic_ladder())
     gain_pins = "\n".join(f"Vg{bit} g{bit} 0 {vdd * value}" for bit, value in enumerate(bench.bits_of(gcode)))
     bank_pins = "\n".join(f"Vk{bit} k{bit} 0 0" for bit in range(5))
     omega = 2 * math.pi * PROBE_HZ
@@ -75,7 +74,7 @@ Vbp bp trip dc 0 ac 0.5
 Vbn bn trip dc 0 ac -0.5
 
 * FIXED MIM UNIT
-XFu mu 0 sky130_fd_pr__cap_mim_m3_1 w={unit_w:g} l={unit_l:g}
+XFu mu 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 Vmu mu trip dc 0 ac 1
 
 * OUTPUT DETECTOR, POWERED DOWN AS IN MISSION MODE
@@ -92,14 +91,10 @@ def ladder_netlist(setting):
         return extract.subcircuit(handle.read(), "rudlo_ladder")
 
 
-def schematic_ladder():
-    with open(os.path.join(bench.ROOT, "ip", "rudlo_ladder.spice")) as handle:
-        return extract.subcircuit(handle.read(), "rudlo_ladder")
-
-
 def check_topology():
     """The model's node equations hold the ladder's schematic: cell pins and banks on each node."""
-    lines = schematic_ladder()
+    with open(os.path.join(bench.ROOT, "ip", "rudlo_ladder.spice")) as handle:
+        lines = extract.subcircuit(handle.read(), "rudlo_ladder")
     pins = tuple(zip(ladder.CELL_INPUTS, ladder.CELL_OUTPUTS))
     if extract.cell_pins(lines) != pins or extract.bank_count(lines) != ladder.BANKS:
         raise bench.BenchError(f"the ladder has cell pins {extract.cell_pins(lines)} and banks "

@@ -24,8 +24,8 @@ Findings of the first review
      - serious
      - The cells run from vdda, a regulated rail whose replica inverter holds the cell gm to a
        resistor (ip/rudlo_rail.spice).
-     - own rows trim_reach_code0 and trim_reach_code31 (``f3db_code0_mhz`` and
-       ``f3db_code31_mhz``) at every corner, and rows cutoff_trimmed, rail_stability and startup. S with and without the rail is in the README
+     - filter bench, ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner, and rows
+       cutoff_trimmed, rail_stability and startup. S with and without the rail is in the README
        and in doc/notes/untrimmed_spread.md, and the crossings (ff and tt at 0 C and 85 C) in
        doc/notes/corner_crossings.md (``make crossings``).
    * - 2
@@ -133,9 +133,10 @@ search. Its review found the cases below, and the first runs of the revision add
      - Phase F makes only the checks that fall inside 0 to 31, and code_edge marks N = 0 or 31.
        Phase G stays strict.
      - logic testbench cases for a part at each end of the cutoff range and for a missing tone;
-       row search_valid at every corner; ``make crossings``. The comparator follows the tone in
-       both phases at ss_1v71_0c and ff_1v89_0c since its pairs compare like nodes of the two
-       detectors (doc/notes/comparator_slow_fast_corners.md).
+       search bench at ss_1v71_0c (code 0, edge 1) and ff_1v89_0c (code 31, edge 1), row
+       search_valid at every corner; ``make crossings``. The comparator follows the tone in both
+       phases there since its pairs compare like nodes of the two detectors
+       (doc/notes/comparator_slow_fast_corners.md).
    * - 11
      - A detection offset of the wrong sign cannot be absorbed.
      - serious
@@ -244,10 +245,10 @@ plan budget that is missed is named in the finding's note.
    * - 22
      - Both ends of the cutoff range are already in use at the locked corners.
      - serious
-     - The rail's replica feed copies its reference at equal Vds, the MIM unit is 3.3 um, and
-       the rail's resistor centres the range.
-     - own rows trim_reach_code0 and trim_reach_code31 at every corner
-       (doc/notes/trim_range_spread.md).
+     - Not built yet. The reach grows towards a 3% step and the range is centred between
+       ss_1v71_0c and ff_1v89_0c.
+     - filter bench ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner; not centred
+       yet (doc/notes/filter_mismatch_corners.md).
    * - 23
      - CI would not land on a 2-core machine.
      - serious

@@ -3,20 +3,21 @@
 * The replica is 32 quarter units of a unit inverter of rudlo_gm, diode connected; its output is vcm.
 * Its supply node vrep settles where it draws the mirrored reference current, and the LDO copies
 * vrep to vdda, sensed at vsense (tied to vdda at the load),
-* so the ladder's inverters, with their inputs near vcm, run at the replica's current density.
+* so every ladder inverter with its input at vcm draws four times a quarter unit's current.
 
 * BETA MULTIPLIER
 * K = 4: gm of XR1 = 1/R. XR1 sits in moderate inversion (gm/ID 14 at tt), where the square law still
 * roughly holds, so the reference current goes as 1/(R^2 beta) and the replica's gm as 1/R.
 * A threshold step between XR1 and XR2 moves the current by about 2%/mV, because I R is only
-* near 65 mV, so the pair is large: 182 uA a branch at tt, gm/ID near 14, L 1, threshold sigma 0.3 mV.
+* near 65 mV, so the pair is large: 221 uA a branch at gm/ID 14, L 1, threshold sigma 0.3 mV.
 XR1 ra ra vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58   ; 1.7 uA/um
 XR2a rb ra rs vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 XR2b rb ra rs vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 XR2c rb ra rs vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 XR2d rb ra rs vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XRr rs vss vss sky130_fd_pr__res_high_po w=16 l=15.56             ; 340 ohm at tt with heads, sigma 0.2%; the length centres the trim range
-* The pfet mirror runs near 0.1 uA/um (gm/ID 16 at L 1, weak inversion).
+XRr rs vss vss sky130_fd_pr__res_high_po w=16 l=14                ; 310 ohm at tt with heads, sigma 0.2%
+* The pfet mirror runs near 0.1 uA/um (gm/ID 16 at L 1, weak inversion), so XM3 keeps most of
+* its current down to a few Ut of drain voltage. That headroom sets vdda at ss_1v71_0c (see REPLICA).
 * In weak inversion a millivolt between XM1 and XM2 moves the current by 1.6%, so each is 2048 x 1
 * in fingers below the kit's largest width (1010 um).
 XM1a ra rb vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 ad=148.48 as=148.48 pd=1024.58 ps=1024.58   ; sigma 0.13 mV over the four fingers
@@ -35,113 +36,86 @@ XS2 su ra vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 * XS3 pulls rb to ground, not into ra, because through ra its current was held to what XR1 and
 * XR2 draw below the level where XS2 trips, about 150 uA against some 40 pF of mirror gates.
 XS3 rb su vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 1 mA at ss_1v71_0c, 2.3 mA at ff_1v89_0c
-* XS4 holds fl low until the reference runs. fl starts near vdd and XN5's 18 uA slewed it down in
-* 300 ns at ss_1v71_0c, which held XM4's drain at vdd; fg then fell too far, vrep rose to within
-* 15 mV of vdd, and XM3 recovered from deep in its linear region over another 400 ns.
-XS4 fl su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REPLICA
-* XM3 feeds the replica and XM4, a copy of XM2, is its reference. XN4 sinks the reference current
-* through XM4 and the cascode XC4, whose drain sets the gate of both. XC5 puts fl one Vsg below vrep
-* and XC4 sits the same Vsg above it, so XM4's drain follows vrep and XM3 copies XM4 at equal Vds.
-* At ss_1v71_0c the replica needs vrep within 50 mV of vdd, where XM3 is in its linear region, and
-* the copy still holds there. A plain mirror lost over a tenth of its current at that Vds and held
-* vdda near 1.651 V, below the level where the cells' gm meets k/R.
+* At ss_1v71_0c the replica would need vrep near 1.76 V for gm = k/R. XM3 then leaves saturation and vrep
+* settles where its current meets the replica's, about 60 mV below vdd. The LDO still regulates there
+* (ea near 0.63 V at full load). The other corners keep 0.23 V or more across XM3.
 * The replica is 32 quarter units, each its own instance, so its threshold sigma against the ladder
 * is near 0.7 mV. Each keeps a 5.75 um nfet, because a wider one falls into another model bin
-* with 6 to 9% more current per um, and the corner tracking was set with this one. Its pfets are
-* 10.5 um, not 11.5 um, so vcm sits within 2.5 mV of the ladder's nodes: the cell's weak vddx
-* fingers pull the nodes below a plain inverter's trip point, and a cell tested at vcm read its
-* Go/Gm 0.2% off the ladder's own null.
-XM3a vrep fg vdd vdd sky130_fd_pr__pfet_01v8 w=646 l=1 ad=187.34 as=187.34 pd=1292.58 ps=1292.58   ; 8 x 646 = 2.52 times XM4, of which XC5 takes 0.125; 13.8 uA a quarter unit at tt
-XM3b vrep fg vdd vdd sky130_fd_pr__pfet_01v8 w=646 l=1 ad=187.34 as=187.34 pd=1292.58 ps=1292.58
-XM3c vrep fg vdd vdd sky130_fd_pr__pfet_01v8 w=646 l=1 ad=187.34 as=187.34 pd=1292.58 ps=1292.58
-XM3d vrep fg vdd vdd sky130_fd_pr__pfet_01v8 w=646 l=1 ad=187.34 as=187.34 pd=1292.58 ps=1292.58
-XM3e vrep fg vdd vdd sky130_fd_pr__pfet_01v8 w=646 l=1 ad=187.34 as=187.34 pd=1292.58 ps=1292.58
-XM3f vrep fg vdd vdd sky130_fd_pr__pfet_01v8 w=646 l=1 ad=187.34 as=187.34 pd=1292.58 ps=1292.58
-XM3g vrep fg vdd vdd sky130_fd_pr__pfet_01v8 w=646 l=1 ad=187.34 as=187.34 pd=1292.58 ps=1292.58
-XM3h vrep fg vdd vdd sky130_fd_pr__pfet_01v8 w=646 l=1 ad=187.34 as=187.34 pd=1292.58 ps=1292.58
-XM4a fd fg vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 ad=148.48 as=148.48 pd=1024.58 ps=1024.58   ; XM2's size, so XN4 carries the reference current
-XM4b fd fg vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 ad=148.48 as=148.48 pd=1024.58 ps=1024.58
-XM4c fd fg vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 ad=148.48 as=148.48 pd=1024.58 ps=1024.58
-XM4d fd fg vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=1 ad=148.48 as=148.48 pd=1024.58 ps=1024.58
-XN4 fg ra vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58   ; XR1's size
-* XC4 and XC5 run at equal current density. W/L 128 keeps XC4 in saturation with 0.7 V across it
-* at tt and ff_1v89_0c, and leaves fd within 1.2 mV of vrep at ss_1v71_0c, where it matters.
-XC4a fg fl fd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XC4b fg fl fd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XC4c fg fl fd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XC4d fg fl fd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XC4e fg fl fd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XC4f fg fl fd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XC4g fg fl fd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XC4h fg fl fd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-XC5 fl fl vrep vdd sky130_fd_pr__pfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58   ; one XC4 finger at an eighth of XN4's current
-XN5 fl ra vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* with 6 to 9% more current per um, and the corner tracking was set with this one.
+XM3a vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58   ; 8 x 614 = 2.40 times XM2, 14.7 uA a quarter unit at tt
+XM3b vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3c vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3d vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3e vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3f vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3g vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
+XM3h vrep rb vdd vdd sky130_fd_pr__pfet_01v8 w=614 l=1 ad=178.06 as=178.06 pd=1228.58 ps=1228.58
 XQN1 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP1 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP1 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP2 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP2 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN3 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP3 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP3 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN4 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP4 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP4 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN5 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP5 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP5 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN6 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP6 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP6 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN7 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP7 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP7 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN8 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP8 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP8 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN9 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP9 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP9 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN10 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP10 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP10 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN11 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP11 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP11 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN12 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP12 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP12 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN13 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP13 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP13 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN14 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP14 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP14 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN15 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP15 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP15 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN16 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP16 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP16 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN17 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP17 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP17 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN18 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP18 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP18 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN19 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP19 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP19 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN20 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP20 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP20 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN21 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP21 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP21 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN22 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP22 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP22 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN23 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP23 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP23 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN24 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP24 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP24 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN25 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP25 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP25 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN26 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP26 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP26 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN27 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP27 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP27 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN28 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP28 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP28 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN29 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP29 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP29 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN30 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP30 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP30 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN31 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP31 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP31 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 XQN32 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=5.75 l=0.25 ad=1.67 as=1.67 pd=12.08 ps=12.08
-XQP32 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=10.5 l=0.18 ad=3.045 as=3.045 pd=21.58 ps=21.58
+XQP32 vcm vcm vrep vrep sky130_fd_pr__pfet_01v8 w=11.5 l=0.18 ad=3.33 as=3.33 pd=23.58 ps=23.58
 * vcm also feeds the ladder inputs, so a fast vrep would close a second loop through vcm and the
 * error amplifier. The gate capacitance keeps vrep slow against the LDO's unity-gain frequency.
 XCrep vss vrep vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; about 1.6 pF

@@ -22,8 +22,8 @@ HALF_SWITCH_W = 0.58
 MIDPOINT_W = 0.42  # off nfet at each half-LSB midpoint
 BANK_L = 0.15
 DRIVER = ((0.42, 0.84), (1.0, 2.0))  # (nfet W, pfet W) of the first and second inverter
-MIM_SIDE = 3.3
-FIXED_UNITS = {"1": 2, "2": 38, "3": 2}  # per side
+MIM_SIDE = 3.1
+FIXED_UNITS = {"1": 2, "2": 42, "3": 2}  # per side
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)

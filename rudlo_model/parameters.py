@@ -109,26 +109,6 @@ def fixed_mim_units(lines, ground="vss"):
     return units
 
 
-def fixed_mim_size(lines, ground="vss"):
-    """w and l of the fixed MIM units, which must all be drawn alike."""
-    sizes = set()
-    for line in lines:
-        words = line.split()
-        if not words[0].upper().startswith("X") or MIM_MODEL not in words:
-            continue
-        if ground not in words[1:3]:
-            continue
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        if "w" not in values or "l" not in values:
-            raise ValueError(f"a MIM without w and l: {line}")
-        sizes.add((value_of(values["w"]), value_of(values["l"])))
-    if not sizes:
-        raise ValueError("no fixed MIM unit")
-    if len(sizes) > 1:
-        raise ValueError(f"fixed MIM units of different sizes: {sorted(sizes)}")
-    return sizes.pop()
-
-
 def wire_capacitance(lines):
     """Per-side wire capacitance of each node from the extracted capacitors.
 

@@ -19,23 +19,6 @@ def test_fixed_units_of_the_extracted_form():
     assert extract.fixed_mim_units(case_lines()) == (1, 2, 1)
 
 
-def test_fixed_unit_size_of_the_extracted_form():
-    assert extract.fixed_mim_size(case_lines()) == (3.1, 3.1)
-
-
-def test_fixed_units_of_two_sizes_fail():
-    lines = case_lines() + ["X99 n2p vss sky130_fd_pr__cap_mim_m3_1 l=3.3 w=3.1"]
-    with pytest.raises(ValueError, match="different sizes"):
-        extract.fixed_mim_size(lines)
-
-
-def test_no_fixed_unit_fails():
-    lines = [line for line in case_lines() if " vss sky130_fd_pr__cap_mim_m3_1" not in line
-             and not line.startswith("X2 ")]
-    with pytest.raises(ValueError, match="no fixed MIM unit"):
-        extract.fixed_mim_size(lines)
-
-
 def test_wire_capacitance_of_the_extracted_form():
     node1, node2, node3 = extract.wire_capacitance(case_lines())
     # sides to ground averaged, across the node twice, coupling to node 2 as to ground
@@ -48,8 +31,7 @@ def test_ladder_schematic_matches_the_model_topology():
     lines = extract.subcircuit((ROOT / "ip" / "rudlo_ladder.spice").read_text(), "rudlo_ladder")
     assert extract.cell_pins(lines) == tuple(zip(ladder.CELL_INPUTS, ladder.CELL_OUTPUTS))
     assert extract.bank_count(lines) == ladder.BANKS
-    assert extract.fixed_mim_units(lines) == (2, 38, 2)
-    assert extract.fixed_mim_size(lines) == (3.3, 3.3)
+    assert extract.fixed_mim_units(lines) == (2, 42, 2)
     assert extract.wire_capacitance(lines) == (0, 0, 0)
 
 

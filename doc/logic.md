@@ -62,7 +62,7 @@ Each phase checks its code X at X−1 (cmp must be 1) and X+2 (cmp must be 0). T
 | high check | always made, at 31 when G ≥ 30 | made when N ≤ 29 |
 | code at 0 or 31 | fails the phase | accepted, code_edge = 1 |
 
-Phase G is strict. Its range has margin by design, so G at an end, or a failed check, means a missing tone, a stuck comparator or a broken part. Phase F accepts its ends, because a part that mismatch or a crossing of the specification's ranges puts just beyond the range can still trim within 264 MHz ±10% at code 0 or 31. A phase F check outside 0 to 31 still takes its cycle, with the code clamped, and its answer is ignored.
+Phase G is strict. Its range has margin by design, so G at an end, or a failed check, means a missing tone, a stuck comparator or a broken part. Phase F accepts its ends, because the extreme corners trim at code 0 (ss, 0 C) and code 31 (ff, 0 C) and are good parts. A phase F check outside 0 to 31 still takes its cycle, with the code clamped, and its answer is ignored.
 
 valid is 1 when phase G passed and every phase F check that was made passed. code_edge is 1 when N is 0 or 31, whatever valid. Some cases:
 

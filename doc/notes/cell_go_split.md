@@ -45,9 +45,6 @@ centred first, which is not done yet.
 
 ## Status
 
-Attempt 1 is taken, now that the cutoff range is centred (doc/notes/trim_range_spread.md), and
-cell_go is met at every corner. What follows is the status before it.
-
 Not fixed, after one recorded attempt. The dc_gain row is met at every corner (within 0.073 dB).
 A smaller step needs a sixth gain bit, because the string law already spends the five bits on the
 reach (doc/notes/im3_knob_split.md). Placing vcm at the ladder's node common mode removes the

@@ -31,19 +31,4 @@ doc/notes/rail_matching.md and doc/notes/rail_amplifier_offset.md).
 
 Every sample now trims inside +-10%, with 7.9 MHz to spare at ss_1v71_0c and 7.2 MHz at
 ff_1v89_0c. Every sample still trims at the end of the range, so the corners' own spread, not
-mismatch, sets the margin.
-
-## Rail with the matched replica feed and the 3.3 um MIM unit
-
-Run of `make filter-mismatch` on the working tree of the circuit in doc/notes/trim_range_spread.md,
-whose range is centred between the slow and fast corners.
-
-| Corner | Trimmed cutoff of the 8 samples, MHz | Codes | Inside +-10% | Inside +-5% |
-|---|---|---|---|---|
-| ss_1v71_0c | 263.2, 258.5, 265.5, 260.5, 263.2, 261.3, 267.4, 258.0 | 0, 0, 1, 2, 1, 1, 1, 0 | 8 | 8 |
-| ff_1v89_0c | 265.0, 262.4, 264.6, 265.3, 264.6, 263.8, 264.6, 265.1 | 27, 27, 30, 30, 28, 29, 30, 26 | 8 | 8 |
-
-Every sample trims inside +-5%. At ss_1v71_0c three samples still end at code 0 (258.0 to
-263.2 MHz), because the code-0 cutoff spreads 2.5% sigma over mean there against 1.6% at tt.
-We have not split that spread by source. XM3 runs in its linear region there, where a millivolt
-between XM4's drain and vrep moves its current by about 0.75%.
+mismatch, sets the margin. Centring the range between these two corners is not done yet.

@@ -54,9 +54,3 @@ S is 1.83 at code 0 and 2.01 at code 31, as design review finding 17 foresaw: th
 cells and the lossless slow cells of the first cut had pulled the cutoffs together, and the gain
 trim takes that away. Both ends still trim inside 264 MHz +-10% (245.5 MHz at code 0 and
 278.3 MHz at code 31), but not inside the +-5% stretch row.
-
-## With the matched replica feed and the 3.3 um unit
-
-The rail now regulates at ss_1v71_0c, so ss_1v71_85c is the slow end. S is 1.63 at code 0
-(438.3 MHz at ff_1v89_0c over 269.5 MHz at ss_1v71_85c), against a reach of 1.69 at ff_1v89_0c,
-and every corner trims away from the ends of the range (doc/notes/trim_range_spread.md).
