@@ -10,7 +10,7 @@ CORNER ?= tt
 # command benches call python3, which must be the project's own
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch filter-mismatch search-offset detect-readback im3-split cell-swing cell-knob knob-centring cell-knob-split gain-law im3-gain-codes gain-drift supply-ripple supply-ripple-scaled gain-reg-fast-loop threshold-sensitivity testpath clean
+.PHONY: all layout layout-png trim test pytest signoff sim gmid flow cosim spread-unregulated search-no-tone crossings search-mismatch filter-mismatch trim-range-attempt search-offset detect-readback im3-split cell-swing cell-knob knob-centring cell-knob-split gain-law im3-gain-codes gain-drift supply-ripple supply-ripple-scaled gain-reg-fast-loop threshold-sensitivity testpath clean
 
 all: test
 
@@ -85,6 +85,17 @@ filter-mismatch: $(VENV)/ready $(LAYOUT_GDS)
 	  signoff sim signoff/rudlo.toml filter --corner $$corner --samples 8 -j 4 \
 	    --out $(BUILD)/filter-mismatch/$$corner || status=1; \
 	done; exit $$status
+
+# The filter at the four corners on a copy with studies/trim_range_attempt.patch, whose range spans
+# the corner spread (doc/notes/trim_range_spread.md). The copy draws its own ladder.
+TRIM_RANGE := $(BUILD)/trim-range-attempt
+trim-range-attempt: $(VENV)/ready $(VENV)/gdstk
+	rm -rf $(TRIM_RANGE) && mkdir -p $(TRIM_RANGE)/copy
+	tar -c --exclude=./build . | tar -x -C $(TRIM_RANGE)/copy
+	cd $(TRIM_RANGE)/copy && patch -p1 --quiet < studies/trim_range_attempt.patch
+	cd $(TRIM_RANGE)/copy && $(abspath $(VENV))/bin/python layout/rudlo_ladder.py --out build/layout/rudlo_ladder.gds
+	cd $(TRIM_RANGE)/copy && signoff sim signoff/rudlo.toml filter --corner tt,ss_1v71_85c,ss_1v71_0c,ff_1v89_0c \
+	  --samples 0 -j 4 --out $(abspath $(TRIM_RANGE))/filter
 
 # The search with an offset of +0.5 dB and -0.5 dB between the detectors, on patched copies.
 OFFSET_CORNERS := tt,ff_1v89_0c

@@ -245,10 +245,10 @@ plan budget that is missed is named in the finding's note.
    * - 22
      - Both ends of the cutoff range are already in use at the locked corners.
      - serious
-     - Not built yet. The reach grows towards a 3% step and the range is centred between
-       ss_1v71_0c and ff_1v89_0c.
-     - filter bench ``f3db_code0_mhz`` and ``f3db_code31_mhz`` at every corner; not centred
-       yet (doc/notes/filter_mismatch_corners.md).
+     - Not built. Three attempts met both ends but failed other rows, so they are not the
+       product (doc/notes/trim_range_spread.md).
+     - own rows trim_reach_code0 and trim_reach_code31 at every corner, missed and on
+       ``signoff/pending``.
    * - 23
      - CI would not land on a 2-core machine.
      - serious

@@ -116,8 +116,8 @@ about a third as much Go (doc/notes/im3_knob_split.md). The stretch row of -46 d
 ss_1v71_0c and ff_1v89_0c only. The IM3 bench drove half the specified level until commit 777ad3d
 (doc/notes/im3_bench_level.md).
 
-Three rows are missed, each on signoff/pending with its cause. The tone difference counts as two
-rows, at the corners and under mismatch.
+Five rows are missed, each on signoff/pending with its cause. The tone difference counts as two
+rows, at the corners and under mismatch, and so does the reach of the cutoff range.
 
 - The change of e between the two tones reads 0.071 dB at tt and 0.236 dB at ss_1v71_0c, and
   0.051 to 0.133 dB under mismatch, against 0.05 dB (0.120 to 0.303 dB and 0.123 to 0.155 dB with
@@ -128,6 +128,12 @@ rows, at the corners and under mismatch.
 - Cell Go/Gm at the trimmed gain code reads +0.434% at ss_1v71_85c against 0.3%. A gain step is
   now 0.43% of Go/Gm, and the cell under test takes its inputs at vcm, a few mV above the ladder's
   nodes (doc/notes/cell_go_split.md).
+- The cutoff range does not span the corner spread: code 0 gives 252.5 MHz at ss_1v71_0c, below
+  264 MHz, and code 31 gives 279.8 MHz at ff_1v89_0c, above it (rows trim_reach_code0 and
+  trim_reach_code31, filter bench on 2c1fc31). Both corners still trim inside 264 MHz +-10%, at the ends of the range. The
+  rail's mirror runs out of headroom at the slow corner, and the fast corner's reach is the
+  smallest. Three recorded attempts met both rows but missed others, so they are not the product
+  (doc/notes/trim_range_spread.md).
 
 The other figures of the gain trim are in doc/notes/gain_trim.md, and the untrimmed spread with
 the gain trim in doc/notes/untrimmed_spread.md (S of 1.79 at code 0 and 1.97 at code 31, so the

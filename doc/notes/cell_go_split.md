@@ -50,3 +50,7 @@ A smaller step needs a sixth gain bit, because the string law already spends the
 reach (doc/notes/im3_knob_split.md). Placing vcm at the ladder's node common mode removes the
 second part, as attempt 1 shows, once the cutoff range has room at ff_1v89_0c. The row stays on
 signoff/pending.
+
+Attempts 2 and 3 of doc/notes/trim_range_spread.md centre the range and take the 10.5 um
+replica pfet. There cell_go is met at every corner (at most +0.129%), but those attempts are not the
+product.

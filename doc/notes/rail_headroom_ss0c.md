@@ -39,3 +39,6 @@ The spread S is now 1.82 at code 0 and 1.95 at code 31 (before, 2.17 and 2.33), 
 - Scaling XM3 moves ss_1v71_0c by about two thirds as much as the other corners in gm (7% less current costs 5.5% of gm at tt and 3.7% at ss_1v71_0c), so S falls only slowly as the whole range is pulled down, and the slow corner then leaves the trim range.
 
 The cell itself is the remaining knob. At 1.4 uA/um the tables give a pfet Vsg at ss_1v71_0c of 0.96 V at L 0.18 and 0.89 V at L 0.15, so L 0.15 would bring the voltage the cell needs for gm = k/R down to about 1.64 V. Its gds/gm is 0.09 to 0.19 over corners against 0.04 to 0.07 at L 0.18, which would widen the cell_go spread, already -1.39% at ss_1v71_0c and +2.70% at ff_1v89_0c against a limit of 0.3% (signs as the filter bench now prints them, positive for a lossy cell). We kept the cell as it is.
+
+A replica feed that copies its reference at equal Vds removes this clamp. It is recorded as an
+attempt in doc/notes/trim_range_spread.md and is not the product.
