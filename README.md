@@ -2,10 +2,11 @@
 
 Rudlo is a 264 MHz third-order Butterworth Gm-C lowpass for one I or Q baseband channel of an
 MB-OFDM UWB direct-conversion receiver, on SKY130 at 1.71 to 1.89 V. The ladder is built from
-Nauta's six-inverter transconductor on a regulated rail that holds the cell gm to a resistor. A
-second regulator sets the supply of half of the cells' cross-coupled pfets (vddx) 10 to 132 mV
-below the rail by a 5-bit gain code, which trims the cells' output conductance and so the DC
-gain. A 5-bit MIM code sets the cutoff. One on-chip search finds both codes in one tester
+Nauta's six-inverter transconductor on a regulated rail that holds the cell gm to a resistor,
+except with slow transistors near 0 C and 1.71 V, where the rail runs out of headroom and the
+cutoff of a code fused at 1.8 V falls below the specification's range. A second regulator sets
+the supply of half of the cells' cross-coupled pfets (vddx) 10 to 132 mV below the rail by a
+5-bit gain code, which trims the cells' output conductance and so the DC gain. A 5-bit MIM code sets the cutoff. One on-chip search finds both codes in one tester
 insertion: the tester drives a 100 MHz passband tone and then a 264 MHz tone, two envelope
 detectors compare the filter output with the input (through a 0 dB tap in the gain phase and a
 -3.01 dB tap in the cutoff phase), and a successive-approximation engine in SystemVerilog settles
@@ -25,6 +26,10 @@ first on the gain code and then on the cutoff code for fusing.
  clk, rst_n, test_en, fuse_code, fuse_gcode -[rudlo_trim_sar]<-------------------------------+
         +-- code, gcode, test, gain_phase, ghalf, cmp_reset, tone_hi, result, gresult, done, valid, code_edge
 ```
+
+The results hold for a receiver source of 200 ohm a side, referred to vcm. A larger source lowers
+the cutoff through the ladder's input capacitance, and at 1 kohm a side it falls below the
+specification's range at ss_1v71_0c.
 
 ## Results
 
